@@ -1,0 +1,64 @@
+# ------------------------------------------------------------------------------
+# Makefile    build, test and sign off diorite-cells
+# ------------------------------------------------------------------------------
+
+SHELL        := /bin/bash
+PDK_ROOT     ?= /opt/pdk
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+VENV         ?= .venv
+PYTHON       := $(VENV)/bin/python
+CONFIGS      := primitives pa_driver
+CELLS        ?=
+
+# signoff starts post scripts with the python3 found on PATH
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK_ROOT KLAYOUT_PATH
+
+SOURCES := $(shell find diorite -name '*.py') $(wildcard signoff/*.toml) design/pa_driver.toml
+
+# Each stage prints its time, for the CI report.
+define timed
+	@start=$$(date +%s); $(2); status=$$?; \
+	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+endef
+
+.PHONY: all build test unit signoff clean $(CONFIGS)
+
+all: signoff
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+
+build: build/design/pa_driver.spice build/stamp
+
+build/design/pa_driver.spice: design/pa_driver.toml diorite/design.py
+	$(PYTHON) -m diorite.design $< $@
+
+build/stamp: $(SOURCES)
+	$(call timed,build,klayout -zz -r diorite/build.py -rd root=. -rd cells="$(CELLS)")
+	@touch $@
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+unit: build
+	$(call timed,unit,$(PYTHON) -m pytest -q tests)
+
+test: unit
+	$(MAKE) --no-print-directory signoff
+
+# Both configurations run even when the first fails, and the last line of
+# each is kept for the CI summary.
+signoff: build
+	@status=0; for name in $(CONFIGS); do \
+	  $(MAKE) --no-print-directory $$name || status=1; \
+	done; exit $$status
+
+$(CONFIGS): build
+	@mkdir -p build/logs
+	$(call timed,$@,(signoff run signoff/$@.toml 2>&1 | tee build/logs/signoff-$@.txt; exit $${PIPESTATUS[0]}))
+
+clean:
+	rm -rf build

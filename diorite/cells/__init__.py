@@ -1,0 +1,27 @@
+# ------------------------------------------------------------------------------
+# __init__.py    primitive generators, found by cell name
+# ------------------------------------------------------------------------------
+
+from ..params import ParameterError
+from .guard_ring import GuardRing
+from .rf_nmos import RfNmos
+
+GENERATORS = {"rf_nmos": RfNmos, "guard_ring": GuardRing}
+
+
+def from_name(name):
+    """The generator instance that a cell name stands for."""
+    for prefix, generator in GENERATORS.items():
+        if name.startswith(prefix + "_"):
+            return generator.from_name(name)
+    raise ParameterError(f"{name} names no primitive of this library ({', '.join(GENERATORS)})")
+
+
+class Cells:
+    """Draws each named cell once per layout."""
+
+    def get(self, layout, generator):
+        existing = layout.cell(generator.name)
+        if existing is not None:
+            return existing
+        return generator.draw(layout, self)

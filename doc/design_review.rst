@@ -1,0 +1,261 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    findings of the design review and their cover
+.. ----------------------------------------------------------------------------
+
+=====================================
+Design review of the PA driver plan
+=====================================
+
+----------------------
+1 Review of the plan
+----------------------
+
+The design plan describes a 2.4 GHz dual-mode PA driver on IHP SG13G2 at
+1.2 V, together with its bias network, its mode controller and the layout
+primitives it is built from. A class-A main pair and a smaller auxiliary pair
+biased near threshold share the input and the drains. Their sizing starts from
+the 3:1 width ratio of the reference paper (A Dual-Mode Wideband +17.7-dBm
+60-GHz Power Amplifier in 65-nm CMOS, section III-A).
+
+Before any design work the plan was given to three reviewers who had no part
+in it. They received only the requirements, the locked specification and the
+plan. Each searched the whole design for one kind of fault (ordinary
+operation, limits and mode changes, budgets) and reported only faults that
+could be shown with a failing case. The cases were worked at the worst corner
+by hand calculation and by short ngspice runs on the kit's models. Those runs
+used half-circuits with ideal tanks and ideal drive, and their figures are
+estimates rather than results of the finished design. The plan was fixed
+after the review, and the project builds from the fixed version.
+
+---------------
+2 Findings
+---------------
+
+The nine findings of the review are listed in the table below, with the
+severity that the review gave them. Where the cover belongs to a part that
+this landing does not contain, that part is named and marked not built yet,
+and the cover lands with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 32 7 24 19
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Halving the main pair cannot fail the output P1dB row
+     - At 125 ohm per side, the main pair at 80 um and 8 mA and at 40 um and
+       4 mA (auxiliary pair 27 um) reached an OP1dB at the drains of 7.45
+       and 7.40 dBm at ss, and 8.03 and 8.06 dBm at tt. The knee sets
+       compression, and the halved pair only needs about 5 dB more drive.
+       Loads of 62.5 and 35 ohm per side changed nothing.
+     - high
+     - The sizing derives OP1dB from the load line and the knee. The patched
+       driver is run on the schematic at three corners before layout. The
+       fault entry stays, and if it is not caught it is listed as a miss with
+       this analysis. The design is never weakened to catch it. A second
+       entry with the same patch must fail iq_hp.
+     - Faults halved_main_fingers and halved_main_iq in the pa_driver
+       sign-off, with the large-signal and iq benches (not built yet).
+       Schematic run of the patched driver at three corners (not run yet).
+   * - 2
+     - Output network loss left out of the load line
+     - At ss (1.14 V, 85 C) with 250 ohm differential and 8 mA per side, the
+       knee allows 0.84 V per side, or 7.5 dBm saturated at the drains. The
+       balun (k = 0.8, Q = 12) passes at most 81.2 % (-0.90 dB) and the tank
+       loss costs about 1.2 dB more. At most 5.4 dBm reaches the load, OP1dB
+       falls below 5 dBm and PAE is 14.5 %. The plan also put the quiescent
+       drain at the supply.
+     - high
+     - The sizing computes the efficiency of the bench's output network from
+       q_ind and k_balun and sets the load line at the 50 ohm port. About
+       200 ohm differential at 9 mA per side gives about 6.5 dBm saturated
+       and 17 to 19 % PAE at ss. The quiescent drain sits one tank drop
+       below the supply.
+     - Rows op1db_hp and pae_hp after extraction, with the large-signal bench
+       (not built yet). Unit test of the sizing against a hand calculation
+       of the load line and balun efficiency, with the sizing code (not
+       built yet). The sizes in this landing are set by hand.
+   * - 3
+     - One-finger replica uses the whole quiescent-current budget
+     - One 2 um replica finger at 200 uA against two 40-finger halves, with
+       mos_tt_mismatch and seeds 1 to 40, gave a standard deviation of 4.5 %
+       and a worst sample of 12.9 % at tt. Over 200 samples the worst was
+       13.9 % at tt and 14.9 % at ff, and 40 samples all pass with a
+       probability of only about 15 %. The replica drain at vdd, one tank
+       drop above the pair's drain, adds a systematic error (about 20 %/V).
+     - high
+     - At least eight replica fingers inside the main array, sharing the
+       pair's centroid. The replica drain is held at the pair's quiescent
+       drain voltage. The whole chain is budgeted at 3 % standard deviation
+       or less and checked once with 200 samples outside CI.
+     - LVS of pa_core in the pa_driver sign-off (this landing) matches the
+       eight replica fingers as their own device. tests/test_pa_core.py
+       reads the built layout and holds the replica's gate centroid at the
+       main pair's within 5 nm. The replica drain bias, rows iq_lp and
+       iq_hp and the 200-sample run come with the bias network and the iq
+       bench (not built yet).
+   * - 4
+     - Settling figure undefined, on the wrong node, from the wrong instant
+     - From low-power to high-power the main rail does not move. A band of
+       1 % of its step is then 0 V, and the figure never resolves or divides
+       by zero. The gates lag the rail through the feed (5 kohm with 2.15 pF
+       gives 13 ns at ss and 60 ns to 1 %) while the rail passes. Timing from
+       the controller's output edge leaves out its latency and the order of
+       the enables.
+     - high
+     - Time from the clock edge at which the controller samples the request.
+       Judge every rail and one main and one auxiliary gate net, with a band
+       of 1 % of the node's on-value, also for nodes that do not move. A
+       window that ends unsettled fails. The sizing bounds
+       Rfeed x (Ccouple + Cgg) to 9 ns.
+     - Row settle and unit tests of the settling measurement (a zero-step
+       node, a node that never settles, unequal times in both orders), with
+       the settle bench (not built yet). The 9 ns bound comes with the
+       sizing code (not built yet). Finding 10 changes the on-value.
+   * - 5
+     - Stability factor blind to the common mode
+     - The balun primary and the differential drive carry no common-mode
+       current. A common-mode oscillation (for example in the replica loop
+       loaded by both gate networks) leaves the balun two-port and its mu
+       unchanged.
+     - medium
+     - The small-signal bench also measures the four-port at the driver
+       pins, converts it to mixed mode and reports the lower of the
+       two-port and common-mode mu. A transient common-mode kick must decay.
+     - Rows mu_lp and mu_hp, and a unit test of the mu calculation against a
+       hand-calculated two-port, with the small-signal bench (not built
+       yet).
+   * - 6
+     - Off mode leaves the reference source driving an open node
+     - An ideal 50 uA source into the opened branch drove the iref pin to
+       8 V. On re-enable the stored charge overshot the mirror gate by 28 %.
+     - medium
+     - In off mode the reference current is steered into a dump diode, and
+       the pin stays at its operating voltage. The benches model the source
+       as a PMOS mirror from vdd. The recharge of the reference node counts
+       in the settling row.
+     - Row settle with power-down and power-up requests in its sequence, and
+       the stretch row off_current, with the bias network and the settle
+       bench (not built yet).
+   * - 7
+     - Drain voltage of the lv devices beyond the process breakdown
+     - At ff (1.26 V, -40 C) with a 0.8 V gate amplitude the drain peaked at
+       2.60 V, and at ss at 2.31 V (2.0 V already at P1dB). The SG13G2
+       Process Specification, section 2, gives 2.0 V as the minimum drain
+       breakdown of the lv NMOS. signoff does not check device voltages.
+     - medium
+     - No cascode yet. A thick-oxide cascode costs 1 to 2 dB of output power
+       and several points of PAE where the margins are under 1 dB. The
+       large-signal bench prints the largest drain-source or drain-gate
+       voltage of any lv device over a sweep to 3 dB past input compression,
+       and the datasheet states the rating. The choice is revisited once
+       the extracted margins are known.
+     - Stretch row vstress (2.0 V) at every corner, with the large-signal
+       bench (not built yet). A stretch row gates nothing, so the stress is
+       reported but not prevented.
+   * - 8
+     - Pre-layout check cannot honour the pending list
+     - ``signoff sim`` exits non-zero whenever a row is unmet and never reads
+       signoff/pending. An early landing then either fails CI or ignores
+       regressions. The stage was also missing from ``make test``.
+     - medium
+     - The datasheet generator reads the values of ``signoff sim
+       --schematic`` and holds them to the limits itself. It fails on an
+       unlisted miss, on a listed row that is now met and on a missing
+       figure, and it runs from ``make test``.
+     - Unit tests of the pre-layout comparison (a case just past a limit, a
+       stale listed row, a missing figure), with the datasheet generator
+       (not built yet). Until then prelayout:spec:* stands in
+       signoff/pending.
+   * - 9
+     - Fault re-runs missing from the CI time budget
+     - Each fault re-runs its whole check on a copy, on one core. A DRC or
+       LVS fault repeats the check on every library size, and
+       halved_main_fingers re-extracts the driver and re-runs the
+       large-signal bench at three corners (6 to 8 s for each 12 ns
+       transient of the extracted driver). The estimate came to 62 minutes
+       against the 60-minute limit.
+     - medium
+     - About sixteen library cells in CI, the low-power sweep kept out of
+       CI, one cell rebuilt for each fault, and a 50-minute target on
+       2 cores.
+     - The measured CI time, with the time of each stage, is given in the
+       closing note of every landing. No fault is planted in this landing,
+       and the fault share of the budget is not yet measured.
+
+------------------------
+3 Second reading
+------------------------
+
+Two more findings came from a second reading of the plan, in which nothing was
+simulated. Their numbers were checked by hand calculation only, and both hold
+for the plan as written. They are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 32 7 24 19
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Settling judged against the end of its own window, so a slow rail
+       passes
+     - A single 11.5 ns time constant in a 60 ns window settles to 1 % at
+       53 ns (11.5 ns x ln 100), but reads 48 ns against its own value at
+       60 ns (11.5 ns x ln(1/(0.01 + e^(-60/11.5)))). A replica loop with a
+       3 % tail of 500 ns reads about 45 ns in a 100 ns window, against a
+       true time near 550 ns. The plan does not say where the final value
+       comes from, and every node ends inside a band drawn round its own last
+       value. The rule that an unsettled window fails can then never act.
+     - high
+     - Each node's final value is taken from a separate .op of the new mode
+       at the same corner. Auxiliary nodes that go to vss use the high-power
+       .op value as their on-value. To be built with the settle bench (not
+       built yet).
+     - The settle bench and its measurement tests (not built yet), held in
+       signoff/pending under the settle bench row.
+   * - 11
+     - The 50 ns settling depends on a controller clock period that is never
+       specified
+     - If en_main rises on the sampling edge and en_aux one clock later, the
+       gate feed alone takes about 9 ns x 4.6 = 41 ns. A 1 GHz bench clock
+       reads about 42 ns and passes, while a 40 MHz lab clock gives
+       25 + 41 = 66 ns and misses the row. High-power to off has the same
+       fault if the main rail is released a clock after the auxiliary rail.
+       Nothing in the plan ties the bench clock to the user's clock.
+     - high
+     - Both enables change on the same clock edge from off to high-power and
+       back. The auxiliary rail is still never on while the main rail is
+       off, because the two move together. The slowest allowed clock is
+       stated in the controller's interface, and the settle bench runs at
+       that clock. To be built with the mode controller and the settle bench
+       (not built yet).
+     - The controller's Icarus unit tests and the settle row, with the mode
+       controller and the settle bench (not built yet).
+
+-------------------------
+4 Cover in this landing
+-------------------------
+
+This landing contains the project skeleton, the PDK layer, the rf_nmos and
+guard_ring generators and the pa_core block. Its sizes in
+design/pa_driver.toml are set by hand as a starting point. CI runs
+``signoff run`` on the primitives and pa_driver configurations, which hold
+DRC, LVS with device sizes and extraction. Of the cover named above, only the
+LVS of pa_core and the replica centroid test (finding 3) and the measured CI
+time (finding 9) run now. No
+bench, fault, sizing code, bias network, mode controller, datasheet generator
+or hand-over view is built yet. Each of these stands in signoff/pending under
+its unbuilt row, and the cover of its findings lands with it.
+
+Later work that changes the architecture is examined in the same way, and its
+findings are added to these tables.

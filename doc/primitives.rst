@@ -1,0 +1,171 @@
+.. ----------------------------------------------------------------------------
+.. primitives.rst    datasheet of the layout primitives and the core
+.. ----------------------------------------------------------------------------
+
+==================================
+diorite-cells primitives datasheet
+==================================
+
+-------------
+1 Generators
+-------------
+
+Every primitive is a Python generator that takes string parameters in the
+kit's PCell form (for example ``w="2u"``, ``nf="16"``). It returns a layout
+cell, drawn under ``klayout -zz`` with the kit's SG13_dev PCells for the
+device cores, and a SPICE subcircuit written from the parameters alone. LVS
+therefore compares two descriptions that share no drawing code. A parameter
+that is missing, garbled, off the grid or out of range stops the generator
+with an error that names it.
+
+A cell's name carries its parameters, so one name gives one layout. Lengths
+are written in whole um where exact and in nm otherwise (``2u``, ``130n``).
+``make`` draws every cell that a configuration in signoff/ lists, from its
+name alone.
+
+The design rules that the generators use are held in diorite/pdk.py, each
+with its section of the IHP SG13G2 Open Source Layout Rules (Rev. 0.4). The
+current limits come from the SG13G2 Process Specification (Rev. 1.2),
+section 2.15, at 11 years and 105 C.
+
+-------------
+2 rf_nmos
+-------------
+
+rf_nmos is a multi-finger sg13_lv_nmos for RF stages. The kit's nmos PCell
+draws the fingers. The gate is strapped in poly at both ends of the fingers,
+and the two straps are joined by a Metal1 loop round the device, so each
+finger is fed from both ends. Every source and drain strip is stacked on
+Metal1, Metal2 and Metal3. The drains leave upwards to a bus on Metal3 and
+Metal4, and the sources leave downwards to a second bus. With ``guard="1"``
+the device sits in a ptap ring, and the source strips are tied to the ring's
+lower edge through Via1.
+
+The parameters are listed in the table below.
+
+===========  ===============  ========================  ===================================
+Parameter    Range            Step                      Meaning
+===========  ===============  ========================  ===================================
+w            0.5u to 3u       10 nm                     finger width
+l            0.13u to 1u      5 nm                      gate length
+nf           1 to 64          1                         number of fingers
+guard        "1" or "0"                                 ptap ring tied to the source
+===========  ===============  ========================  ===================================
+
+The cell is named ``rf_nmos_w{w}_l{l}_nf{nf}``, with ``_bare`` added when
+``guard="0"`` (for example ``rf_nmos_w2u_l130n_nf16`` and
+``rf_nmos_w2u_l130n_nf40_bare``). Its ports are given in the table below.
+
+======  =========  ================================================
+Port    Layer      Description
+======  =========  ================================================
+d       Metal3     drain bus
+g       Metal1     gate loop
+s       Metal3     source bus, tied to the ring when guarded
+b       Substrate  body, bare cells only (label on the substrate)
+======  =========  ================================================
+
+The wiring is rated for a DC drain current of 0.2 mA per um of gate width.
+The driver's main pair is biased near 0.11 mA/um, and the rating leaves room
+for its rise at full drive. Each bus is sized for the device's rated current
+at 2 mA/um on each of its two metals, and is at least 0.8 um wide. An inner
+strip carries two fingers, which is 1.2 mA at a 3 um finger, the most that
+its Metal2 and Metal3 carry (0.6 mA each at 0.29 um) where it leaves the
+Activ. This sets the greatest finger width.
+
+A bare cell holds no tie. The kit's latch-up rule (Layout Rules, section 7.2,
+LU.b) needs a pSD tie within 20 um of every N+ Activ, so a bare cell is used
+only inside a larger ring, as in pa_core.
+
+-------------
+3 guard_ring
+-------------
+
+guard_ring is a closed tie ring on Activ, contacts and Metal1. A ptap ring is
+covered by pSD, and an ntap ring sits in an NWell ring. The cell's origin is
+the lower left corner of the clear opening. The parameters are listed in the
+table below.
+
+===========  ===============  ===================================
+Parameter    Range            Meaning
+===========  ===============  ===================================
+w, h         1u to 500u       clear opening inside the ring
+kind         ptap or ntap     tie type
+width        0.3u to 5u       ring width
+===========  ===============  ===================================
+
+The cell is named ``guard_ring_{kind}_w{w}_h{h}_width{width}`` and has one
+port, ``ring``, labelled on Metal1.
+
+signoff's LVS refuses an analog cell whose schematic holds no device, and a
+tie ring has none. A ring's LVS is therefore replaced by the project's own
+check (``ring_problems`` in diorite/cells/guard_ring.py, run by
+tests/test_guard_ring.py on every listed ring). It asks for one closed piece
+of Activ and of Metal1, contacts on all four sides, the implant over the
+whole ring and the port label on the ring's metal. The gap is listed in
+signoff/pending as a tool row.
+
+-------------
+4 pa_core
+-------------
+
+pa_core holds the driver's differential main pair, the auxiliary pair and the
+main replica in one row inside one ptap ring, mirrored about its centre.
+
+    aux_p   main_p   replica   main_n   aux_n
+
+Each device is one bare rf_nmos. The replica sits at the centre of the main
+array, so it shares the pair's centroid. The drains are joined per side on
+Metal3 and Metal4 above the row, on a bus rated for both devices of that side.
+Every source goes to one vss bus below the row, which lies over the ring's
+lower edge and is tied to it along its whole length.
+
+The sizes are read from design/pa_driver.toml by the layout generator and,
+through the parameter file that ``python3 -m diorite.design`` writes into
+build/design/, by schematics/pa_core.spice. The current sizes are a
+hand-filled starting point and are listed in the table below.
+
+==============  =========  ==========================================
+Device          Fingers    Width (w = 2 um, l = 0.13 um)
+==============  =========  ==========================================
+main, per side  40         80 um
+aux, per side   13         26 um (ratio 3.08, near the paper's 3:1)
+replica         8          16 um
+==============  =========  ==========================================
+
+The ports are given in the table below.
+
+===============  =========  =================================
+Port             Layer      Description
+===============  =========  =================================
+out_p, out_n     Metal3     drains of each side
+gate_main_p/n    Metal1     main pair gates
+gate_aux_p/n     Metal1     auxiliary pair gates
+replica_gate     Metal1     replica gate
+replica_drain    Metal3     replica drain
+vss              Metal3     sources, ring and substrate
+===============  =========  =================================
+
+-------------------------
+5 Measured layout figures
+-------------------------
+
+The figures below are signoff's area and total wiring capacitance (``rc``
+extraction by Magic), from ``signoff run signoff/primitives.toml`` and
+``signoff run signoff/pa_driver.toml`` on the layouts of this revision.
+
+=========================================  ==========  ============
+Cell                                       Area (um2)  Wiring (fF)
+=========================================  ==========  ============
+rf_nmos_w2u_l130n_nf40                     260.1       73.4
+rf_nmos_w2u_l130n_nf13                     55.0        25.2
+rf_nmos_w500n_l130n_nf1                    11.9        2.5
+rf_nmos_w3u_l260n_nf6                      40.9        14.3
+guard_ring_ptap_w10u_h5u_width600n         70.5        0.0
+guard_ring_ntap_w8u_h4u_width1u            67.9        1.8
+pa_core                                    852.0       211.1
+=========================================  ==========  ============
+
+In pa_core the wiring capacitance is 75.1 fF from each drain to vss, mostly
+the drain bus, and 3.9 fF from each main gate to its drain. The two sides
+extract to equal values.

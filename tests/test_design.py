@@ -1,0 +1,142 @@
+# ------------------------------------------------------------------------------
+# test_design.py    driver sizes and their SPICE parameters
+# ------------------------------------------------------------------------------
+
+import pytest
+
+from diorite import design
+from diorite.params import ParameterError
+
+CORE = {
+    "finger_width":    "2u",
+    "length":          "0.13u",
+    "main_fingers":    "40",
+    "aux_fingers":     "13",
+    "replica_fingers": "8",
+}
+
+
+def write(folder, text):
+    path = folder / "pa_driver.toml"
+    path.write_text(text)
+    return path
+
+
+def core_text(core, table="core"):
+    return "\n".join([f"[{table}]"] + [f'{key} = "{value}"' for key, value in core.items()]) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Committed design
+# ------------------------------------------------------------------------------
+
+def test_committed_design(root):
+    core = design.load(root / design.DESIGN)
+    assert core == design.Core(finger_width=2000, length=130, main_fingers=40, aux_fingers=13, replica_fingers=8)
+
+
+def test_main_to_auxiliary_ratio_is_three_to_one(root):
+    core = design.load(root / design.DESIGN)
+    main = core.main_fingers * core.finger_width
+    aux = core.aux_fingers * core.finger_width
+    assert abs(main - 3 * aux) <= 3 * core.finger_width
+
+
+def test_units_are_bare_devices(root):
+    core = design.load(root / design.DESIGN)
+    assert core.unit(core.main_fingers).name == "rf_nmos_w2u_l130n_nf40_bare"
+    assert core.unit(core.replica_fingers).name == "rf_nmos_w2u_l130n_nf8_bare"
+
+
+# ------------------------------------------------------------------------------
+# Limits and faults
+# ------------------------------------------------------------------------------
+
+def test_eight_replica_fingers_pass(tmp_path):
+    path = write(tmp_path, core_text({**CORE, "replica_fingers": "8"}))
+    assert design.load(path).replica_fingers == 8
+
+
+def test_seven_replica_fingers_fail(tmp_path):
+    path = write(tmp_path, core_text({**CORE, "replica_fingers": "7"}))
+    with pytest.raises(ParameterError, match=r"parameter replica_fingers\b"):
+        design.load(path)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("finger_width", "3010n"),
+    ("length",       "125n"),
+    ("main_fingers", "65"),
+    ("aux_fingers",  "0"),
+])
+def test_value_out_of_range_fails(tmp_path, key, value):
+    path = write(tmp_path, core_text({**CORE, key: value}))
+    with pytest.raises(ParameterError, match=rf"parameter {key}\b"):
+        design.load(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ParameterError, match="missing"):
+        design.load(tmp_path / "pa_driver.toml")
+
+
+def test_garbled_toml_fails(tmp_path):
+    path = write(tmp_path, '[core\nfinger_width = "2u\n')
+    with pytest.raises(ParameterError, match="pa_driver.toml"):
+        design.load(path)
+
+
+def test_file_of_binary_bytes_fails(tmp_path):
+    path = tmp_path / "pa_driver.toml"
+    path.write_bytes(b"\xff\xfe\x00\x01[core]\n")
+    with pytest.raises(ParameterError):
+        design.load(path)
+
+
+def test_missing_core_table_fails(tmp_path):
+    path = write(tmp_path, core_text(CORE, table="sizes"))
+    with pytest.raises(ParameterError, match=r"\[core\]"):
+        design.load(path)
+
+
+def test_core_that_is_not_a_table_fails(tmp_path):
+    path = write(tmp_path, "core = 3\n")
+    with pytest.raises(ParameterError):
+        design.load(path)
+
+
+@pytest.mark.parametrize("key", list(CORE))
+def test_missing_key_fails(tmp_path, key):
+    given = dict(CORE)
+    del given[key]
+    path = write(tmp_path, core_text(given))
+    with pytest.raises(ParameterError, match=rf"parameter {key}\b"):
+        design.load(path)
+
+
+def test_unknown_key_fails(tmp_path):
+    path = write(tmp_path, core_text({**CORE, "spare_fingers": "4"}))
+    with pytest.raises(ParameterError, match="spare_fingers"):
+        design.load(path)
+
+
+def test_count_written_as_a_number_fails(tmp_path):
+    path = write(tmp_path, core_text(CORE).replace('main_fingers = "40"', "main_fingers = 40"))
+    with pytest.raises(ParameterError, match=r"parameter main_fingers\b"):
+        design.load(path)
+
+
+# ------------------------------------------------------------------------------
+# SPICE parameters
+# ------------------------------------------------------------------------------
+
+def test_spice_parameters_match_case(root, case):
+    source = "tests/cases/driver_small.toml"
+    core = design.load(root / source)
+    assert design.spice_parameters(core, source) == case("driver_small.spice")
+
+
+def test_built_parameters_match_design(root, built):
+    core = design.load(root / "design" / "pa_driver.toml")
+    expected = design.spice_parameters(core, "design/pa_driver.toml")
+    assert built("build/design/pa_driver.spice").read_text() == expected

@@ -1,0 +1,230 @@
+# ------------------------------------------------------------------------------
+# test_params.py    parameter parsing, limits and names
+# ------------------------------------------------------------------------------
+
+import re
+
+import pytest
+
+from diorite import cells, params
+from diorite.cells import GuardRing, RfNmos
+from diorite.params import ParameterError
+
+NMOS = {"w": "2u", "l": "130n", "nf": "16", "guard": "1"}
+RING = {"w": "10u", "h": "5u", "kind": "ptap", "width": "600n"}
+BASE = {RfNmos: NMOS, GuardRing: RING}
+
+
+def refused(generator, given, parameter):
+    with pytest.raises(ParameterError) as caught:
+        generator.parse(given)
+    message = str(caught.value)
+    assert generator.KIND in message
+    assert re.search(rf"\bparameter {parameter}\b", message), message
+
+
+# ------------------------------------------------------------------------------
+# Limits
+# ------------------------------------------------------------------------------
+
+LIMITS = [
+    # generator  parameter  inside  value   past
+    (RfNmos,     "w",       "500n", 500,    "490n"),
+    (RfNmos,     "w",       "3u",   3000,   "3010n"),
+    (RfNmos,     "l",       "130n", 130,    "125n"),
+    (RfNmos,     "l",       "1u",   1000,   "1005n"),
+    (RfNmos,     "nf",      "1",    1,      "0"),
+    (RfNmos,     "nf",      "64",   64,     "65"),
+    (GuardRing,  "w",       "1u",   1000,   "995n"),
+    (GuardRing,  "h",       "1u",   1000,   "995n"),
+    (GuardRing,  "w",       "500u", 500000, "500005n"),
+    (GuardRing,  "h",       "500u", 500000, "500005n"),
+    (GuardRing,  "width",   "300n", 300,    "295n"),
+    (GuardRing,  "width",   "5u",   5000,   "5005n"),
+]
+
+
+@pytest.mark.parametrize("generator, parameter, inside, value, past", LIMITS)
+def test_limit_inside_passes(generator, parameter, inside, value, past):
+    device = generator.parse({**BASE[generator], parameter: inside})
+    assert getattr(device, parameter) == value
+
+
+@pytest.mark.parametrize("generator, parameter, inside, value, past", LIMITS)
+def test_limit_past_fails(generator, parameter, inside, value, past):
+    refused(generator, {**BASE[generator], parameter: past}, parameter)
+
+
+# ------------------------------------------------------------------------------
+# Garbled values
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("generator, parameter, value", [
+    (RfNmos,    "w",     "2.005u"),
+    (RfNmos,    "w",     "2005n"),
+    (RfNmos,    "l",     "0.1301u"),
+    (RfNmos,    "l",     "132n"),
+    (GuardRing, "width", "602n"),
+])
+def test_off_grid_fails(generator, parameter, value):
+    refused(generator, {**BASE[generator], parameter: value}, parameter)
+
+
+@pytest.mark.parametrize("generator, parameter, value", [
+    (RfNmos,    "w",     "2x"),
+    (RfNmos,    "w",     "abc"),
+    (RfNmos,    "w",     ""),
+    (RfNmos,    "w",     "-2u"),
+    (RfNmos,    "w",     "2 u"),
+    (RfNmos,    "w",     "2uu"),
+    (RfNmos,    "w",     "2U"),
+    (RfNmos,    "l",     "1e999999u"),
+    (RfNmos,    "nf",    "1.5"),
+    (RfNmos,    "nf",    "16.0"),
+    (RfNmos,    "nf",    "-1"),
+    (RfNmos,    "nf",    ""),
+    (RfNmos,    "guard", "2"),
+    (RfNmos,    "guard", "yes"),
+    (GuardRing, "kind",  "nwell"),
+    (GuardRing, "h",     "5um"),
+])
+def test_garbled_value_fails(generator, parameter, value):
+    refused(generator, {**BASE[generator], parameter: value}, parameter)
+
+
+@pytest.mark.parametrize("generator, parameter, value", [
+    (RfNmos,    "w",     2000),
+    (RfNmos,    "nf",    16),
+    (RfNmos,    "guard", True),
+    (GuardRing, "width", 0.6),
+])
+def test_value_that_is_not_a_string_fails(generator, parameter, value):
+    refused(generator, {**BASE[generator], parameter: value}, parameter)
+
+
+@pytest.mark.parametrize("generator, parameter", [
+    (generator, parameter) for generator, given in BASE.items() for parameter in given])
+def test_missing_parameter_fails(generator, parameter):
+    given = dict(BASE[generator])
+    del given[parameter]
+    refused(generator, given, parameter)
+
+
+@pytest.mark.parametrize("generator", [RfNmos, GuardRing])
+def test_unknown_parameter_fails(generator):
+    refused(generator, {**BASE[generator], "colour": "1"}, "colour")
+
+
+# ------------------------------------------------------------------------------
+# Names
+# ------------------------------------------------------------------------------
+
+def test_example_name():
+    assert RfNmos.parse(NMOS).name == "rf_nmos_w2u_l130n_nf16"
+    assert RfNmos.from_name("rf_nmos_w2u_l130n_nf16") == RfNmos(w=2000, l=130, nf=16, guard=True)
+
+
+@pytest.mark.parametrize("generator, given, name", [
+    (RfNmos,    {"w": "2u",    "l": "0.13u", "nf": "16", "guard": "1"},  "rf_nmos_w2u_l130n_nf16"),
+    (RfNmos,    {"w": "2u",    "l": "0.13u", "nf": "16", "guard": "0"},  "rf_nmos_w2u_l130n_nf16_bare"),
+    (RfNmos,    {"w": "500n",  "l": "130n",  "nf": "1",  "guard": "1"},  "rf_nmos_w500n_l130n_nf1"),
+    (RfNmos,    {"w": "2.51u", "l": "155n",  "nf": "7",  "guard": "0"},  "rf_nmos_w2510n_l155n_nf7_bare"),
+    (RfNmos,    {"w": "3u",    "l": "1u",    "nf": "64", "guard": "0"},  "rf_nmos_w3u_l1u_nf64_bare"),
+    (GuardRing, {"w": "10u",   "h": "5u",    "kind": "ptap", "width": "0.6u"}, "guard_ring_ptap_w10u_h5u_width600n"),
+    (GuardRing, {"w": "1u",    "h": "500u",  "kind": "ntap", "width": "5u"},   "guard_ring_ntap_w1u_h500u_width5u"),
+    (GuardRing, {"w": "12.345u", "h": "4u",  "kind": "ntap", "width": "300n"}, "guard_ring_ntap_w12345n_h4u_width300n"),
+])
+def test_name_round_trip(generator, given, name):
+    device = generator.parse(given)
+    assert device.name == name
+    assert generator.from_name(name) == device
+    assert cells.from_name(name) == device
+
+
+@pytest.mark.parametrize("name", [
+    "nokit_nmos_w2u",
+    "rf_nmos_w2u_l130n",
+    "rf_nmos_w2u_l130n_nf16_guarded",
+    "rf_nmos_w2.5u_l130n_nf16",
+    "rf_nmos_w2u_l130n_nf",
+    "RF_NMOS_w2u_l130n_nf16",
+])
+def test_name_that_is_not_an_rf_nmos_fails(name):
+    with pytest.raises(ParameterError):
+        RfNmos.from_name(name)
+
+
+@pytest.mark.parametrize("name", [
+    "nokit_nmos_w2u",
+    "guard_ring_pwell_w10u_h5u_width600n",
+    "guard_ring_ptap_w10u_h5u",
+    "guard_ring_ptap_w10u_h5u_width0.6u",
+])
+def test_name_that_is_not_a_guard_ring_fails(name):
+    with pytest.raises(ParameterError):
+        GuardRing.from_name(name)
+
+
+@pytest.mark.parametrize("name, parameter", [
+    ("rf_nmos_w2u_l130n_nf65",             "nf"),
+    ("rf_nmos_w4u_l130n_nf16",             "w"),
+    ("rf_nmos_w2u_l125n_nf16_bare",        "l"),
+    ("guard_ring_ptap_w10u_h5u_width6u",   "width"),
+])
+def test_name_out_of_range_fails(name, parameter):
+    with pytest.raises(ParameterError, match=rf"\bparameter {parameter}\b"):
+        cells.from_name(name)
+
+
+# A cell listed under another spelling of its sizes would be drawn and
+# netlisted under its own name, so the file and the cell would disagree.
+@pytest.mark.parametrize("name", [
+    "rf_nmos_w2000n_l130n_nf16",
+    "rf_nmos_w2u_l130n_nf016",
+    "guard_ring_ptap_w10000n_h5u_width600n",
+])
+def test_name_in_another_spelling_is_not_renamed(name):
+    try:
+        device = cells.from_name(name)
+    except ParameterError:
+        return
+    assert device.name == name
+
+
+# ------------------------------------------------------------------------------
+# Length text
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("nm, text", [
+    (130,    "130n"),
+    (600,    "600n"),
+    (1000,   "1u"),
+    (2000,   "2u"),
+    (2510,   "2510n"),
+    (80000,  "80u"),
+    (100000, "100u"),
+    (500000, "500u"),
+])
+def test_name_length(nm, text):
+    assert params.name_length(nm) == text
+
+
+@pytest.mark.parametrize("nm, text", [
+    (5,      "0.005u"),
+    (130,    "0.13u"),
+    (500,    "0.5u"),
+    (1005,   "1.005u"),
+    (2000,   "2u"),
+    (2510,   "2.51u"),
+    (32000,  "32u"),
+    (80000,  "80u"),
+    (100000, "100u"),
+])
+def test_spice_length(nm, text):
+    assert params.spice_length(nm) == text
+
+
+@pytest.mark.parametrize("nm", [5, 130, 1005, 2510, 80000, 100000])
+def test_length_text_parses_back(nm):
+    for text in (params.name_length(nm), params.spice_length(nm)):
+        assert params.length("test", "x", text, 0, 10**6) == nm

@@ -1,0 +1,72 @@
+<!-- ------------------------------------------------------------------------------
+README.md    diorite-cells: SG13G2 RF layout primitives
+------------------------------------------------------------------------------- -->
+
+# diorite-cells
+
+diorite-cells is a library of Python layout primitives for IHP SG13G2 1.2 V RF
+blocks. Each primitive is a generator that takes string parameters in the
+kit's PCell form and returns a layout cell together with a SPICE subcircuit
+written from the parameters alone. The library is proved on a 2.4 GHz
+dual-mode PA driver, whose core (the main pair, the auxiliary pair and the main
+replica in one guard ring) is drawn here from the sizes in
+design/pa_driver.toml.
+
+## 1 Commands
+
+Two commands are used. Both put the project's venv first on PATH.
+
+| Command     | What it does                                                                  |
+|-------------|-------------------------------------------------------------------------------|
+| `make`      | builds every layout and netlist from source and runs `signoff run` on each configuration |
+| `make test` | builds, runs the unit tests, then runs the same sign-off                      |
+
+The venv is made by .ci/run, or by hand:
+
+    python3.11 -m venv .venv
+    .venv/bin/pip install numpy scipy sympy scikit-rf matplotlib pytest klayout
+
+Every package named for the project was served by PyPI, so no substitute is
+used.
+
+## 2 Sign-off
+
+The project needs the command `signoff`, which is installed on the machine
+and is the project's sign-off. It runs the kit's DRC, LVS with device sizes and
+parasitic extraction on what `make` has just built, and holds the figures to
+the locked specification. The configurations are signoff/primitives.toml and
+signoff/pa_driver.toml, and each includes its locked limits file.
+
+Only a run whose last line is SIGNOFF PASS is signed off. A last line of
+SIGNOFF OPEN means that everything that failed stands in signoff/pending, the
+one list of what is unmet or not built yet. CI prints that list at the end of
+every run, and no release is cut while it holds a row.
+
+## 3 Tools
+
+The machine provides the tools below, and CI uses them where they lie.
+
+| Tool      | Use                                                           |
+|-----------|---------------------------------------------------------------|
+| signoff   | DRC, LVS, extraction and specification rows                   |
+| klayout   | runs the generators, with the kit's SG13_dev PCells           |
+| magic, netgen, ngspice | called by signoff                                |
+| Python 3.11 | venv for the unit tests and post scripts                    |
+
+The kit is IHP SG13G2 under $PDK_ROOT (default /opt/pdk). KLAYOUT_PATH is set
+by the Makefile to the kit's KLayout folder, so that `klayout -zz` loads the
+SG13_dev library. No Debian package is needed beyond what the machine holds.
+
+## 4 Layout
+
+| Folder      | Contents                                                  |
+|-------------|-----------------------------------------------------------|
+| diorite/    | package: pdk, params, cells, blocks, design, build        |
+| design/     | driver sizes (a hand-filled starting point for now)       |
+| schematics/ | SPICE schematics of the blocks, written apart from layout |
+| signoff/    | configurations, locked limits, pending list               |
+| doc/        | primitives datasheet, design review                       |
+| tests/      | pytest; own inputs in tests/cases/                        |
+
+The primitives and the core are described in doc/primitives.rst, and the design
+review with the cover of each finding in doc/design_review.rst.
