@@ -133,7 +133,7 @@ class RfNmos:
             raise RuntimeError(f"{self.name}: the {pdk.LIBRARY} library is not loaded (run under klayout -zz with KLAYOUT_PATH)")
         canvas.place(core, 0, 0)
 
-        strips, fingers, active = self._core_shapes(layout, core)
+        strips, fingers = self._core_shapes(layout, core)
         w = self.w
         bus = self.bus_width
 
@@ -178,8 +178,7 @@ class RfNmos:
         # guard ring and source tie
         if self.guard:
             clearance = METAL1_GAP
-            ring_top_of_bottom = min(loop_bottom - clearance, source_bottom + RING_WIDTH)
-            ring_bottom_inner = ring_top_of_bottom
+            ring_bottom_inner = min(loop_bottom - clearance, source_bottom + RING_WIDTH)
             ring_top_inner = max(loop_top + clearance, drain_top)
             ring_left_inner = outer_left - clearance
             ring_right_inner = outer_right + clearance
@@ -206,7 +205,7 @@ class RfNmos:
         return cell
 
     def _core_shapes(self, layout, core):
-        """Strip centres, finger edges and the Activ box of the PCell."""
+        """Strip centres and finger edges of the PCell, whose Activ must span 0 to w."""
         import klayout.db as db
 
         def boxes(name):
@@ -222,4 +221,4 @@ class RfNmos:
             raise RuntimeError(f"{self.name}: the PCell drew {len(strips)} strips and {len(fingers)} fingers")
         if active.bottom != 0 or active.top != self.w:
             raise RuntimeError(f"{self.name}: the PCell's Activ spans {active.bottom} to {active.top} nm")
-        return strips, fingers, active
+        return strips, fingers
