@@ -22,7 +22,7 @@ define timed
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all build test unit signoff clean $(CONFIGS)
+.PHONY: all build test unit signoff sizing characterise stability clean $(CONFIGS)
 
 all: signoff
 
@@ -38,6 +38,27 @@ build/design/pa_driver.spice: design/pa_driver.toml diorite/design.py
 build/stamp: $(SOURCES)
 	$(call timed,build,klayout -zz -r diorite/build.py -rd root=. -rd cells="$(CELLS)")
 	@touch $@
+
+# ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+# Both files are committed, and the unit tests hold them equal to a fresh run,
+# so neither is remade by the build.
+
+sizing:
+	$(PYTHON) -m diorite.characterise design/device.toml
+	$(PYTHON) -m diorite.sizing design/pa_driver.toml
+
+# ------------------------------------------------------------------------------
+# Long benches for the datasheet, outside CI
+# ------------------------------------------------------------------------------
+
+characterise: build
+	signoff sim signoff/pa_driver.toml large --at long_form=1
+	signoff sim signoff/pa_driver.toml sparam
+
+stability: build
+	$(PYTHON) -m diorite.study.stability
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

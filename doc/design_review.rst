@@ -59,9 +59,11 @@ and the cover lands with it.
        fault entry stays, and if it is not caught it is listed as a miss with
        this analysis. The design is never weakened to catch it. A second
        entry with the same patch must fail iq_hp.
-     - Faults halved_main_fingers and halved_main_iq in the pa_driver
-       sign-off, with the large-signal and iq benches (not built yet).
-       Schematic run of the patched driver at three corners (not run yet).
+     - Fault halved_main_fingers in the pa_driver sign-off, which is not
+       caught and stands in signoff/pending as a listed miss, and fault
+       halved_main_gain, which fails gain_hp on the same patch. The schematic
+       runs of the patched driver at three corners are in doc/driver.rst,
+       section 7. halved_main_iq comes with the iq bench (not built yet).
    * - 2
      - Output network loss left out of the load line
      - At ss (1.14 V, 85 C) with 250 ohm differential and 8 mA per side, the
@@ -76,10 +78,10 @@ and the cover lands with it.
        200 ohm differential at 9 mA per side gives about 6.5 dBm saturated
        and 17 to 19 % PAE at ss. The quiescent drain sits one tank drop
        below the supply.
-     - Rows op1db_hp and pae_hp after extraction, with the large-signal bench
-       (not built yet). Unit test of the sizing against a hand calculation
-       of the load line and balun efficiency, with the sizing code (not
-       built yet). The sizes in this landing are set by hand.
+     - Rows op1db_hp and pae_hp after extraction at tt, ss and ff.
+       tests/test_sizing.py holds the balun efficiency (0.8122), the loaded
+       primary and the load line at 200 ohm (9.04 mA, 0.753 V, 6.635 dBm at
+       ss) to a hand calculation.
    * - 3
      - One-finger replica uses the whole quiescent-current budget
      - One 2 um replica finger at 200 uA against two 40-finger halves, with
@@ -115,8 +117,9 @@ and the cover lands with it.
        Rfeed x (Ccouple + Cgg) to 9 ns.
      - Row settle and unit tests of the settling measurement (a zero-step
        node, a node that never settles, unequal times in both orders), with
-       the settle bench (not built yet). The 9 ns bound comes with the
-       sizing code (not built yet). Finding 10 changes the on-value.
+       the settle bench (not built yet). The sizing refuses a feed time
+       constant over 9 ns (tests/test_sizing.py, a case just past the bound),
+       and the sized value is 0.39 ns. Finding 10 changes the on-value.
    * - 5
      - Stability factor blind to the common mode
      - The balun primary and the differential drive carry no common-mode
@@ -127,9 +130,12 @@ and the cover lands with it.
      - The small-signal bench also measures the four-port at the driver
        pins, converts it to mixed mode and reports the lower of the
        two-port and common-mode mu. A transient common-mode kick must decay.
-     - Rows mu_lp and mu_hp, and a unit test of the mu calculation against a
-       hand-calculated two-port, with the small-signal bench (not built
-       yet).
+     - Rows mu_lp and mu_hp after extraction at tt, ss and ff, from
+       benches/sparam.sp. tests/test_measure_sparam.py holds mu to two
+       hand-calculated two-ports and the mixed-mode conversion to a
+       four-port built from known blocks. The large-signal bench kicks the
+       common mode of the drains and gates before its sweep and gives no
+       figure if the kick has not decayed.
    * - 6
      - Off mode leaves the reference source driving an open node
      - An ideal 50 uA source into the opened branch drove the iref pin to
@@ -155,9 +161,10 @@ and the cover lands with it.
        voltage of any lv device over a sweep to 3 dB past input compression,
        and the datasheet states the rating. The choice is revisited once
        the extracted margins are known.
-     - Stretch row vstress (2.0 V) at every corner, with the large-signal
-       bench (not built yet). A stretch row gates nothing, so the stress is
-       reported but not prevented.
+     - Stretch row vstress (2.0 V) at every corner, from the large-signal
+       bench. It is missed at every corner (doc/driver.rst, section 6). A
+       stretch row gates nothing, so the stress is reported but not
+       prevented.
    * - 8
      - Pre-layout check cannot honour the pending list
      - ``signoff sim`` exits non-zero whenever a row is unmet and never reads
@@ -185,8 +192,8 @@ and the cover lands with it.
        CI, one cell rebuilt for each fault, and a 50-minute target on
        2 cores.
      - The measured CI time, with the time of each stage, is given in the
-       closing note of every landing. No fault is planted in this landing,
-       and the fault share of the budget is not yet measured.
+       closing note of every landing. The two driver faults each rebuild
+       pa_core alone and re-run one bench at three corners.
 
 ------------------------
 3 Second reading
@@ -242,20 +249,172 @@ for the plan as written. They are listed in the table below.
      - The controller's Icarus unit tests and the settle row, with the mode
        controller and the settle bench (not built yet).
 
+-----------------------------
+4 Centre-tapped primary
+-----------------------------
+
+The plan's output network was changed so that the balun's centre-tapped
+primary is the drain tank, and the change was examined in the same way by a
+reviewer with no part in it. Its two findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 32 7 24 19
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - A centre-tapped primary modelled half by half beats the stated Q and
+       k
+     - With L1 = 6.6 nH and the halves coupled at 1, each half is 1.65 nH,
+       and a loss of 2 pi f0 Lh / q_ind per half gives 2.07 ohm where the
+       stated Q needs 4.15 ohm. The primary's Q becomes 24 and the balun
+       passes 0.863 instead of 0.812 (0.26 dB optimistic at ss). Coupling
+       each half to the secondary at k_balun gives an effective k of 0.92.
+       With k_ab below 2 k^2 - 1 that model's inductance matrix is not
+       positive definite, and ngspice 45 only warns.
+     - medium
+     - The balun is defined by whole-winding values, its loss is split
+       equally between the halves, and each half couples to the secondary
+       at k_balun sqrt((1 + k_ab) / 2).
+     - benches/lib/balun.lib. tests/test_bench_models.py runs the balun
+       alone at its optimum for k_ab of 0.3, 0.5 and 0.9 and holds it to
+       0.812 +/- 0.005 of the hand formula. A case that couples each half at
+       k_balun with k_ab = 0.2 makes ngspice print that the system is not
+       positive definite, and the benches' log check fails it. The
+       whole-winding model stays positive definite for every k_ab between
+       -1 and 1.
+   * - 13
+     - Tuning the primary's own inductance to f0 detunes the drains
+     - At the balun's optimum the primary branch has a Q of 1.24 and looks
+       like 1.65 L1 in parallel. The drains need 0.405 pF differential at
+       6.6 nH, but tuning 6.6 nH alone gives 0.666 pF, and the drains see
+       159 ohm at -39 degrees instead of 204 ohm. At ss that cost 1.6 dB of
+       gain and 3 points of drain efficiency.
+     - low
+     - The sizing takes the tank capacitance from the loaded inductance
+       (1.647 L1), less the device, wiring and neutralising capacitance and
+       the admittance of the unneutralised part of Cgd through gm.
+     - tests/test_bench_models.py: the output network alone puts 200 ohm
+       +/- 1 % on the drains, and the drains of the sized driver at tt see an
+       impedance within 5 degrees of real (-0.45 degrees in the run of this
+       landing).
+
+---------------------------------
+5 Stability elements of the core
+---------------------------------
+
+The benches first showed the driver potentially unstable (section 5 of
+doc/driver.rst), and the plan was changed. Two cross-coupled capacitors per
+pair neutralise 0.8 of Cgd, the gate feed resistors load the gates, series
+resistors of 50 ohm (main) and 150 ohm (auxiliary) sit between each gate node
+and its device gate, the balun halves are stated to couple at 0.5, and the
+bias stand-in was given its values. The
+change was examined by a reviewer with no part in it, who was given only the
+requirements, the plan and the change, and who worked cases with ngspice on
+the kit's models (ideal passives scaled by their corner spread, no
+extraction). The five faults that the reviewer showed are listed in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 32 7 24 19
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - Common-mode oscillation with a few tenths of a nH in the centre-tap
+       feed
+     - Both drains' common-mode current flows through the tap's feed, which
+       adds twice its inductance to each drain's common-mode inductance.
+       With 50 ohm series gate resistors the common-mode mu at ff fell to
+       1.001 with 0.1 nH and 0.882 with 1 nH. With 1 nH a kick at -25 dBm
+       grew into a sustained oscillation near 4.3 GHz at every corner, and
+       the driver oscillated from start-up at ff.
+     - high
+     - Series gate resistors of 100 ohm (main) and 300 ohm (auxiliary). The
+       benches put 1 nH at the same Q in each balun's centre-tap feed.
+     - Rows mu_lp and mu_hp with the 1 nH feed in every bench, and the
+       common-mode kick of the large-signal bench. With the 50 ohm
+       resistors and k_ab = 0.5 put back, the kick at ff grew from 1.27 V to
+       1.77 V of change a period and the bench gave no figure, and
+       ``make stability`` gives a common-mode mu of 0.833 at 4.2 GHz there.
+       With the fix the kick died away to under 2 uV a period at every
+       corner after extraction, and 2 nH in each tap kept the common-mode mu
+       at 1.168 or more (doc/driver.rst, section 5).
+   * - 15
+     - Common-mode mu below 1 for balun half couplings that the change
+       allows
+     - The whole-winding model stays positive definite for any k_ab, so
+       2 k^2 - 1 bounds nothing. With 50 ohm series resistors and k_ab = 0.3
+       on both baluns, the common-mode mu was 0.925, 0.972 and 0.891 at tt,
+       ss and ff. The output winding dominates.
+     - medium
+     - The same series resistors. The benches model k_ab at 0.3, the low end
+       of its range, where the common mode is least damped.
+     - Rows mu_lp and mu_hp with k_ab = 0.3 in every bench. The common-mode
+       mu was at least 1.30 at every corner before layout and after
+       extraction, and 1.299 with k_ab = 0.9 (``make stability``).
+   * - 16
+     - Neutralising capacitors on the gate node instead of the device gate
+     - If the neutralising capacitors land ahead of the series gate
+       resistors, the common-mode mu was 0.772, 0.829 and 0.737 at tt, ss
+       and ff.
+     - medium
+     - They land on the device gates, behind the series resistors, and
+       benches/lib/driver.lib says so. The 100 ohm resistors also bring the
+       other landing back above 1.
+     - The gate network stand-in. The top cell must keep this landing when
+       it draws them (unbuilt:cell:pa_driver).
+   * - 17
+     - The bias stand-in settles in 4.6 us and could not be built
+     - The stand-in's 1 kohm and 1 nF took the rail and gates to 1 % in
+       4.62 us at ss, against 50 ns. 1 nF of MIM capacitor is about
+       0.67 mm2. The same report noted that a replica current drawn from an
+       ideal source would leave it out of the PAE.
+     - medium
+     - The filter is 1 kohm and 5 pF, which gave the same mu in the
+       reviewer's runs. The replica current is drawn from vdd in every
+       bench, so the PAE counts it.
+     - benches/lib/driver.lib. The bias network itself and the settle row
+       come later (unbuilt:cell:pa_bias, unbuilt:bench:settle).
+   * - 18
+     - The change's large-signal figures do not reproduce
+     - The change quoted an output P1dB near 8 dBm and 40 % PAE at +2 dBm
+       at ss. The reviewer's sweep gave 7.12 dBm, 35.3 % peak PAE from vdd
+       alone and 32.3 % with the replica current.
+     - low
+     - Only the benches' figures are quoted, each with its run
+       (doc/driver.rst, section 6).
+     - The large-signal bench after extraction.
+
+The reviewer also ran cases that showed no fault. The neutralisation ratio
+over the capacitor corners (0.72 to 0.91, and 1.25 times nominal), the
+neutralising capacitors removed, 75 fF of drain wiring, 0.5 nH in the input
+tap, the corner crossings, start-up with the quiescent current from 1 to
+12 mA, and stepped drive with kicks at every corner all held mu above 1 or
+let every kick decay. The reviewer's runs used ideal passives and no
+extraction.
+
 -------------------------
-4 Cover in this landing
+6 Cover in this landing
 -------------------------
 
-This landing contains the project skeleton, the PDK layer, the rf_nmos and
-guard_ring generators and the pa_core block. Its sizes in
-design/pa_driver.toml are set by hand as a starting point. CI runs
-``signoff run`` on the primitives and pa_driver configurations, which hold
-DRC, LVS with device sizes and extraction. Of the cover named above, only the
-LVS of pa_core and the replica centroid test (finding 3) and the measured CI
-time (finding 9) run now. No
-bench, fault, sizing code, bias network, mode controller, datasheet generator
-or hand-over view is built yet. Each of these stands in signoff/pending under
-its unbuilt row, and the cover of its findings lands with it.
+This landing adds the sizing code, the bench-side models, the small-signal
+and large-signal benches with their post scripts, and the faults
+halved_main_fingers and halved_main_gain. CI runs them after extraction at
+tt, ss and ff. The bias network, the mode controller, the top cell with its
+coupling and feed devices, the datasheet generator and the hand-over views
+are not built yet. Each stands in signoff/pending under its unbuilt row, and
+the cover of its findings lands with it.
 
 Later work that changes the architecture is examined in the same way, and its
 findings are added to these tables.

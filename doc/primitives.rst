@@ -122,16 +122,23 @@ lower edge and is tied to it along its whole length.
 
 The sizes are read from design/pa_driver.toml by the layout generator and,
 through the parameter file that ``python3 -m diorite.design`` writes into
-build/design/, by schematics/pa_core.spice. The current sizes are a
-hand-filled starting point and are listed in the table below.
+build/design/, by schematics/pa_core.spice. The sizing code writes that file
+(doc/driver.rst, section 2), and the current sizes are listed in the table
+below.
 
 ==============  =========  ==========================================
 Device          Fingers    Width (w = 2 um, l = 0.13 um)
 ==============  =========  ==========================================
-main, per side  40         80 um
-aux, per side   13         26 um (ratio 3.08, near the paper's 3:1)
+main, per side  42         84 um
+aux, per side   14         28 um (the paper's 3:1)
 replica         8          16 um
 ==============  =========  ==========================================
+
+Where a unit's drain bus is narrower than the widest, its source strips can
+end on Metal2 just above the ring tie, closer than Mn.e allows. A Metal2
+plate then joins those strip ends to the tie. The committed sizes leave no
+such gap, and the main pair halved to 21 fingers (the fault
+halved_main_fingers) draws one under each auxiliary device.
 
 The ports are given in the table below.
 
@@ -151,8 +158,9 @@ vss              Metal3     sources, ring and substrate
 -------------------------
 
 The figures below are signoff's area and total wiring capacitance (``rc``
-extraction by Magic), from ``signoff run signoff/primitives.toml`` and
-``signoff run signoff/pa_driver.toml`` on the layouts of this revision.
+extraction by Magic). The primitives' figures come from ``signoff run
+signoff/primitives.toml`` at commit 7fb93c3, and those of pa_core from
+``signoff run signoff/pa_driver.toml`` on the 42 + 14 finger core.
 
 =========================================  ==========  ============
 Cell                                       Area (um2)  Wiring (fF)
@@ -163,9 +171,10 @@ rf_nmos_w500n_l130n_nf1                    11.9        2.5
 rf_nmos_w3u_l260n_nf6                      40.9        14.3
 guard_ring_ptap_w10u_h5u_width600n         70.5        0.0
 guard_ring_ntap_w8u_h4u_width1u            67.9        1.8
-pa_core                                    852.0       211.1
+pa_core                                    925.9       221.9
 =========================================  ==========  ============
 
-In pa_core the wiring capacitance is 75.1 fF from each drain to vss, mostly
-the drain bus, and 3.9 fF from each main gate to its drain. The two sides
-extract to equal values.
+In pa_core the wiring capacitance is 79.3 fF from each drain to vss, mostly
+the drain bus, 4.1 fF from each main gate and 1.4 fF from each auxiliary gate
+to its drain, summed by ``python3 -m diorite.wiring``. The two sides extract
+to equal values.

@@ -32,7 +32,7 @@ def core_text(core, table="core"):
 
 def test_committed_design(root):
     core = design.load(root / design.DESIGN)
-    assert core == design.Core(finger_width=2000, length=130, main_fingers=40, aux_fingers=13, replica_fingers=8)
+    assert core == design.Core(finger_width=2000, length=130, main_fingers=51, aux_fingers=17, replica_fingers=8)
 
 
 def test_main_to_auxiliary_ratio_is_three_to_one(root):
@@ -44,7 +44,7 @@ def test_main_to_auxiliary_ratio_is_three_to_one(root):
 
 def test_units_are_bare_devices(root):
     core = design.load(root / design.DESIGN)
-    assert core.unit(core.main_fingers).name == "rf_nmos_w2u_l130n_nf40_bare"
+    assert core.unit(core.main_fingers).name == "rf_nmos_w2u_l130n_nf51_bare"
     assert core.unit(core.replica_fingers).name == "rf_nmos_w2u_l130n_nf8_bare"
 
 
@@ -138,5 +138,6 @@ def test_spice_parameters_match_case(root, case):
 
 def test_built_parameters_match_design(root, built):
     core = design.load(root / "design" / "pa_driver.toml")
-    expected = design.spice_parameters(core, "design/pa_driver.toml")
+    values = design.load_values(root / "design" / "pa_driver.toml")
+    expected = design.spice_parameters(core, "design/pa_driver.toml", values)
     assert built("build/design/pa_driver.spice").read_text() == expected

@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from diorite import pdk
+from diorite import design, pdk
 from diorite.blocks.pa_core import UNIT_GAP
 from diorite.cells.guard_ring import GuardRing
 
@@ -91,15 +91,22 @@ def test_gates_are_mirror_symmetric():
 # Devices
 # ------------------------------------------------------------------------------
 
+def sizes():
+    return design.load(ROOT / design.DESIGN)
+
+
 def test_gate_area_matches_design():
     layout, cell = core()
-    expected = 2 * (40 + 13) * 2000 * 130 + 8 * 2000 * 130
-    assert gates(layout, cell).area() == expected
+    given = sizes()
+    fingers = 2 * (given.main_fingers + given.aux_fingers) + given.replica_fingers
+    assert gates(layout, cell).area() == fingers * given.finger_width * given.length
 
 
 def test_gate_groups_follow_the_row():
     layout, cell = core()
-    assert [len(group) for group in gate_groups(layout, cell)] == [13, 40, 8, 40, 13]
+    given = sizes()
+    row = [given.aux_fingers, given.main_fingers, given.replica_fingers, given.main_fingers, given.aux_fingers]
+    assert [len(group) for group in gate_groups(layout, cell)] == row
 
 
 def test_replica_shares_main_centroid():

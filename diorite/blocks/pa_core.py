@@ -80,10 +80,14 @@ class PaCore:
         loop_bottom = -rf_nmos.BAR_OFFSET - rf_nmos.BAR_HEIGHT
         if ring_high > loop_bottom - RING_CLEARANCE:
             raise ValueError(f"{self.name}: the vss bus ({vss_bus} nm) is too narrow to cover the ring's lower edge")
+        # A unit with a narrower bus than the widest ends its source strips a
+        # little above the ring tie on Metal2, closer than Mn.e allows, so a
+        # Metal2 plate joins those strip ends to the tie.
         for instance, width in unit_buses.items():
             strip_end = -gap - width
             if ring_high < strip_end < ring_high + rf_nmos.BUS_GAP:
-                raise ValueError(f"{self.name}: the source strips of {instance} end too close to the ring tie")
+                start, end, _ = spans[instance]
+                canvas.box("Metal2", start, ring_high, end, strip_end + rf_nmos.BUS_GAP)
         canvas.box("Metal2", left, ring_low, right, ring_high)
         canvas.vias("Via1", left, ring_low, right, ring_high)
         canvas.vias("Via2", left, ring_low, right, ring_high)

@@ -1,0 +1,65 @@
+# ------------------------------------------------------------------------------
+# wiring.py    wiring capacitance by net pair of an extraction
+# ------------------------------------------------------------------------------
+"""Sums the capacitors of an extracted netlist by the pair of nets they join.
+
+    python3 -m diorite.wiring build/signoff/pa_driver/netlists/pa_core.spice
+
+Magic names the pieces of a net NET__SUFFIX, so every piece counts towards
+its net. The sizing takes the drain's total from here.
+"""
+
+import collections
+import re
+import sys
+from pathlib import Path
+
+_PIECE = re.compile(r"__.*$")
+_SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+_VALUE = re.compile(r"^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fpnum]?)$", re.IGNORECASE)
+
+
+class WiringError(ValueError):
+    pass
+
+
+def net(name):
+    return _PIECE.sub("", name)
+
+
+def capacitances(text):
+    """{(net, net): farads}, each pair sorted by name; a capacitor within one net is left out."""
+    pairs = collections.defaultdict(float)
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line[:1].upper() == "C":
+            continue
+        fields = line.split()
+        if len(fields) < 4:
+            raise WiringError(f"line {number}: {line.strip()!r} is not a capacitor")
+        match = _VALUE.match(fields[3])
+        if not match:
+            raise WiringError(f"line {number}: {fields[3]!r} is not a capacitance")
+        first, second = net(fields[1]), net(fields[2])
+        if first != second:
+            pairs[tuple(sorted((first, second)))] += float(match[1]) * _SCALE[match[2].lower()]
+    return dict(pairs)
+
+
+def total(pairs, name):
+    """All capacitance from a net to every other net."""
+    return sum(value for pair, value in pairs.items() if name in pair)
+
+
+def main(arguments):
+    if len(arguments) != 1:
+        raise SystemExit("usage: python3 -m diorite.wiring EXTRACTED.spice")
+    try:
+        pairs = capacitances(Path(arguments[0]).read_text())
+    except (FileNotFoundError, WiringError) as error:
+        raise SystemExit(f"wiring: {error}") from None
+    for (first, second), value in sorted(pairs.items(), key=lambda item: -item[1]):
+        print(f"{first:<16} {second:<16} {value * 1e15:9.2f} fF")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

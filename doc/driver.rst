@@ -1,0 +1,303 @@
+.. ----------------------------------------------------------------------------
+.. driver.rst    datasheet of the PA driver's RF design
+.. ----------------------------------------------------------------------------
+
+==============================
+PA driver RF design datasheet
+==============================
+
+----------
+1 Design
+----------
+
+The driver is a differential common-source stage for 2.4 GHz. A class-A main
+pair and an auxiliary pair a third of its width share the drains, and each
+pair is driven from the input through its own coupling capacitors. The main
+gates sit on a rail set by a replica of the main unit, and the auxiliary gates
+on a rail 0.3 V lower, near threshold, so the auxiliary pair conducts only
+near the peaks of a large drive and adds current where the main pair
+compresses. In low-power mode the auxiliary rail is at vss and the pair is
+off.
+
+The drains are fed from vdd through the centre tap of the output balun's
+primary, which is also the drain tank. The balun and the input balun are
+bench-side lumped models with the winding quality q_ind and coupling k_balun
+of the specification's corners, so every power figure is taken at the 50 ohm
+load. Two cross-coupled capacitors per pair neutralise four fifths of the
+gate-drain capacitance. The gate feed resistors load the gates, which sets the
+gain, and series resistors between each gate node and its device gate damp
+the common mode, so the stage stays stable into any passive termination from
+0.1 to 10 GHz (section 5).
+
+This landing draws the core (pa_core: both pairs and the replica in one ring)
+and signs it off after extraction. The coupling capacitors, feed, series and
+neutralising elements and the bias are bench-side stand-ins in
+benches/lib/driver.lib until the top cell and the bias network are drawn, and
+they are ideal there.
+
+-----------
+2 Sizing
+-----------
+
+``python3 -m diorite.sizing`` writes design/pa_driver.toml from the locked
+limits and from design/device.toml, which ``python3 -m diorite.characterise``
+measures with benches/device.sp at every corner. ``make sizing`` runs both.
+The unit tests hold both committed files equal to a fresh run.
+
+The load line is set at the 50 ohm port. At k = 0.8 and Q = 12 the balun
+passes at most 0.8122 of the power, with 1.619 nH and 1.649 pF across the
+load on its secondary whatever the primary. The loaded primary then looks
+like 1.647 L1 in parallel with 2.048 omega L1, so L1 alone sets the
+differential load. The sizing takes the largest load, on a 10 ohm step, whose
+saturated power at the load at ss clears the output P1dB limit by 1.5 dB. The
+swing per side is vdd less the drop of the quiescent current in half the
+primary's loss resistance and less the knee, and the quiescent current is 1.2
+times the class-A peak current of that swing. The knee is the drain voltage
+at which twice the main density falls to 0.8 of its value at vdd.
+
+The main width follows from the quiescent current at 0.09 mA/um, and the
+auxiliary width is a third of it, from the 3:1 ratio of the reference paper
+(A Dual-Mode Wideband +17.7-dBm 60-GHz Power Amplifier in 65-nm CMOS,
+section III-A). The feed resistance is the largest, on a 50 ohm step, for
+which an input tuning capacitor still fits, and the series gate resistance
+comes from the stability study in section 5. Both are scaled by width for the
+auxiliary pair. The coupling capacitors put at most a fifth of the feed
+resistance in series at f0. The tuning capacitors take the device, wiring and neutralising
+capacitance away from what each tank needs, and the output tuning also takes
+away the admittance that the unneutralised fifth of Cgd makes through gm
+(without it the drains stood at -4.5 degrees in tests/test_bench_models.py).
+
+The sized values of the committed design are listed in the table below.
+
+=========================  =================  =====================================
+Value                      Sized              Reason
+=========================  =================  =====================================
+differential load          200 ohm            6.64 dBm saturated at ss
+primary L1                 6.477 nH           load line
+quiescent current          9.04 mA a side     1.2 x the class-A peak of 0.754 V
+main pair                  51 x 2 um          0.09 mA/um
+auxiliary pair             17 x 2 um          a third of the main width
+replica                    8 x 2 um, 1.42 mA  the main pair's density
+feed resistors             400, 1200 ohm      largest with an input tuning
+series gate resistors      100, 300 ohm       stability study
+coupling capacitors        0.9, 0.3 pF        reactance a fifth of the feed
+neutralising capacitors    31.9, 9.9 fF       0.8 of the pair's Cgd at tt
+output tuning              255 fF             tank less drains and wiring
+input winding              22.1 nH            683 ohm differential at the gates
+input tuning               3 fF               tank less the gate side
+feed time constant         0.41 ns at tt      bound 9 ns
+=========================  =================  =====================================
+
+The device data that the sizing uses are per um of gate width, on a probe of
+40 fingers of 2 um at 0.09 mA/um with the drain at vdd less 0.04 V, and are
+listed in the table below.
+
+===========  ========  ========  ========  =================================
+Figure       tt        ss        ff        Unit
+===========  ========  ========  ========  =================================
+vgs_main     0.765     0.814     0.728     V
+knee_v       0.387     0.350     0.411     V
+gm_main      0.520     0.454     0.574     mS/um
+gds_main     19.3      18.7      18.4      uS/um
+cgg_main     1.271     1.248     1.317     fF/um
+cgd_main     0.390     0.383     0.398     fF/um
+cdd_main     0.575     0.582     0.569     fF/um, gate held
+current_aux  0.0056    0.0078    0.0038    mA/um at 0.3 V below the main rail
+===========  ========  ========  ========  =================================
+
+The drain wiring of 105.1 fF a side (97.3 fF of it to vss) was summed by
+``python3 -m diorite.wiring`` from build/extracted/pa_core.spice, which
+``signoff extract`` writes, for the 51 + 17 finger core.
+
+--------------------
+3 Bench-side models
+--------------------
+
+The models in benches/lib/ are listed in the table below. Each winding has a
+series loss of 2 pi f0 L / q_ind. The centre-tapped winding is defined end to
+end, its loss is split equally between its halves, and each half couples to
+the other winding at k_balun sqrt((1 + k_ab) / 2), so the whole winding sees
+exactly k_balun. A model that gave each half its own loss at q_ind would raise
+the winding's Q to q_ind (1 + k_ab). The halves couple at k_ab = 0.3, the low
+end of a physical range of about 0.3 to 0.9. The differential mode does not
+depend on k_ab, but the common mode of the drains sees the halves' leakage
+inductance, which is largest there. Each centre tap is fed through 1 nH at
+the same Q, which stands for the supply or ground connection of the tap and
+also carries the common mode of both drains.
+
+===============  ============================================================
+Model            Contents
+===============  ============================================================
+balun            coupled windings with a centre tap, whole-winding values
+output_network   balun primary fed from vdd through 1 nH, tuning, 1.649 pF load
+input_network    the same balun from the 50 ohm source, tap grounded by 1 nH
+gate_network     coupling, feed, series and neutralising elements (ideal)
+bias_standin     replica loop for the main rail, auxiliary rail offset
+===============  ============================================================
+
+The neutralising capacitors land on the device gates, behind the series
+resistors.
+
+The bias stand-in forces the replica's share of the quiescent current into it
+with its drain held at the pair's quiescent drain voltage, through a loop
+clamped to 0.2 to 1.1 V and filtered by 1 kohm and 5 pF. The clamp keeps the
+operating point off a solution with the gates far below vss. The replica
+current is drawn from vdd, so the PAE counts it.
+
+The models are checked in ``make test`` (tests/test_bench_models.py): the
+balun alone passes 0.812 +/- 0.005 at its optimum for k_ab of 0.3, 0.5 and
+0.9; the output network puts 200 ohm +/- 1 % on the drains; the drains of the
+sized driver at tt, with the wiring above, see an impedance within 5 degrees
+of real; and a balun whose halves each couple at k_balun with k_ab = 0.2, an
+inductance matrix that is not positive definite, fails the benches' log
+check, while the whole-winding model at the same k_ab passes it.
+
+-----------
+4 Benches
+-----------
+
+benches/sparam.sp measures the two-port through the baluns and the four-port
+at in_p, in_n, out_p and out_n with both baluns in place, in both modes, from
+0.1 to 10 GHz on 100 points a decade and from 1.4 to 3.4 GHz in 10 MHz steps.
+diorite/measure/sparam.py gives the transducer gain at f0, the 3 dB
+bandwidth round the gain peak and mu_min, the lower of the two-port's
+Edwards-Sinsky mu and the common-mode mu of the four-port after scikit-rf's
+se2gmm.
+
+benches/large.sp sweeps the available source power in high-power mode. Each
+point runs ten periods at a step of a 128th of a period and keeps the last
+two. ngspice's fourier reads the last period, and diorite/measure/large.py
+reads the same period again with numpy's FFT. Output P1dB is taken where the
+gain falls 1 dB below that of the lowest point, after its peak. Peak PAE,
+saturated power and device stress are taken over the sweep from 20 dB below
+input compression to 3 dB past it, closed by a point interpolated at its end.
+A sweep that does not span that range, a gain curve with no plateau or no
+compression, and a missing or garbled file give no figure.
+
+Before the sweep, the lowest point runs for 30 periods with a common-mode kick
+of 4 mA into both drains and 1 mA into both main gates at 0.2 ns. The change
+of the drains' common mode from one period to the next is taken at periods 13
+and 29, and the bench gives no figure unless the late change is under 20 uV or
+under half the early one. Both post scripts also refuse a run whose ngspice
+log reports an inductive system that is not positive definite.
+
+-------------------
+5 Stability study
+-------------------
+
+The first benches, with 50 ohm series gate resistors, the halves coupled at
+0.5 and the taps tied straight to vdd and ground, passed the mu rows before
+layout. A review of that design (doc/design_review.rst, section 5) showed the
+common mode unstable with a few tenths of a nH in the tap feed or with the
+halves coupled at 0.3, so the series resistors were doubled and the benches
+were given the 1 nH feeds and k_ab = 0.3. The low-power gain at ss then stood
+at 11.0 dB after extraction, with 300 ohm feeds and 42 main fingers at
+0.11 mA/um. The feed resistance was raised to 400 ohm and the main density
+lowered to 0.09 mA/um, which gave 12.1 dB. ``make stability`` runs the sparam
+bench on the schematic for the design and for changed assumptions, and its
+output for this revision is listed in the table below, as the least value
+over both modes and the three corners, with its corner.
+
+====================================  ===========  ====================  ==========
+Variant                               Two-port mu  Common-mode mu        Gain at ss
+====================================  ===========  ====================  ==========
+as designed                           1.0458 (ss)  1.3004 (ss, 0.1 GHz)  13.67 dB
+no neutralisation                     1.0457 (ff)  1.2025 (ff, 3.2 GHz)  12.91 dB
+neutralisation x 1.25                 1.0427 (ss)  1.3005 (ss, 0.1 GHz)  13.76 dB
+2 nH in each tap                      1.0458 (ss)  1.1682 (ff, 2.7 GHz)  13.62 dB
+halves at 0.9                         1.0458 (ss)  1.2992 (ss, 0.1 GHz)  13.67 dB
+series 50 and 150 ohm, halves at 0.5  1.0444 (ss)  0.8333 (ff, 4.2 GHz)  14.35 dB
+====================================  ===========  ====================  ==========
+
+The least two-port mu lies at 10 GHz in every variant, where the output
+balun's S22 sets it. The last variant puts back the series resistors and
+half coupling of the design that was reviewed. It would oscillate: on the
+large bench at ff its common-mode kick grew from 1.27 V to 1.77 V of change a
+period, and the bench gave no figure.
+
+------------------
+6 Measured figures
+------------------
+
+The figures were measured at tt, ss and ff after RC extraction of pa_core by
+``signoff run signoff/pa_driver.toml``, and before layout by ``signoff sim
+signoff/pa_driver.toml BENCH --schematic``, both on the sources of this
+revision. The worst corner of every row was ss, but for the FFT comparisons
+and the stretch rows, whose worst corner was ff. The figures at the worst
+corner are listed in the table below.
+
+==============  ==============  ============  ===========  =============
+Row             Limit           Pre-layout    Extracted    Margin
+==============  ==============  ============  ===========  =============
+gain_lp         >= 10 dB        13.14 (ss)    12.13 (ss)   2.13 dB
+gain_hp         >= 10 dB        13.67 (ss)    12.55 (ss)   2.55 dB
+mu_lp           > 1.001         1.0458 (ss)   1.0386 (ss)  0.038
+mu_hp           > 1.001         1.0461 (ss)   1.0388 (ss)  0.038
+op1db_hp        >= 5 dBm        7.09 (ss)     7.35 (ss)    2.35 dB
+pae_hp          >= 15 %         28.8 (ss)     30.4 (ss)    15.4 points
+four_fft_pout   <= 0.05 dB      0.0012 (ff)   0.0012 (ff)  0.049 dB
+four_fft_pae    <= 0.25 points  0.013 (ff)    0.014 (ff)   0.24 points
+bw_3db          >= 400 MHz      1176 (ff)     1021 (ff)    stretch, met
+vstress         <= 2.0 V        2.40 (ff)     2.35 (ff)    stretch, missed
+==============  ==============  ============  ===========  =============
+
+The extracted figures at every corner are listed in the table below.
+
+==========================  =========  =========  =========
+Figure                      tt         ss         ff
+==========================  =========  =========  =========
+gain_lp_db                  13.03      12.13      13.67
+gain_hp_db                  13.32      12.55      13.89
+mu_min_lp                   1.0389     1.0386     1.0392
+mu_min_hp                   1.0391     1.0388     1.0393
+op1db_hp_dbm                7.81       7.35       8.35
+pae_peak_hp_pct             31.7       30.4       33.2
+pout_four_fft_delta_db      0.00124    0.00124    0.00124
+pae_four_fft_delta_pct      0.0141     0.0139     0.0143
+bw_3db_hp_mhz               1042       1057       1021
+vstress_lv_v                2.22       2.11       2.35
+==========================  =========  =========  =========
+
+The mu rows are set by the output balun at 10 GHz. The common-mode mu at the
+pins was at least 1.30 at every corner after extraction, and the kick on the
+large bench died away from about 0.7 to 1 mV a period to under 2 uV. The
+small-signal gain of the large bench's lowest point agrees with the sparam
+gain at f0 within 0.01 dB at every corner (13.32, 12.54 and 13.88 dB against
+13.32, 12.55 and 13.89 dB), which checks the transducer gain by a second
+simulation.
+
+The peak drain voltage exceeds the 2.0 V stretch limit, the lv NMOS's least
+drain breakdown in the SG13G2 Process Specification, section 2, at every
+corner, by up to 0.35 V at ff. With the taps tied straight to vdd and ground
+it was 2.36 V at ff before layout, against 2.40 V with the 1 nH feeds. The
+rating is stated here, and the choice of a cascode is left open, as the plan
+says.
+
+-----------------
+7 Halved fingers
+-----------------
+
+The fault halved_main_fingers draws and netlists the main pair with 25 of its
+51 fingers, while the replica current, the rails and the output network keep
+their sized values. The halved pair carries about half the quiescent current
+and its gain falls by about 3.2 dB. The results are listed in the table
+below.
+
+========  =================  ================  ================
+Corner    OP1dB pre-layout   OP1dB extracted   Gain extracted
+========  =================  ================  ================
+tt        3.72 dBm           4.28 dBm          10.24 dB
+ss        3.48 dBm           4.03 dBm          9.34 dB
+ff        4.26 dBm           4.76 dBm          10.92 dB
+========  =================  ================  ================
+
+The output P1dB row fails at every corner, so the fault is caught, and the
+entry halved_main_gain fails gain_hp on the same patch at ss. Before the tap
+feed was modelled, the halved pair kept an OP1dB of 6.98 dBm at ss on the
+schematic (with 42 main fingers halved to 21, 50 ohm series resistors and
+k_ab = 0.5), because the auxiliary pair carried the current at compression,
+as the plan's review expected. With the 1 nH feed the drains' common mode
+swings at 2 f0 with the auxiliary pair's even-harmonic current, which takes
+headroom. With the tap tied straight to vdd the halved driver reached
+6.00 dBm at ss before layout, and the fault would not be caught. The catch
+therefore rests on the tap feed that the benches model.

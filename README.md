@@ -10,7 +10,8 @@ kit's PCell form and returns a layout cell together with a SPICE subcircuit
 written from the parameters alone. The library is proved on a 2.4 GHz
 dual-mode PA driver, whose core (the main pair, the auxiliary pair and the main
 replica in one guard ring) is drawn here from the sizes in
-design/pa_driver.toml.
+design/pa_driver.toml. The sizing code writes that file, and the small-signal
+and large-signal benches measure the driver after extraction.
 
 ## 1 Commands
 
@@ -20,6 +21,9 @@ Two commands are used. Both put the project's venv first on PATH.
 |-------------|-------------------------------------------------------------------------------|
 | `make`      | builds every layout and netlist from source and runs `signoff run` on each configuration |
 | `make test` | builds, runs the unit tests, then runs the same sign-off                      |
+| `make sizing` | measures the device data and writes the driver's sizes (committed files) |
+| `make characterise` | runs the long power sweep for the datasheet, outside CI         |
+| `make stability` | runs the small-signal bench under changed bench assumptions, outside CI |
 
 The venv is made by .ci/run, or by hand:
 
@@ -50,7 +54,8 @@ The machine provides the tools below, and CI uses them where they lie.
 |-----------|---------------------------------------------------------------|
 | signoff   | DRC, LVS, extraction and specification rows                   |
 | klayout   | runs the generators, with the kit's SG13_dev PCells           |
-| magic, netgen, ngspice | called by signoff                                |
+| magic, netgen | called by signoff                                   |
+| ngspice   | called by signoff, and by the sizing's device characterisation and the bench-model tests |
 | Python 3.11 | venv for the unit tests and post scripts                    |
 
 The kit is IHP SG13G2 under $PDK_ROOT (default /opt/pdk). KLAYOUT_PATH is set
@@ -66,7 +71,8 @@ SG13_dev library. No Debian package is needed beyond what the machine holds.
 | schematics/ | SPICE schematics of the blocks, written apart from layout |
 | signoff/    | configurations, locked limits, pending list               |
 | doc/        | primitives datasheet, design review                       |
-| tests/      | pytest; own inputs in tests/cases/                        |
+| tests/      | pytest; own inputs in tests/cases/, fault patches in tests/faults/ |
 
-The primitives and the core are described in doc/primitives.rst, and the design
+The primitives and the core are described in doc/primitives.rst, the driver's
+sizing, bench models and measured figures in doc/driver.rst, and the design
 review with the cover of each finding in doc/design_review.rst.
