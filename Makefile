@@ -35,8 +35,14 @@ build: build/design/pa_driver.spice build/stamp
 build/design/pa_driver.spice: design/pa_driver.toml diorite/design.py
 	$(PYTHON) -m diorite.design $< $@
 
+# The kit's PCell library writes preprocessed modules into the temporary
+# folder and deletes them, so two klayout processes sharing /tmp (two fault
+# builds at once) can break each other's load. KLayout still exits 0 then,
+# without running the script, so each run gets its own TMPDIR and the build
+# only counts once build.py has written its list of cells.
 build/stamp: $(SOURCES)
-	$(call timed,build,klayout -zz -r diorite/build.py -rd root=. -rd cells="$(CELLS)")
+	@mkdir -p build && rm -f build/built.list
+	$(call timed,build,TMPDIR=$$(mktemp -d build/klayout.XXXXXX) klayout -zz -r diorite/build.py -rd root=. -rd cells="$(CELLS)" && test -s build/built.list)
 	@touch $@
 
 # ------------------------------------------------------------------------------

@@ -39,6 +39,7 @@ def build(root, names):
         options.add_cell(cell.cell_index())
         layout.write(str(gds / f"{name}.gds"), options)
         print(f"build: {name} {cell.bbox().width() / 1000:.2f} x {cell.bbox().height() / 1000:.2f} um")
+    (root / "build" / "built.list").write_text("".join(f"{name}\n" for name in names))
 
 
 def main():

@@ -37,27 +37,27 @@ OUTPUT = Path("design") / "pa_driver.toml"
 # The feed resistance sets the gate loading and so the gain. 400 ohm is the
 # largest on a 50 ohm step for which an input tuning capacitor still fits.
 
-FINGER_WIDTH_UM = 2.0
-LENGTH_UM = 0.13
+FINGER_WIDTH_UM        = 2.0
+LENGTH_UM              = 0.13
 MAIN_DENSITY_MA_PER_UM = 0.09
-AUX_RATIO = 3
-AUX_OFFSET_V = 0.3
-REPLICA_FINGERS = 8
-CLASS_A_HEADROOM = 1.2
-KNEE_FRACTION = 0.8
-DROP_ALLOWANCE_V = 0.04
-POWER_MARGIN_DB = 1.5
-GAIN_MARGIN_DB = 2.0
-LOAD_STEP_OHM = 10
-LOAD_RANGE_OHM = (60, 600)
-HALVES_COUPLING = 0.3
-TAP_INDUCTANCE = 1e-9
-SOURCE_OHM = 50.0
-FEED_MAIN_OHM = 400.0
-SERIES_MAIN_OHM = 100.0
-COUPLING_RATIO = 5.0
-NEUTRAL_FRACTION = 0.8
-FEED_TIME_LIMIT_NS = 9.0
+AUX_RATIO              = 3
+AUX_OFFSET_V           = 0.3
+REPLICA_FINGERS        = 8
+CLASS_A_HEADROOM       = 1.2
+KNEE_FRACTION          = 0.8
+DROP_ALLOWANCE_V       = 0.04
+POWER_MARGIN_DB        = 1.5
+GAIN_MARGIN_DB         = 2.0
+LOAD_STEP_OHM          = 10
+LOAD_RANGE_OHM         = (60, 600)
+HALVES_COUPLING        = 0.3
+TAP_INDUCTANCE         = 1e-9
+SOURCE_OHM             = 50.0
+FEED_MAIN_OHM          = 400.0
+SERIES_MAIN_OHM        = 100.0
+COUPLING_RATIO         = 5.0
+NEUTRAL_FRACTION       = 0.8
+FEED_TIME_LIMIT_NS     = 9.0
 
 # Wiring on each drain to every other net (97.3 fF of it to vss), summed by
 # python3 -m diorite.wiring from build/extracted/pa_core.spice, which

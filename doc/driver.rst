@@ -176,9 +176,9 @@ compression, and a missing or garbled file give no figure.
 
 Before the sweep, the lowest point runs for 30 periods with a common-mode kick
 of 4 mA into both drains and 1 mA into both main gates at 0.2 ns. The change
-of the drains' common mode from one period to the next is taken at periods 13
-and 29, and the bench gives no figure unless the late change is under 20 uV or
-under half the early one. Both post scripts also refuse a run whose ngspice
+of the drains' common mode from one period to the next is taken over the 14th
+and the 30th period, and the bench gives no figure unless the late change is
+under 20 uV or under half the early one. Both post scripts also refuse a run whose ngspice
 log reports an inductive system that is not positive definite.
 
 -------------------
