@@ -300,9 +300,9 @@ reviewer with no part in it. Its two findings are listed in the table below.
        (1.647 L1), less the device, wiring and neutralising capacitance and
        the admittance of the unneutralised part of Cgd through gm.
      - tests/test_bench_models.py: the output network alone puts 200 ohm
-       +/- 1 % on the drains, and the drains of the sized driver at tt see an
-       impedance within 5 degrees of real (-0.45 degrees in the run of this
-       landing).
+       +/- 1 % on the drains (200.03 ohm), and the drains of the sized
+       driver at tt see an impedance within 5 degrees of real (-0.90 degrees),
+       both in ``make test`` at commit 19870aa.
 
 ---------------------------------
 5 Stability elements of the core

@@ -62,10 +62,11 @@ section III-A). The feed resistance is the largest, on a 50 ohm step, for
 which an input tuning capacitor still fits, and the series gate resistance
 comes from the stability study in section 5. Both are scaled by width for the
 auxiliary pair. The coupling capacitors put at most a fifth of the feed
-resistance in series at f0. The tuning capacitors take the device, wiring and neutralising
-capacitance away from what each tank needs, and the output tuning also takes
-away the admittance that the unneutralised fifth of Cgd makes through gm
-(without it the drains stood at -4.5 degrees in tests/test_bench_models.py).
+resistance in series at f0. The tuning capacitors take the device, wiring and
+neutralising capacitance away from what each tank needs. The output tuning
+also takes away the admittance that the unneutralised fifth of Cgd makes
+through gm, without which the drains of an earlier 42 + 14 finger design
+stood at -4.5 degrees in tests/test_bench_models.py.
 
 The sized values of the committed design are listed in the table below.
 
@@ -144,13 +145,16 @@ clamped to 0.2 to 1.1 V and filtered by 1 kohm and 5 pF. The clamp keeps the
 operating point off a solution with the gates far below vss. The replica
 current is drawn from vdd, so the PAE counts it.
 
-The models are checked in ``make test`` (tests/test_bench_models.py): the
-balun alone passes 0.812 +/- 0.005 at its optimum for k_ab of 0.3, 0.5 and
-0.9; the output network puts 200 ohm +/- 1 % on the drains; the drains of the
-sized driver at tt, with the wiring above, see an impedance within 5 degrees
-of real; and a balun whose halves each couple at k_balun with k_ab = 0.2, an
-inductance matrix that is not positive definite, fails the benches' log
-check, while the whole-winding model at the same k_ab passes it.
+tests/test_bench_models.py checks the models in ``make test``:
+
+- The balun alone passes 0.812 +/- 0.005 at its optimum for k_ab of 0.3, 0.5
+  and 0.9.
+- The output network puts 200 ohm +/- 1 % on the drains.
+- The drains of the sized driver at tt, with the wiring above, see an
+  impedance within 5 degrees of real.
+- A balun whose halves each couple at k_balun with k_ab = 0.2 has an
+  inductance matrix that is not positive definite, and fails the benches' log
+  check. The whole-winding model at the same k_ab passes it.
 
 -----------
 4 Benches
@@ -178,8 +182,9 @@ Before the sweep, the lowest point runs for 30 periods with a common-mode kick
 of 4 mA into both drains and 1 mA into both main gates at 0.2 ns. The change
 of the drains' common mode from one period to the next is taken over the 14th
 and the 30th period, and the bench gives no figure unless the late change is
-under 20 uV or under half the early one. Both post scripts also refuse a run whose ngspice
-log reports an inductive system that is not positive definite.
+under 20 uV or under half the early one. Both post scripts also refuse a run
+whose ngspice log reports an inductive system that is not positive
+definite.
 
 -------------------
 5 Stability study
@@ -194,9 +199,9 @@ were given the 1 nH feeds and k_ab = 0.3. The low-power gain at ss then stood
 at 11.0 dB after extraction, with 300 ohm feeds and 42 main fingers at
 0.11 mA/um. The feed resistance was raised to 400 ohm and the main density
 lowered to 0.09 mA/um, which gave 12.1 dB. ``make stability`` runs the sparam
-bench on the schematic for the design and for changed assumptions, and its
-output for this revision is listed in the table below, as the least value
-over both modes and the three corners, with its corner.
+bench on the schematic for the design and for changed assumptions. Its output
+at commit 19870aa is listed in the table below, as the least value over both
+modes and the three corners, with its corner.
 
 ====================================  ===========  ====================  ==========
 Variant                               Two-port mu  Common-mode mu        Gain at ss
@@ -220,9 +225,9 @@ period, and the bench gave no figure.
 ------------------
 
 The figures were measured at tt, ss and ff after RC extraction of pa_core by
-``signoff run signoff/pa_driver.toml``, and before layout by ``signoff sim
-signoff/pa_driver.toml BENCH --schematic``, both on the sources of this
-revision. The worst corner of every row was ss, but for the FFT comparisons
+``signoff run signoff/pa_driver.toml`` in the CI run of a fresh clone of
+commit 19870aa, and before layout by ``signoff sim signoff/pa_driver.toml
+BENCH --schematic`` at the same commit. The worst corner of every row was ss, but for the FFT comparisons
 and the stretch rows, whose worst corner was ff. The figures at the worst
 corner are listed in the table below.
 
@@ -291,13 +296,17 @@ ss        3.48 dBm           4.03 dBm          9.34 dB
 ff        4.26 dBm           4.76 dBm          10.92 dB
 ========  =================  ================  ================
 
-The output P1dB row fails at every corner, so the fault is caught, and the
-entry halved_main_gain fails gain_hp on the same patch at ss. Before the tap
-feed was modelled, the halved pair kept an OP1dB of 6.98 dBm at ss on the
-schematic (with 42 main fingers halved to 21, 50 ohm series resistors and
-k_ab = 0.5), because the auxiliary pair carried the current at compression,
-as the plan's review expected. With the 1 nH feed the drains' common mode
-swings at 2 f0 with the auxiliary pair's even-harmonic current, which takes
-headroom. With the tap tied straight to vdd the halved driver reached
-6.00 dBm at ss before layout, and the fault would not be caught. The catch
-therefore rests on the tap feed that the benches model.
+The pre-layout figures come from ``signoff sim`` on a copy with the patch
+applied, and the extracted ones from the fault runs of the CI run of commit
+19870aa. The output P1dB row fails at every corner, so the fault is caught,
+and the entry halved_main_gain fails gain_hp on the same patch at ss.
+
+Before the tap feed was modelled, the halved pair kept an OP1dB of 6.98 dBm
+at ss on the schematic (42 main fingers halved to 21, 50 ohm series
+resistors, k_ab = 0.5), because the auxiliary pair carried the current at
+compression, as finding 1 of the design review expected. With the 1 nH feed
+the drains' common mode swings at 2 f0 with the auxiliary pair's
+even-harmonic current, which takes headroom. With the tap tied straight to
+vdd the halved driver reached 6.00 dBm at ss before layout, and the fault
+would not be caught. The catch therefore rests on the tap feed that the
+benches model.
