@@ -41,7 +41,6 @@ UNITS = {
 
 
 def deck_for(corner, root):
-    lines = (Path(root) / DECK).read_text().splitlines(keepends=True)
     width_m = sizing.FINGER_WIDTH_UM * 1e-6
     parameters = (
         f".param finger_width={width_m:.6g} length={sizing.LENGTH_UM * 1e-6:.6g} fingers={PROBE_FINGERS}\n"
@@ -49,7 +48,7 @@ def deck_for(corner, root):
         f" iq_target={sizing.MAIN_DENSITY_MA_PER_UM * 1e-3 * sizing.FINGER_WIDTH_UM * PROBE_FINGERS:.6g}\n"
         f".param knee_fraction={sizing.KNEE_FRACTION} aux_offset={sizing.AUX_OFFSET_V}\n"
     )
-    return lines[0] + corner.header() + parameters + "".join(lines[1:])
+    return ngspice.after_title((Path(root) / DECK).read_text(), corner.header() + parameters)
 
 
 def measure(root="."):

@@ -12,7 +12,6 @@ gate network and balun values from the same file.
 
 import dataclasses
 import math
-import re
 import sys
 import tomllib
 from pathlib import Path
@@ -30,9 +29,6 @@ VALUES = {
     "output": ("primary", "secondary", "secondary_cap", "tune", "halves_coupling", "tap_inductance"),
     "input":  ("winding", "source_winding", "source_cap", "tune", "halves_coupling", "tap_inductance"),
 }
-
-_NUMBER = re.compile(r"^([0-9]+\.?[0-9]*(?:e[-+]?[0-9]+)?)(f|p|n|u|m|k|meg)?$")
-_SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -70,10 +66,9 @@ def spice_number(where, name, value):
     """A positive SPICE number such as '6.48n' or '300'."""
     if not isinstance(value, str):
         raise params.ParameterError(f"{where}: parameter {name} = {value!r} must be a string")
-    match = _NUMBER.match(value.strip().lower())
-    if not match:
+    number = params.spice_value(value)
+    if number is None:
         raise params.ParameterError(f"{where}: parameter {name} = {value!r} is not a SPICE number")
-    number = float(match[1]) * _SCALE[match[2]]
     if not math.isfinite(number) or number <= 0:
         raise params.ParameterError(f"{where}: parameter {name} = {value!r} must be positive")
     return number

@@ -38,6 +38,12 @@ class Corner:
     cap: str
     params: dict
 
+    @classmethod
+    def from_entry(cls, entry):
+        """A corner from its [[corner]] table in a limits file."""
+        return cls(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                   entry["res"], entry["cap"], dict(entry.get("params", {})))
+
     def header(self):
         models = kit_root() / KIT_MODELS / "models"
         lines = [
@@ -63,13 +69,16 @@ def corners(root=".", limits=LIMITS):
         table = tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise SimulationError(f"{path} is missing") from None
-    found = {}
-    for entry in table.get("corner", []):
-        found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                                      entry["res"], entry["cap"], dict(entry.get("params", {})))
+    found = {entry["name"]: Corner.from_entry(entry) for entry in table.get("corner", [])}
     if not found:
         raise SimulationError(f"{path} names no corner")
     return found
+
+
+def after_title(deck, inserted):
+    """Deck text with inserted lines placed right after its title line."""
+    title, _, rest = deck.partition("\n")
+    return title + "\n" + inserted + rest
 
 
 def spiceinit():

@@ -14,6 +14,8 @@ from . import pdk
 
 _LENGTH = re.compile(r"^((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(u|n)?$")
 _COUNT = re.compile(r"^[0-9]+$")
+_SPICE_VALUE = re.compile(r"^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(f|p|n|u|m|k|meg)?$")
+_SPICE_SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 _SCALE_NM = {"u": Decimal(1000), "n": Decimal(1), None: Decimal(10) ** 9}
 
 
@@ -50,6 +52,14 @@ def count(cell, name, value, least, most):
     if not _COUNT.match(text):
         raise ParameterError(f"{cell}: parameter {name} = {value!r} is not a whole number")
     return _within(cell, name, value, int(text), least, most, str)
+
+
+def spice_value(text):
+    """A SPICE number such as '6.48n', '-2e-3' or '1.5meg', or None if it is not one."""
+    match = _SPICE_VALUE.match(text.strip().lower())
+    if not match:
+        return None
+    return float(match[1]) * _SPICE_SCALE[match[2]]
 
 
 def _within(cell, name, value, number, least, most, shown):

@@ -192,14 +192,6 @@ class Driver:
     input_resistance: float
     output: Balun
 
-    @property
-    def main_width_um(self):
-        return self.main_fingers * FINGER_WIDTH_UM
-
-    @property
-    def aux_width_um(self):
-        return self.aux_fingers * FINGER_WIDTH_UM
-
 
 def dbm(watts):
     return 10 * math.log10(watts / 1e-3)
@@ -247,19 +239,19 @@ def feedback_admittance(omega, transconductance, residual, width_um, cgg, couple
 
 def size(limits, device):
     """The driver, from the locked limits table and the device data."""
-    corners = {entry["name"]: entry for entry in limits["corner"]}
+    corners = {entry["name"]: ngspice.Corner.from_entry(entry) for entry in limits["corner"]}
     spec = {entry["name"]: entry for entry in limits["spec"]}
     for name in ("tt", "ss"):
         if name not in corners:
             raise SizingError(f"the specification has no {name} corner")
-    params = corners["tt"]["params"]
+    params = corners["tt"].params
     f0, q, k = float(params["f0"]), float(params["q_ind"]), float(params["k_balun"])
     output = Balun(f0, k, q, SOURCE_OHM)
     omega = output.omega
 
     # load line at ss
-    ss = ngspice.Corner("ss", "ss", float(corners["ss"]["vdd"]), float(corners["ss"]["temp"]), "", "", {})
-    load, current, swing, saturated = load_line(output, ss, device["ss"]["knee_v"], float(spec["op1db_hp"]["min"]))
+    load, current, swing, saturated = load_line(output, corners["ss"], device["ss"]["knee_v"],
+                                                float(spec["op1db_hp"]["min"]))
     primary = output.primary_for(load)
 
     # widths

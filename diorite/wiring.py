@@ -14,9 +14,9 @@ import re
 import sys
 from pathlib import Path
 
+from .params import spice_value
+
 _PIECE = re.compile(r"__.*$")
-_SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-_VALUE = re.compile(r"^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fpnum]?)$", re.IGNORECASE)
 
 
 class WiringError(ValueError):
@@ -36,12 +36,12 @@ def capacitances(text):
         fields = line.split()
         if len(fields) < 4:
             raise WiringError(f"line {number}: {line.strip()!r} is not a capacitor")
-        match = _VALUE.match(fields[3])
-        if not match:
+        value = spice_value(fields[3])
+        if value is None:
             raise WiringError(f"line {number}: {fields[3]!r} is not a capacitance")
         first, second = net(fields[1]), net(fields[2])
         if first != second:
-            pairs[tuple(sorted((first, second)))] += float(match[1]) * _SCALE[match[2].lower()]
+            pairs[tuple(sorted((first, second)))] += value
     return dict(pairs)
 
 

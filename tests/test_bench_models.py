@@ -15,8 +15,7 @@ def corner(root, name="tt"):
 
 
 def run_case(root, tmp_path, case, replacements, header=""):
-    lines = (root / "tests" / "cases" / case).read_text().splitlines(keepends=True)
-    text = lines[0] + header + "".join(lines[1:])
+    text = ngspice.after_title((root / "tests" / "cases" / case).read_text(), header)
     for key, value in replacements.items():
         text = text.replace(key, str(value))
     return ngspice.run(text, tmp_path)

@@ -32,12 +32,17 @@ def edwards_sinsky_mu(s):
     return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
 
 
-def two_port(table):
-    s = np.empty((len(table["scale"]), 2, 2), dtype=complex)
-    for row in (1, 2):
-        for column in (1, 2):
-            s[:, row - 1, column - 1] = table[f"s_{row}_{column}"]
+def matrix(table, ports, count):
+    """The (count, ports, ports) S array of these port numbers from a read table."""
+    s = np.empty((count, len(ports), len(ports)), dtype=complex)
+    for row_index, row in enumerate(ports):
+        for column_index, column in enumerate(ports):
+            s[:, row_index, column_index] = table[f"s_{row}_{column}"]
     return s
+
+
+def two_port(table):
+    return matrix(table, (1, 2), len(table["scale"]))
 
 
 def pin_names():
@@ -46,10 +51,7 @@ def pin_names():
 
 def common_mode(frequency, table):
     """The common-mode two-port of the pins (in_p, in_n, out_p, out_n)."""
-    s = np.empty((len(frequency), 4, 4), dtype=complex)
-    for row_index, row in enumerate(PIN_PORTS):
-        for column_index, column in enumerate(PIN_PORTS):
-            s[:, row_index, column_index] = table[f"s_{row}_{column}"]
+    s = matrix(table, PIN_PORTS, len(frequency))
     network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=50)
     network.se2gmm(p=2)
     return network.s[:, 2:4, 2:4]

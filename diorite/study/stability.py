@@ -57,7 +57,8 @@ def deck(root, corner, overrides):
     if control is None:
         raise MeasureError(f"{BENCH} has no .control block")
     extra = [f".include {root / SCHEMATIC}"] + [f".param {name}={value}" for name, value in overrides.items()]
-    return "\n".join([lines[0], corner.header().rstrip()] + body[:control] + extra + body[control:]) + "\n"
+    return ngspice.after_title("\n".join([lines[0]] + body[:control] + extra + body[control:]) + "\n",
+                               corner.header())
 
 
 def notes(lines):
