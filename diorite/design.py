@@ -87,7 +87,8 @@ def read_values(table, where):
         for key in keys:
             if key not in given:
                 raise params.ParameterError(f"{cell}: parameter {key} is missing")
-            found[f"{name}_{key}"] = (given[key].strip(), spice_number(cell, key, given[key]))
+            number = spice_number(cell, key, given[key])
+            found[f"{name}_{key}"] = (given[key].strip(), number)
     return found
 
 

@@ -141,3 +141,48 @@ def test_built_parameters_match_design(root, built):
     values = design.load_values(root / "design" / "pa_driver.toml")
     expected = design.spice_parameters(core, "design/pa_driver.toml", values)
     assert built("build/design/pa_driver.spice").read_text() == expected
+
+
+# ------------------------------------------------------------------------------
+# Bench-side values
+# ------------------------------------------------------------------------------
+
+def committed_text(root):
+    return (root / design.DESIGN).read_text()
+
+
+def test_committed_values_are_read(root):
+    values = design.load_values(root / design.DESIGN)
+    assert values["output_primary"] == ("6.477n", pytest.approx(6.477e-9))
+    assert values["gate_feed_aux"] == ("1.2k", pytest.approx(1200.0))
+    assert len(values) == sum(len(keys) for keys in design.VALUES.values())
+
+
+@pytest.mark.parametrize("text, reason", [
+    ('tune            = "255.4x"', "not a SPICE number"),
+    ('tune            = "-255.4f"', "must be positive"),
+    ('tune            = "0"', "must be positive"),
+    ("tune            = 255.4", "must be a string"),
+])
+def test_bad_value_fails_naming_it(root, tmp_path, text, reason):
+    path = write(tmp_path, committed_text(root).replace('tune            = "255.4f"', text))
+    with pytest.raises(ParameterError, match=rf"\[output\]: parameter tune = .*{reason}"):
+        design.load_values(path)
+
+
+def test_missing_value_table_fails(root, tmp_path):
+    path = write(tmp_path, committed_text(root).replace("[gate]", "[gates]"))
+    with pytest.raises(ParameterError, match=r"\[gate\] table is missing"):
+        design.load_values(path)
+
+
+def test_missing_value_fails(root, tmp_path):
+    text = "\n".join(line for line in committed_text(root).splitlines() if not line.startswith("feed_aux"))
+    with pytest.raises(ParameterError, match=r"parameter feed_aux is missing"):
+        design.load_values(write(tmp_path, text + "\n"))
+
+
+def test_unknown_value_fails(root, tmp_path):
+    text = committed_text(root).replace("[bias]\n", '[bias]\nspare_current = "1m"\n')
+    with pytest.raises(ParameterError, match="spare_current"):
+        design.load_values(write(tmp_path, text))

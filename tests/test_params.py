@@ -228,3 +228,19 @@ def test_spice_length(nm, text):
 def test_length_text_parses_back(nm):
     for text in (params.name_length(nm), params.spice_length(nm)):
         assert params.length("test", "x", text, 0, 10**6) == nm
+
+
+# ------------------------------------------------------------------------------
+# SPICE values
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, value", [
+    ("6.48n", 6.48e-9), ("300", 300.0), (".5p", 0.5e-12), ("-2e-3", -2e-3), ("1.5MEG", 1.5e6), ("1.2k", 1200.0),
+])
+def test_spice_value_by_hand(text, value):
+    assert params.spice_value(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "6.48x", "n", "1.2.3p", "1e", "five"])
+def test_garbled_spice_value_is_refused(text):
+    assert params.spice_value(text) is None
