@@ -7,6 +7,9 @@ PDK_ROOT     ?= /opt/pdk
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 VENV         ?= .venv
 PYTHON       := $(VENV)/bin/python
+PACKAGES     := numpy scipy sympy scikit-rf matplotlib pytest klayout
+DRAW_COUNT   ?= 24
+DRAW_SEED    ?= 1
 CONFIGS      := primitives pa_driver
 CELLS        ?=
 
@@ -22,9 +25,22 @@ define timed
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all build test unit signoff sizing characterise stability clean $(CONFIGS)
+.PHONY: all venv build test unit signoff sizing characterise stability size-draw clean $(CONFIGS)
 
 all: signoff
+
+# ------------------------------------------------------------------------------
+# Venv
+# ------------------------------------------------------------------------------
+# The stamp is written only once pip has finished, so an interrupted install
+# is redone by the next make.
+
+venv: $(VENV)/installed
+
+$(VENV)/installed:
+	@command -v python3.11 >/dev/null || { echo "make: python3.11 is not on PATH" >&2; exit 1; }
+	$(call timed,setup,python3.11 -m venv $(VENV) && $(VENV)/bin/pip install --quiet --disable-pip-version-check $(PACKAGES))
+	@touch $@
 
 # ------------------------------------------------------------------------------
 # Build
@@ -32,7 +48,7 @@ all: signoff
 
 build: build/design/pa_driver.spice build/stamp
 
-build/design/pa_driver.spice: design/pa_driver.toml diorite/design.py
+build/design/pa_driver.spice: design/pa_driver.toml diorite/design.py | $(VENV)/installed
 	$(PYTHON) -m diorite.design $< $@
 
 # The kit's PCell library writes preprocessed modules into the temporary
@@ -40,7 +56,7 @@ build/design/pa_driver.spice: design/pa_driver.toml diorite/design.py
 # builds at once) can break each other's load. KLayout still exits 0 then,
 # without running the script, so each run gets its own TMPDIR and the build
 # only counts once build.py has written its list of cells.
-build/stamp: $(SOURCES)
+build/stamp: $(SOURCES) | $(VENV)/installed
 	@mkdir -p build && rm -f build/built.list
 	$(call timed,build,TMPDIR=$$(mktemp -d build/klayout.XXXXXX) klayout -zz -r diorite/build.py -rd root=. -rd cells="$(CELLS)" && test -s build/built.list)
 	@touch $@
@@ -51,7 +67,7 @@ build/stamp: $(SOURCES)
 # Both files are committed, and the unit tests hold them equal to a fresh run,
 # so neither is remade by the build.
 
-sizing:
+sizing: venv
 	$(PYTHON) -m diorite.characterise design/device.toml
 	$(PYTHON) -m diorite.sizing design/pa_driver.toml
 
@@ -65,6 +81,15 @@ characterise: build
 
 stability: build
 	$(PYTHON) -m diorite.study.stability
+
+# Random sizes of every generator through the kit's DRC and LVS. Guard rings
+# fail signoff's LVS for want of a device, as in the library's own run.
+size-draw: venv
+	@mkdir -p build && rm -f build/built.list
+	$(PYTHON) -m diorite.study.size_draw build/size_draw.toml $(DRAW_COUNT) $(DRAW_SEED) > build/size_draw.list
+	TMPDIR=$$(mktemp -d build/klayout.XXXXXX) klayout -zz -r diorite/build.py -rd root=. \
+	  -rd cells="$$(tr '\n' ' ' < build/size_draw.list)" && test -s build/built.list
+	-signoff run build/size_draw.toml
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

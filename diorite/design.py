@@ -41,7 +41,8 @@ class Core:
 
     def unit(self, fingers):
         return rf_nmos.RfNmos.parse({"w": params.name_length(self.finger_width), "l": params.name_length(self.length),
-                                     "nf": str(fingers), "guard": "0"})
+                                     "nf": str(fingers), "guard": "0"},
+                                    piece=True)
 
 
 def read_core(table, where):

@@ -123,6 +123,7 @@ RULES = {
     "Vn.b1":   (290, "5.20", "Via2 to Via4 space in an array over 3 by 3"),
     "V.c1":    (50,  "5.19", "Metal endcap enclosure of a via, below and above"),
     "NW.a":    (620, "5.1",  "NWell width"),
+    "NW.b":    (620, "5.1",  "NWell space or notch, same net"),
     "NW.e":    (240, "5.1",  "NWell enclosure of an NWell tie"),
     "LU.b":    (20000, "7.2", "N+Activ in PWell to a pSD tie, at most"),
 }

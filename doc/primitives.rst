@@ -73,9 +73,14 @@ strip carries two fingers, which is 1.2 mA at a 3 um finger, the most that
 its Metal2 and Metal3 carry (0.6 mA each at 0.29 um) where it leaves the
 Activ. This sets the greatest finger width.
 
-A bare cell holds no tie. The kit's latch-up rule (Layout Rules, section 7.2,
-LU.b) needs a pSD tie within 20 um of every N+ Activ, so a bare cell is used
-only inside a larger ring, as in pa_core.
+A bare device (``guard="0"``) holds no substrate tie. The kit's latch-up rule
+(Layout Rules, section 7.2, LU.b) needs a pSD tie within 20 um of every N+
+Activ, so no bare size can pass DRC alone. In this library a bare device is a
+piece of a block that draws its own ring, as in pa_core. It is not offered as
+a primitive size, and it is never built or signed off alone. The generator
+refuses ``guard="0"`` with an error that names the parameter guard, unless a
+block asks for a piece (``RfNmos.parse(..., piece=True)``). The block's own
+sign-off then covers the piece with the ring around it.
 
 -------------
 3 guard_ring
@@ -86,13 +91,20 @@ covered by pSD, and an ntap ring sits in an NWell ring. The cell's origin is
 the lower left corner of the clear opening. The parameters are listed in the
 table below.
 
-===========  ===============  ===================================
-Parameter    Range            Meaning
-===========  ===============  ===================================
-w, h         1u to 500u       clear opening inside the ring
-kind         ptap or ntap     tie type
-width        0.3u to 5u       ring width
-===========  ===============  ===================================
+===========  ======================  ===================================
+Parameter    Range                   Meaning
+===========  ======================  ===================================
+w, h         1u to 500u (ptap)       clear opening inside the ring
+             1.1u to 500u (ntap)
+kind         ptap or ntap            tie type
+width        0.3u to 5u              ring width
+===========  ======================  ===================================
+
+The NWell of an ntap ring encloses the ring's Activ by NW.e (0.24 um) on both
+sides, so it leaves an opening of w - 0.48 um and h - 0.48 um. That opening is
+an NWell notch, which must be at least NW.b (0.62 um), so an ntap ring's least
+opening is 1.1 um in each direction. A smaller ntap opening is refused with an
+error that names w or h.
 
 The cell is named ``guard_ring_{kind}_w{w}_h{h}_width{width}`` and has one
 port, ``ring``, labelled on Metal1.
@@ -129,15 +141,15 @@ below.
 ==============  =========  ==========================================
 Device          Fingers    Width (w = 2 um, l = 0.13 um)
 ==============  =========  ==========================================
-main, per side  42         84 um
-aux, per side   14         28 um (the paper's 3:1)
+main, per side  51         102 um
+aux, per side   17         34 um (the paper's 3:1)
 replica         8          16 um
 ==============  =========  ==========================================
 
 Where a unit's drain bus is narrower than the widest, its source strips can
 end on Metal2 just above the ring tie, closer than Mn.e allows. A Metal2
 plate then joins those strip ends to the tie. The committed sizes leave no
-such gap, and the main pair halved to 21 fingers (the fault
+such gap, and the main pair halved to 25 fingers (the fault
 halved_main_fingers) draws one under each auxiliary device.
 
 The ports are given in the table below.

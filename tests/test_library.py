@@ -2,6 +2,7 @@
 # test_library.py    cell names listed by the sign-off configurations
 # ------------------------------------------------------------------------------
 
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -11,15 +12,8 @@ from diorite.params import ParameterError
 
 ROOT = Path(__file__).resolve().parents[1]
 
-LISTED = {
-    "rf_nmos_w2u_l130n_nf40",
-    "rf_nmos_w2u_l130n_nf13",
-    "rf_nmos_w500n_l130n_nf1",
-    "rf_nmos_w3u_l260n_nf6",
-    "guard_ring_ptap_w10u_h5u_width600n",
-    "guard_ring_ntap_w8u_h4u_width1u",
-    "pa_core",
-}
+SIZES = tomllib.loads((ROOT / "tests" / "cases" / "primitive_sizes.toml").read_text())
+LISTED = {entry["name"] for entry in SIZES["signed"]} | {"pa_core"}
 
 
 def configure(folder, files):

@@ -36,7 +36,7 @@ def setting(fields, key):
     (GuardRing, {"w": "12u", "h": "6.5u", "kind": "ntap", "width": "1.5u"},   "guard_ring_ntap_w12u_h6500n_width1500n"),
 ])
 def test_netlist_matches_case(case, generator, given, name):
-    device = generator.parse(given)
+    device = generator.parse(given, **({"piece": True} if given.get("guard") == "0" else {}))
     assert device.name == name
     assert device.netlist() == case(f"{name}.spice")
 
@@ -48,13 +48,13 @@ def test_guarded_device_ties_body_to_source():
 
 
 def test_bare_device_brings_out_body():
-    device = RfNmos.parse({"w": "2u", "l": "0.13u", "nf": "16", "guard": "0"})
+    device = RfNmos.parse({"w": "2u", "l": "0.13u", "nf": "16", "guard": "0"}, piece=True)
     assert device.ports == ["d", "g", "s", "b"]
     assert device_line(device.netlist())[1:6] == ["d", "g", "s", "b", "sg13_lv_nmos"]
 
 
 def test_subckt_line_lists_the_ports():
-    for device in (RfNmos.from_name("rf_nmos_w2u_l130n_nf16"), RfNmos.from_name("rf_nmos_w2u_l130n_nf16_bare"),
+    for device in (RfNmos.from_name("rf_nmos_w2u_l130n_nf16"), RfNmos.from_name("rf_nmos_w2u_l130n_nf16_bare", piece=True),
                    GuardRing.from_name("guard_ring_ptap_w10u_h5u_width600n")):
         subckt = [line.split() for line in device.netlist().splitlines() if line.startswith(".subckt")]
         assert subckt == [[".subckt", device.name] + device.ports]
@@ -73,7 +73,7 @@ def test_subckt_line_lists_the_ports():
     ("rf_nmos_w3u_l1u_nf64",          192000, 64),
 ])
 def test_sizes_read_back_from_netlist(name, total_nm, fingers):
-    device = RfNmos.from_name(name)
+    device = RfNmos.from_name(name, piece=name.endswith("_bare"))
     fields = device_line(device.netlist())
     assert params.length("netlist", "w", setting(fields, "w"), 1, 10**6) == total_nm == device.total_width
     assert params.length("netlist", "l", setting(fields, "l"), 1, 10**6) == device.l

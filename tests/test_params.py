@@ -131,14 +131,19 @@ def test_example_name():
     (RfNmos,    {"w": "2.51u", "l": "155n",  "nf": "7",  "guard": "0"},  "rf_nmos_w2510n_l155n_nf7_bare"),
     (RfNmos,    {"w": "3u",    "l": "1u",    "nf": "64", "guard": "0"},  "rf_nmos_w3u_l1u_nf64_bare"),
     (GuardRing, {"w": "10u",   "h": "5u",    "kind": "ptap", "width": "0.6u"}, "guard_ring_ptap_w10u_h5u_width600n"),
-    (GuardRing, {"w": "1u",    "h": "500u",  "kind": "ntap", "width": "5u"},   "guard_ring_ntap_w1u_h500u_width5u"),
+    (GuardRing, {"w": "1100n", "h": "500u",  "kind": "ntap", "width": "5u"},   "guard_ring_ntap_w1100n_h500u_width5u"),
     (GuardRing, {"w": "12.345u", "h": "4u",  "kind": "ntap", "width": "300n"}, "guard_ring_ntap_w12345n_h4u_width300n"),
 ])
 def test_name_round_trip(generator, given, name):
-    device = generator.parse(given)
+    piece = {"piece": True} if given.get("guard") == "0" else {}
+    device = generator.parse(given, **piece)
     assert device.name == name
-    assert generator.from_name(name) == device
-    assert cells.from_name(name) == device
+    assert generator.from_name(name, **piece) == device
+    if piece:
+        with pytest.raises(ParameterError, match=r"\bparameter guard\b"):
+            cells.from_name(name)
+    else:
+        assert cells.from_name(name) == device
 
 
 @pytest.mark.parametrize("name", [

@@ -13,7 +13,11 @@ import re
 
 from .. import params, pdk
 
-OPENING_RANGE = (1000, 500000)
+# An ntap ring's NWell ring leaves an opening of w - 2 NW.e inside, which must
+# not fall below the NWell notch rule, so an ntap ring has a larger least
+# opening than a ptap ring.
+OPENING_MOST = 500000
+OPENING_LEAST = {"ptap": 1000, "ntap": pdk.rule("NW.b") + 2 * pdk.rule("NW.e")}
 WIDTH_RANGE = (300, 5000)
 
 NAME = re.compile(r"^guard_ring_(?P<kind>ptap|ntap)_w(?P<w>\d+[un])_h(?P<h>\d+[un])_width(?P<width>\d+[un])$")
@@ -32,10 +36,12 @@ class GuardRing:
     def parse(cls, given):
         cell = cls.KIND
         params.unknown(cell, given, ("w", "h", "kind", "width"))
+        kind = params.choice(cell, "kind", given.get("kind"), ("ptap", "ntap"))
+        opening = (OPENING_LEAST[kind], OPENING_MOST)
         return cls(
-            w=params.length(cell, "w", given.get("w"), *OPENING_RANGE),
-            h=params.length(cell, "h", given.get("h"), *OPENING_RANGE),
-            kind=params.choice(cell, "kind", given.get("kind"), ("ptap", "ntap")),
+            w=params.length(cell, "w", given.get("w"), *opening),
+            h=params.length(cell, "h", given.get("h"), *opening),
+            kind=kind,
             width=params.length(cell, "width", given.get("width"), *WIDTH_RANGE),
         )
 

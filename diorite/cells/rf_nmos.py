@@ -54,23 +54,31 @@ class RfNmos:
     KIND = "rf_nmos"
 
     @classmethod
-    def parse(cls, given):
+    def parse(cls, given, piece=False):
+        """A device from kit-form strings. A bare device (guard "0") has no
+        substrate tie and fails LU.b alone, so only a block that draws its
+        own ring asks for one, with piece=True."""
         cell = cls.KIND
         params.unknown(cell, given, ("w", "l", "nf", "guard"))
-        return cls(
+        made = cls(
             w=params.length(cell, "w", given.get("w"), *WIDTH_RANGE, step_nm=10),
             l=params.length(cell, "l", given.get("l"), *LENGTH_RANGE),
             nf=params.count(cell, "nf", given.get("nf"), *FINGER_RANGE),
             guard=params.flag(cell, "guard", given.get("guard")),
         )
+        if not made.guard and not piece:
+            raise params.ParameterError(
+                f"{cell}: parameter guard = '0' asks for a bare device, which has no substrate tie and "
+                f"can't pass the latch-up rule LU.b alone; it is drawn only as a piece of a block with its own ring")
+        return made
 
     @classmethod
-    def from_name(cls, name):
+    def from_name(cls, name, piece=False):
         match = NAME.match(name)
         if not match:
             raise params.ParameterError(f"{name} is not an rf_nmos name such as rf_nmos_w2u_l130n_nf16")
         made = cls.parse({"w": match["w"], "l": match["l"], "nf": match["nf"],
-                          "guard": "0" if match["bare"] else "1"})
+                          "guard": "0" if match["bare"] else "1"}, piece=piece)
         return params.same_name(made, name)
 
     @property

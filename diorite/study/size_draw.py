@@ -1,0 +1,74 @@
+# ------------------------------------------------------------------------------
+# size_draw.py    random primitive sizes for a sign-off outside CI
+# ------------------------------------------------------------------------------
+"""Draws sizes that each generator accepts and writes a sign-off configuration
+that lists them, so that a run of `signoff run` on it tries sizes that no
+test uses. The draw is seeded, so one seed gives one list.
+
+    python3 -m diorite.study.size_draw build/size_draw.toml [count] [seed]
+"""
+
+import random
+import sys
+from pathlib import Path
+
+from .. import cells, params
+from ..cells import guard_ring, rf_nmos
+
+
+def draw_length(generator, low, high, step):
+    return generator.randrange(low // step, high // step + 1) * step
+
+
+def rf_nmos_name(generator):
+    # widths and lengths weighted towards the small end, where the rules bind
+    w = draw_length(generator, *rf_nmos.WIDTH_RANGE, 10)
+    l = draw_length(generator, rf_nmos.LENGTH_RANGE[0], generator.choice((300, 1000)), 5)
+    nf = generator.randint(*rf_nmos.FINGER_RANGE)
+    return rf_nmos.RfNmos.parse({"w": params.name_length(w), "l": params.name_length(l),
+                                 "nf": str(nf), "guard": "1"}).name
+
+
+def guard_ring_name(generator):
+    kind = generator.choice(("ptap", "ntap"))
+    least = guard_ring.OPENING_LEAST[kind]
+    high = generator.choice((5000, 50000))
+    w, h = (draw_length(generator, least, high, 5) for _ in range(2))
+    width = draw_length(generator, *guard_ring.WIDTH_RANGE, 5)
+    return guard_ring.GuardRing.parse({"w": params.name_length(w), "h": params.name_length(h), "kind": kind,
+                                       "width": params.name_length(width)}).name
+
+
+def draw(count, seed):
+    generator = random.Random(seed)
+    names = []
+    while len(names) < count:
+        name = (rf_nmos_name if len(names) % 2 == 0 else guard_ring_name)(generator)
+        if name not in names:
+            names.append(cells.from_name(name).name)
+    return names
+
+
+def configuration(names):
+    listed = "".join(f'    "{name}",\n' for name in names)
+    return ("# Written by python3 -m diorite.study.size_draw; not for CI.\n"
+            'include = "signoff/primitives.limits.toml"\n\n'
+            f"[library]\ncells = [\n{listed}]\n"
+            'layout     = "build/gds/{cell}.gds"\n'
+            'schematic  = "build/spice/{cell}.spice"\n'
+            'parasitics = "rc"\n')
+
+
+def main(arguments):
+    if not arguments:
+        raise SystemExit(__doc__.strip().splitlines()[-1].strip())
+    count = int(arguments[1]) if len(arguments) > 1 else 24
+    seed = int(arguments[2]) if len(arguments) > 2 else 1
+    names = draw(count, seed)
+    Path(arguments[0]).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments[0]).write_text(configuration(names))
+    print("\n".join(names))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -25,10 +25,9 @@ Two commands are used. Both put the project's venv first on PATH.
 | `make characterise` | runs the long power sweep for the datasheet, outside CI         |
 | `make stability` | runs the small-signal bench under changed bench assumptions, outside CI |
 
-The venv is made by .ci/run, or by hand:
-
-    python3.11 -m venv .venv
-    .venv/bin/pip install numpy scipy sympy scikit-rf matplotlib pytest klayout
+Both `make` and `make test` create the venv (.venv, Python 3.11) when it is
+missing, with `make venv`, which CI calls too. `make size-draw` runs a seeded
+draw of random primitive sizes through the kit's DRC and LVS, outside CI.
 
 Every package named for the project was served by PyPI, so no substitute is
 used.
@@ -67,7 +66,7 @@ SG13_dev library. No Debian package is needed beyond what the machine holds.
 | Folder      | Contents                                                  |
 |-------------|-----------------------------------------------------------|
 | diorite/    | package: pdk, params, cells, blocks, design, build        |
-| design/     | driver sizes (a hand-filled starting point for now)       |
+| design/     | driver sizes and device data, written by `make sizing`    |
 | schematics/ | SPICE schematics of the blocks, written apart from layout |
 | signoff/    | configurations, locked limits, pending list               |
 | doc/        | primitives datasheet, design review                       |
