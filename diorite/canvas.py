@@ -58,13 +58,16 @@ class Canvas:
         existing = self.db.Region(self.cell.begin_shapes_rec(layer))
         if not existing.is_empty():
             existing = existing.sized(wide_space - pdk.GRID)
-        placed = 0
+        candidates = self.db.Region()
         for x in columns:
             for y in rows:
-                cut = self.db.Box(x, y, x + size, y + size)
-                if existing.is_empty() or self.db.Region(cut).interacting(existing).is_empty():
-                    self.box(name, x, y, x + size, y + size)
-                    placed += 1
+                candidates.insert(self.db.Box(x, y, x + size, y + size))
+        if not existing.is_empty():
+            candidates = candidates.not_interacting(existing)
+        placed = 0
+        for cut in candidates.each():
+            self.cell.shapes(layer).insert(cut.bbox())
+            placed += 1
         return placed
 
     def vias(self, name, x1, y1, x2, y2, least=1):
