@@ -170,23 +170,33 @@ vss              Metal3     sources, ring and substrate
 -------------------------
 
 The figures below are signoff's area and total wiring capacitance (``rc``
-extraction by Magic). The primitives' figures come from ``signoff run
-signoff/primitives.toml`` at commit 7fb93c3, and those of pa_core from
-``signoff run signoff/pa_driver.toml`` on the 42 + 14 finger core.
+extraction by Magic), from the fresh-clone CI run at commit 6aa3d30 (``signoff
+run signoff/primitives.toml`` and ``signoff run signoff/pa_driver.toml`` on the
+51 + 17 finger core). The reason for each library size is given in
+tests/cases/primitive_sizes.toml.
 
 =========================================  ==========  ============
 Cell                                       Area (um2)  Wiring (fF)
 =========================================  ==========  ============
-rf_nmos_w2u_l130n_nf40                     260.1       73.4
-rf_nmos_w2u_l130n_nf13                     55.0        25.2
+rf_nmos_w2u_l130n_nf51                     386.3       94.1
+rf_nmos_w2u_l130n_nf17                     76.0        32.1
+rf_nmos_w2u_l130n_nf8                      34.7        16.9
 rf_nmos_w500n_l130n_nf1                    11.9        2.5
+rf_nmos_w3u_l1u_nf64                       2130.2      137.1
+rf_nmos_w3u_l130n_nf64                     830.7       162.9
+rf_nmos_w500n_l1u_nf1                      14.9        2.9
 rf_nmos_w3u_l260n_nf6                      40.9        14.3
 guard_ring_ptap_w10u_h5u_width600n         70.5        0.0
 guard_ring_ntap_w8u_h4u_width1u            67.9        1.8
-pa_core                                    925.9       221.9
+guard_ring_ptap_w1u_h1u_width300n          2.8         0.0
+guard_ring_ntap_w1100n_h1100n_width300n    4.8         0.3
+guard_ring_ntap_w2u_h2u_width500n          12.1        0.5
+guard_ring_ptap_w500u_h500u_width5u        260161.2    0.0
+guard_ring_ntap_w500u_h1100n_width5u       5911.4      46.4
+pa_core                                    1260.6      267.2
 =========================================  ==========  ============
 
-In pa_core the wiring capacitance is 79.3 fF from each drain to vss, mostly
-the drain bus, 4.1 fF from each main gate and 1.4 fF from each auxiliary gate
-to its drain, summed by ``python3 -m diorite.wiring``. The two sides extract
-to equal values.
+In pa_core the wiring capacitance is 97.4 fF from each drain to vss, mostly
+the drain bus, 5.4 fF from each main gate and 2.1 fF from each auxiliary gate
+to its drain, summed by ``python3 -m diorite.wiring`` from the same run's
+extracted netlist. The two sides extract to equal values.
