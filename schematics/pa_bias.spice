@@ -1,0 +1,50 @@
+* ------------------------------------------------------------------------------
+* pa_bias.spice    replica-loop bias network with rail switches
+* ------------------------------------------------------------------------------
+* The reference mirror and the two resistor arrays are library cells, netlisted
+* by their generators into build/spice/. The replica itself is the 8-finger
+* device inside pa_core; its drain comes in at replica_drain.
+
+.include ../build/spice/mirror_w4u_l2u_ratio2x8x2x2_d1_rdeg4k.spice
+.include ../build/spice/rppd_array_w1u_l6600n_n44_parallel_d1.spice
+.include ../build/spice/rppd_array_w1u_l6600n_n9_parallel_d1.spice
+
+.subckt pa_bias iref en_main en_aux rail_main rail_aux replica_drain vdd vss
+
+* enable inverters
+XPinv_main  en_main_b  en_main    vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+XNinv_main  en_main_b  en_main    vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
+XPinv_aux   en_aux_b   en_aux     vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+XNinv_aux   en_aux_b   en_aux     vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
+
+* reference mirror, always on, so iref holds its voltage in every mode
+Xmirror     iref sink_reference sink_gate sink_aux vss mirror_w4u_l2u_ratio2x8x2x2_d1_rdeg4k
+
+* sense and reference resistors, one rppd unit
+Xsense      vdd replica_drain vss rppd_array_w1u_l6600n_n44_parallel_d1
+Xreference  vdd reference     vss rppd_array_w1u_l6600n_n9_parallel_d1
+
+* reference branch, opened below the resistor
+XSreference reference  en_main_b  sink_reference vdd sg13_lv_pmos w=4u l=0.13u ng=1
+
+* common-gate comparator, sources switched
+XSgate      reference     en_main_b  source_gate    vdd sg13_lv_pmos w=40u l=0.13u ng=4
+XSleft      reference     en_main_b  source_left    vdd sg13_lv_pmos w=40u l=0.13u ng=4
+XSright     replica_drain en_main_b  source_right   vdd sg13_lv_pmos w=40u l=0.13u ng=4
+XMgate      sink_gate  sink_gate  source_gate  vdd sg13_lv_pmos w=160u l=4u ng=16
+XMleft      load       sink_gate  source_left  vdd sg13_lv_pmos w=160u l=4u ng=16
+XMright     rail_main  sink_gate  source_right vdd sg13_lv_pmos w=160u l=4u ng=16
+XNload      load       load       vss  vss sg13_lv_nmos w=16u  l=16u ng=2
+XNoutput    rail_main  load       vss  vss sg13_lv_nmos w=16u  l=16u ng=2
+
+* main rail pull-down
+XNmain_off  rail_main  en_main_b  vss  vss sg13_lv_nmos w=2u   l=0.13u ng=1
+
+* auxiliary rail, a diode of four RF unit fingers fed from a PMOS mirror
+XSaux       aux_supply en_aux_b   vdd  vdd sg13_lv_pmos w=8u   l=0.13u ng=2
+XPaux_in    sink_aux   sink_aux   aux_supply vdd sg13_lv_pmos w=8u l=1u ng=2
+XPaux_out   rail_aux   sink_aux   aux_supply vdd sg13_lv_pmos w=4u l=1u ng=2
+XNaux       rail_aux   rail_aux   vss  vss sg13_lv_nmos w=8u   l=0.13u ng=4
+XNaux_off   rail_aux   en_aux_b   vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
+
+.ends pa_bias
