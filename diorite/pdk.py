@@ -45,6 +45,7 @@ LAYERS = {
     "Via4":      (66, 0),
     "Metal5":    (67, 0),
     "Substrate": (40, 0),
+    "PolyRes":   (128, 0),
 }
 
 PIN_DATATYPE = 2

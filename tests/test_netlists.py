@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from diorite import blocks, cells, library, params
-from diorite.cells import GuardRing, RfNmos
+from diorite.cells import GuardRing, RfNmos, RppdArray
 
 ROOT = Path(__file__).resolve().parents[1]
 PRIMITIVES = [name for name in library.listed_cells(ROOT) if name not in blocks.BLOCKS]
@@ -34,6 +34,10 @@ def setting(fields, key):
     (RfNmos,    {"w": "2u", "l": "0.13u", "nf": "16", "guard": "1"},          "rf_nmos_w2u_l130n_nf16"),
     (RfNmos,    {"w": "2u", "l": "0.13u", "nf": "16", "guard": "0"},          "rf_nmos_w2u_l130n_nf16_bare"),
     (GuardRing, {"w": "12u", "h": "6.5u", "kind": "ntap", "width": "1.5u"},   "guard_ring_ntap_w12u_h6500n_width1500n"),
+    (RppdArray, {"w": "1u", "l": "4u", "n": "3", "connect": "series", "dummies": "1"},
+     "rppd_array_w1u_l4u_n3_series_d1"),
+    (RppdArray, {"w": "2.5u", "l": "10u", "n": "2", "connect": "parallel", "dummies": "2"},
+     "rppd_array_w2500n_l10u_n2_parallel_d2"),
 ])
 def test_netlist_matches_case(case, generator, given, name):
     device = generator.parse(given, **({"piece": True} if given.get("guard") == "0" else {}))
@@ -55,7 +59,8 @@ def test_bare_device_brings_out_body():
 
 def test_subckt_line_lists_the_ports():
     for device in (RfNmos.from_name("rf_nmos_w2u_l130n_nf16"), RfNmos.from_name("rf_nmos_w2u_l130n_nf16_bare", piece=True),
-                   GuardRing.from_name("guard_ring_ptap_w10u_h5u_width600n")):
+                   GuardRing.from_name("guard_ring_ptap_w10u_h5u_width600n"),
+                   RppdArray.from_name("rppd_array_w1u_l4u_n8_parallel_d1")):
         subckt = [line.split() for line in device.netlist().splitlines() if line.startswith(".subckt")]
         assert subckt == [[".subckt", device.name] + device.ports]
 

@@ -7,12 +7,13 @@ import re
 import pytest
 
 from diorite import cells, params
-from diorite.cells import GuardRing, RfNmos
+from diorite.cells import GuardRing, RfNmos, RppdArray
 from diorite.params import ParameterError
 
 NMOS = {"w": "2u", "l": "130n", "nf": "16", "guard": "1"}
 RING = {"w": "10u", "h": "5u", "kind": "ptap", "width": "600n"}
-BASE = {RfNmos: NMOS, GuardRing: RING}
+ARRAY = {"w": "1u", "l": "4u", "n": "8", "connect": "parallel", "dummies": "1"}
+BASE = {RfNmos: NMOS, GuardRing: RING, RppdArray: ARRAY}
 
 
 def refused(generator, given, parameter):
@@ -41,6 +42,13 @@ LIMITS = [
     (GuardRing,  "h",       "500u", 500000, "500005n"),
     (GuardRing,  "width",   "300n", 300,    "295n"),
     (GuardRing,  "width",   "5u",   5000,   "5005n"),
+    (RppdArray,  "w",       "500n", 500,    "495n"),
+    (RppdArray,  "w",       "6.5u", 6500,   "6505n"),
+    (RppdArray,  "l",       "500n", 500,    "495n"),
+    (RppdArray,  "l",       "50u",  50000,  "50005n"),
+    (RppdArray,  "n",       "1",    1,      "0"),
+    (RppdArray,  "n",       "64",   64,     "65"),
+    (RppdArray,  "dummies", "2",    2,      "3"),
 ]
 
 
@@ -65,6 +73,8 @@ def test_limit_past_fails(generator, parameter, inside, value, past):
     (RfNmos,    "l",     "0.1301u"),
     (RfNmos,    "l",     "132n"),
     (GuardRing, "width", "602n"),
+    (RppdArray, "w",     "1002n"),
+    (RppdArray, "l",     "4.0001u"),
 ])
 def test_off_grid_fails(generator, parameter, value):
     refused(generator, {**BASE[generator], parameter: value}, parameter)
@@ -87,6 +97,13 @@ def test_off_grid_fails(generator, parameter, value):
     (RfNmos,    "guard", "yes"),
     (GuardRing, "kind",  "nwell"),
     (GuardRing, "h",     "5um"),
+    (RppdArray, "l",     "4um"),
+    (RppdArray, "n",     "8.0"),
+    (RppdArray, "n",     ""),
+    (RppdArray, "connect", "serial"),
+    (RppdArray, "connect", "Parallel"),
+    (RppdArray, "dummies", "-1"),
+    (RppdArray, "dummies", "one"),
 ])
 def test_garbled_value_fails(generator, parameter, value):
     refused(generator, {**BASE[generator], parameter: value}, parameter)
@@ -97,6 +114,7 @@ def test_garbled_value_fails(generator, parameter, value):
     (RfNmos,    "nf",    16),
     (RfNmos,    "guard", True),
     (GuardRing, "width", 0.6),
+    (RppdArray, "n",     8),
 ])
 def test_value_that_is_not_a_string_fails(generator, parameter, value):
     refused(generator, {**BASE[generator], parameter: value}, parameter)
@@ -110,7 +128,7 @@ def test_missing_parameter_fails(generator, parameter):
     refused(generator, given, parameter)
 
 
-@pytest.mark.parametrize("generator", [RfNmos, GuardRing])
+@pytest.mark.parametrize("generator", [RfNmos, GuardRing, RppdArray])
 def test_unknown_parameter_fails(generator):
     refused(generator, {**BASE[generator], "colour": "1"}, "colour")
 
@@ -133,6 +151,12 @@ def test_example_name():
     (GuardRing, {"w": "10u",   "h": "5u",    "kind": "ptap", "width": "0.6u"}, "guard_ring_ptap_w10u_h5u_width600n"),
     (GuardRing, {"w": "1100n", "h": "500u",  "kind": "ntap", "width": "5u"},   "guard_ring_ntap_w1100n_h500u_width5u"),
     (GuardRing, {"w": "12.345u", "h": "4u",  "kind": "ntap", "width": "300n"}, "guard_ring_ntap_w12345n_h4u_width300n"),
+    (RppdArray, {"w": "1u",    "l": "4u",    "n": "47", "connect": "parallel", "dummies": "1"},
+     "rppd_array_w1u_l4u_n47_parallel_d1"),
+    (RppdArray, {"w": "0.5u",  "l": "2.505u", "n": "3", "connect": "series",   "dummies": "0"},
+     "rppd_array_w500n_l2505n_n3_series_d0"),
+    (RppdArray, {"w": "6.5u",  "l": "50u",   "n": "64", "connect": "series",   "dummies": "2"},
+     "rppd_array_w6500n_l50u_n64_series_d2"),
 ])
 def test_name_round_trip(generator, given, name):
     piece = {"piece": True} if given.get("guard") == "0" else {}
@@ -170,11 +194,29 @@ def test_name_that_is_not_a_guard_ring_fails(name):
         GuardRing.from_name(name)
 
 
+@pytest.mark.parametrize("name", [
+    "nokit_array_w1u_l4u_n8_parallel_d1",
+    "rppd_array_w1u_l4u_n8_parallel",
+    "rppd_array_w1u_l4u_n8_parallel_d",
+    "rppd_array_w1u_l4u_n8_d1",
+    "rppd_array_w1.5u_l4u_n8_parallel_d1",
+    "rppd_array_w1u_l4u_n8_Parallel_d1",
+])
+def test_name_that_is_not_an_rppd_array_fails(name):
+    with pytest.raises(ParameterError):
+        RppdArray.from_name(name)
+
+
 @pytest.mark.parametrize("name, parameter", [
     ("rf_nmos_w2u_l130n_nf65",             "nf"),
     ("rf_nmos_w4u_l130n_nf16",             "w"),
     ("rf_nmos_w2u_l125n_nf16_bare",        "l"),
     ("guard_ring_ptap_w10u_h5u_width6u",   "width"),
+    ("rppd_array_w1u_l4u_n65_parallel_d1", "n"),
+    ("rppd_array_w7u_l4u_n8_series_d1",    "w"),
+    ("rppd_array_w1u_l51u_n8_series_d1",   "l"),
+    ("rppd_array_w1u_l4u_n8_parallel_d3",  "dummies"),
+    ("rppd_array_w1u_l4u_n8_serial_d1",    "connect"),
 ])
 def test_name_out_of_range_fails(name, parameter):
     with pytest.raises(ParameterError, match=rf"\bparameter {parameter}\b"):
@@ -187,6 +229,9 @@ def test_name_out_of_range_fails(name, parameter):
     "rf_nmos_w2000n_l130n_nf16",
     "rf_nmos_w2u_l130n_nf016",
     "guard_ring_ptap_w10000n_h5u_width600n",
+    "rppd_array_w1000n_l4u_n8_parallel_d1",
+    "rppd_array_w1u_l4u_n08_parallel_d1",
+    "rppd_array_w1u_l4u_n8_parallel_d01",
 ])
 def test_name_in_another_spelling_is_not_renamed(name):
     try:

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from diorite import cells
-from diorite.cells import guard_ring, rf_nmos
+from diorite.cells import guard_ring, rf_nmos, rppd_array
 from diorite.params import ParameterError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -32,7 +32,7 @@ def test_signed_sizes_are_the_sign_off_list():
 
 
 def test_sign_off_list_stays_in_budget():
-    assert len(LISTED) <= 16
+    assert len(LISTED) <= 24
 
 
 @pytest.mark.parametrize("name", SIGNED)
@@ -47,6 +47,18 @@ def test_signed_size_is_accepted(name):
 ])
 def test_rf_nmos_extremes_are_signed(parameter, extremes):
     values = {getattr(device, parameter) for device in signed_of("rf_nmos")}
+    assert set(extremes) <= values
+
+
+@pytest.mark.parametrize("parameter, extremes", [
+    ("w",       rppd_array.WIDTH_RANGE),
+    ("l",       rppd_array.LENGTH_RANGE),
+    ("n",       rppd_array.COUNT_RANGE),
+    ("dummies", rppd_array.DUMMY_RANGE),
+    ("connect", rppd_array.CONNECTIONS),
+])
+def test_rppd_array_extremes_are_signed(parameter, extremes):
+    values = {getattr(device, parameter) for device in signed_of("rppd_array")}
     assert set(extremes) <= values
 
 

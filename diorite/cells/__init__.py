@@ -5,8 +5,9 @@
 from ..params import ParameterError
 from .guard_ring import GuardRing
 from .rf_nmos import RfNmos
+from .rppd_array import RppdArray
 
-GENERATORS = {"rf_nmos": RfNmos, "guard_ring": GuardRing}
+GENERATORS = {"rf_nmos": RfNmos, "guard_ring": GuardRing, "rppd_array": RppdArray}
 
 
 def from_name(name):

@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 from .. import cells, params
-from ..cells import guard_ring, rf_nmos
+from ..cells import guard_ring, rf_nmos, rppd_array
 
 
 def draw_length(generator, low, high, step):
@@ -39,11 +39,24 @@ def guard_ring_name(generator):
                                        "width": params.name_length(width)}).name
 
 
+def rppd_array_name(generator):
+    w = draw_length(generator, *rppd_array.WIDTH_RANGE, 5)
+    l = draw_length(generator, rppd_array.LENGTH_RANGE[0], generator.choice((5000, 50000)), 5)
+    return rppd_array.RppdArray.parse({
+        "w": params.name_length(w), "l": params.name_length(l),
+        "n": str(generator.randint(*rppd_array.COUNT_RANGE)),
+        "connect": generator.choice(rppd_array.CONNECTIONS),
+        "dummies": str(generator.randint(*rppd_array.DUMMY_RANGE))}).name
+
+
+DRAWS = (rf_nmos_name, guard_ring_name, rppd_array_name)
+
+
 def draw(count, seed):
     generator = random.Random(seed)
     names = []
     while len(names) < count:
-        name = (rf_nmos_name if len(names) % 2 == 0 else guard_ring_name)(generator)
+        name = DRAWS[len(names) % len(DRAWS)](generator)
         if name not in names:
             names.append(cells.from_name(name).name)
     return names

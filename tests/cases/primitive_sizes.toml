@@ -67,6 +67,23 @@ why  = "greatest opening and width"
 name = "guard_ring_ntap_w500u_h1100n_width5u"
 why  = "greatest w at the least ntap h"
 
+# rppd_array
+[[signed]]
+name = "rppd_array_w1u_l4u_n47_parallel_d1"
+why  = "sense resistor of the bias replica loop"
+
+[[signed]]
+name = "rppd_array_w1u_l4u_n8_parallel_d1"
+why  = "reference resistor of the replica loop, same unit as the sense resistor"
+
+[[signed]]
+name = "rppd_array_w500n_l500n_n1_parallel_d0"
+why  = "least w, l, n and dummies"
+
+[[signed]]
+name = "rppd_array_w6500n_l50u_n64_series_d2"
+why  = "greatest w, l, n and dummies, in series; the row fills the greatest ring opening"
+
 # refused
 [[refused]]
 name      = "guard_ring_ntap_w1u_h1u_width300n"
@@ -87,3 +104,38 @@ why       = "no substrate tie, so LU.b fails alone"
 name      = "rf_nmos_w3u_l1u_nf64_bare"
 parameter = "guard"
 why       = "no substrate tie, so LU.b fails alone"
+
+[[refused]]
+name      = "rppd_array_w495n_l4u_n8_parallel_d1"
+parameter = "w"
+why       = "narrower than Rppd.a"
+
+[[refused]]
+name      = "rppd_array_w6505n_l4u_n8_parallel_d1"
+parameter = "w"
+why       = "past the greatest width, which keeps 68 segments inside a 500 um ring"
+
+[[refused]]
+name      = "rppd_array_w1u_l495n_n8_parallel_d1"
+parameter = "l"
+why       = "shorter than Rppd.e"
+
+[[refused]]
+name      = "rppd_array_w1u_l50005n_n8_series_d1"
+parameter = "l"
+why       = "past the greatest length"
+
+[[refused]]
+name      = "rppd_array_w1u_l4u_n0_series_d1"
+parameter = "n"
+why       = "no segment"
+
+[[refused]]
+name      = "rppd_array_w1u_l4u_n65_parallel_d1"
+parameter = "n"
+why       = "past the greatest count"
+
+[[refused]]
+name      = "rppd_array_w1u_l4u_n8_parallel_d3"
+parameter = "dummies"
+why       = "past the greatest number of dummies at each end"
