@@ -118,7 +118,95 @@ whole ring and the port label on the ring's metal. The gap is listed in
 signoff/pending as a tool row.
 
 -------------
-4 pa_core
+4 rppd_array
+-------------
+
+rppd_array is a row of equal rppd segments in a ptap ring, joined in series
+or in parallel. The kit's rppd PCell draws each segment as one straight body
+(b = 0) with a contact head at each end. The segments sit at a pitch of w +
+0.82 um, and the dummies at both ends of the row are drawn exactly like the
+active segments. In parallel every lower head is joined through Via1 to a
+Metal2 bus below the row (a), and every upper head to a second bus above it
+(b). In series adjacent heads are joined on Metal1, alternately above and
+below the row, and a and b are Metal2 pads over the two free heads. With an
+even n both pads lie below the row. Each dummy is tied to the ring on Metal1
+at both heads.
+
+The parameters are listed in the table below.
+
+===========  ======================  ===================================
+Parameter    Range                   Meaning
+===========  ======================  ===================================
+w            0.5u to 6.5u, 5 nm      segment width
+l            0.5u to 50u, 5 nm       segment length
+n            1 to 64                 number of active segments
+connect      series or parallel      connection of the active segments
+dummies      0 to 2                  dummy segments at each end of the row
+===========  ======================  ===================================
+
+The least w and l are the kit's Rppd.a and Rppd.e (0.5 um). The greatest w
+is set by the ring: 64 segments of 6.5 um with two dummies at each end need
+an opening of 498.02 um, within the 500 um that guard_ring accepts.
+
+The cell is named ``rppd_array_w{w}_l{l}_n{n}_{connect}_d{dummies}`` (for
+example ``rppd_array_w1u_l4u_n47_parallel_d1``). Its ports are given in the
+table below.
+
+======  =========  ========================================================
+Port    Layer      Description
+======  =========  ========================================================
+a       Metal2     first end of the resistor, lower bus or pad
+b       Metal2     second end of the resistor, upper bus or pad
+vss     Metal1     ring, substrate, body of every segment and every dummy
+======  =========  ========================================================
+
+Each SalBlock reaches Sal.c (0.2 um) past its body, so the gap of 0.82 um
+between bodies keeps neighbouring SalBlocks Sal.b (0.42 um) apart. The ring's
+opening clears every segment's EXTBlock by EXTB.c plus pSD.c1 (0.34 um),
+because the ring's pSD reaches 0.03 um into the opening.
+
+The netlist holds one kit ``rppd`` line per active segment (``XR1`` to
+``XRn``), with the PCell's w and l, ``m=1``, ``b=0`` and the body on vss. A
+series chain runs through the nodes n1 to n(n-1). Each dummy has its own line
+(``XD1`` onwards) with all three terminals on vss, which is how Magic
+extracts it. signoff merges series and parallel segments and drops the
+shorted dummies on both sides before it compares sizes.
+
+The wiring is rated for a DC current of 0.1 mA per um of segment width, a
+twelfth of the PCell's poly limit (1.2 mA/um). A Metal2 bus is sized for the
+current at its port (the sum of all segments in parallel, one segment in
+series) at 2 mA/um and is at least 0.8 um wide. A Metal1 link carries one
+segment's current at 1 mA/um and is at least 0.3 um wide.
+
+At tt the kit's model gives each segment a resistance of 260 ohm/sq times
+l / (w + 6 nm), plus 35 ohm um / w at each head. The resistance of the bias
+network's two sizes is given in the table below, from an ngspice ``.op`` of
+tests/cases/rppd_resistance.sp at tt on the built netlists (0.1 V from a to
+b, commit ca67300). Both share one unit of 1 um by 4 um (1103.8 ohm by hand),
+so their ratio is 47/8.
+
+=====================================  ============  ============
+Cell                                   ngspice       By hand
+=====================================  ============  ============
+rppd_array_w1u_l4u_n47_parallel_d1     23.35 ohm     23.49 ohm
+rppd_array_w1u_l4u_n8_parallel_d1      137.21 ohm    137.97 ohm
+=====================================  ============  ============
+
+The area and total wiring capacitance of the library's sizes are given in the
+table below, from ``signoff run signoff/primitives.toml`` at commit ca67300.
+Every size passed DRC, LVS and extraction there.
+
+=========================================  ==========  ============
+Cell                                       Area (um2)  Wiring (fF)
+=========================================  ==========  ============
+rppd_array_w1u_l4u_n47_parallel_d1         927.0       74.1
+rppd_array_w1u_l4u_n8_parallel_d1          141.2       13.4
+rppd_array_w500n_l500n_n1_parallel_d0      10.4        0.7
+rppd_array_w6500n_l50u_n64_series_d2       26591.7     2455.2
+=========================================  ==========  ============
+
+-------------
+5 pa_core
 -------------
 
 pa_core holds the driver's differential main pair, the auxiliary pair and the
@@ -166,7 +254,7 @@ vss              Metal3     sources, ring and substrate
 ===============  =========  =================================
 
 -------------------------
-5 Measured layout figures
+6 Measured layout figures
 -------------------------
 
 The figures below are signoff's area and total wiring capacitance (``rc``
