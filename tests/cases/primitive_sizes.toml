@@ -69,11 +69,11 @@ why  = "greatest w at the least ntap h"
 
 # rppd_array
 [[signed]]
-name = "rppd_array_w1u_l4u_n47_parallel_d1"
+name = "rppd_array_w1u_l6600n_n44_parallel_d1"
 why  = "sense resistor of the bias replica loop"
 
 [[signed]]
-name = "rppd_array_w1u_l4u_n8_parallel_d1"
+name = "rppd_array_w1u_l6600n_n9_parallel_d1"
 why  = "reference resistor of the replica loop, same unit as the sense resistor"
 
 [[signed]]
