@@ -7,12 +7,13 @@ import re
 import pytest
 
 from diorite import cells, params
-from diorite.cells import GuardRing, RfNmos
+from diorite.cells import GuardRing, Mirror, RfNmos
 from diorite.params import ParameterError
 
 NMOS = {"w": "2u", "l": "130n", "nf": "16", "guard": "1"}
 RING = {"w": "10u", "h": "5u", "kind": "ptap", "width": "600n"}
-BASE = {RfNmos: NMOS, GuardRing: RING}
+MIRROR = {"w": "4u", "l": "2u", "ratio": "1x4", "dummies": "1", "rdeg": "4k"}
+BASE = {RfNmos: NMOS, GuardRing: RING, Mirror: MIRROR}
 
 
 def refused(generator, given, parameter):
@@ -41,6 +42,18 @@ LIMITS = [
     (GuardRing,  "h",       "500u", 500000, "500005n"),
     (GuardRing,  "width",   "300n", 300,    "295n"),
     (GuardRing,  "width",   "5u",   5000,   "5005n"),
+    (Mirror,     "w",       "1u",   1000,   "990n"),
+    (Mirror,     "w",       "10u",  10000,  "10010n"),
+    (Mirror,     "l",       "500n", 500,    "495n"),
+    (Mirror,     "l",       "5u",   5000,   "5005n"),
+    (Mirror,     "dummies", "1",    1,      "0"),
+    (Mirror,     "dummies", "2",    2,      "3"),
+    (Mirror,     "rdeg",    "500",  500,    "499"),
+    (Mirror,     "rdeg",    "10k",  10000,  "10001"),
+    (Mirror,     "ratio",   "1x16", (1, 16),             "1x17"),
+    (Mirror,     "ratio",   "1x2",  (1, 2),              "0x2"),
+    (Mirror,     "ratio",   "2x2x2x2x2", (2, 2, 2, 2, 2), "2x2x2x2x2x2"),
+    (Mirror,     "ratio",   "16x16x16",  (16, 16, 16),    "16x16x16x2"),
 ]
 
 
@@ -65,6 +78,8 @@ def test_limit_past_fails(generator, parameter, inside, value, past):
     (RfNmos,    "l",     "0.1301u"),
     (RfNmos,    "l",     "132n"),
     (GuardRing, "width", "602n"),
+    (Mirror,    "w",     "4005n"),
+    (Mirror,    "l",     "2002n"),
 ])
 def test_off_grid_fails(generator, parameter, value):
     refused(generator, {**BASE[generator], parameter: value}, parameter)
@@ -87,6 +102,20 @@ def test_off_grid_fails(generator, parameter, value):
     (RfNmos,    "guard", "yes"),
     (GuardRing, "kind",  "nwell"),
     (GuardRing, "h",     "5um"),
+    (Mirror,    "ratio", "4"),
+    (Mirror,    "ratio", "1x"),
+    (Mirror,    "ratio", "x4"),
+    (Mirror,    "ratio", "1x4x"),
+    (Mirror,    "ratio", "1:4"),
+    (Mirror,    "ratio", "1X4"),
+    (Mirror,    "ratio", ""),
+    (Mirror,    "rdeg",  "4kk"),
+    (Mirror,    "rdeg",  "4 k"),
+    (Mirror,    "rdeg",  "4K"),
+    (Mirror,    "rdeg",  "1000.5"),
+    (Mirror,    "rdeg",  "-4k"),
+    (Mirror,    "rdeg",  "4meg"),
+    (Mirror,    "dummies", "one"),
 ])
 def test_garbled_value_fails(generator, parameter, value):
     refused(generator, {**BASE[generator], parameter: value}, parameter)
@@ -97,6 +126,9 @@ def test_garbled_value_fails(generator, parameter, value):
     (RfNmos,    "nf",    16),
     (RfNmos,    "guard", True),
     (GuardRing, "width", 0.6),
+    (Mirror,    "ratio", (1, 4)),
+    (Mirror,    "rdeg",  4000),
+    (Mirror,    "dummies", 1),
 ])
 def test_value_that_is_not_a_string_fails(generator, parameter, value):
     refused(generator, {**BASE[generator], parameter: value}, parameter)
@@ -110,7 +142,7 @@ def test_missing_parameter_fails(generator, parameter):
     refused(generator, given, parameter)
 
 
-@pytest.mark.parametrize("generator", [RfNmos, GuardRing])
+@pytest.mark.parametrize("generator", [RfNmos, GuardRing, Mirror])
 def test_unknown_parameter_fails(generator):
     refused(generator, {**BASE[generator], "colour": "1"}, "colour")
 
@@ -133,6 +165,13 @@ def test_example_name():
     (GuardRing, {"w": "10u",   "h": "5u",    "kind": "ptap", "width": "0.6u"}, "guard_ring_ptap_w10u_h5u_width600n"),
     (GuardRing, {"w": "1100n", "h": "500u",  "kind": "ntap", "width": "5u"},   "guard_ring_ntap_w1100n_h500u_width5u"),
     (GuardRing, {"w": "12.345u", "h": "4u",  "kind": "ntap", "width": "300n"}, "guard_ring_ntap_w12345n_h4u_width300n"),
+    (Mirror,    {"w": "4u", "l": "2u", "ratio": "2x8x2x2x2", "dummies": "1", "rdeg": "4k"},
+     "mirror_w4u_l2u_ratio2x8x2x2x2_d1_rdeg4k"),
+    (Mirror,    {"w": "4u", "l": "2000n", "ratio": "1x4", "dummies": "1", "rdeg": "0"}, "mirror_w4u_l2u_ratio1x4_d1_rdeg0"),
+    (Mirror,    {"w": "1.5u", "l": "0.75u", "ratio": "2x2", "dummies": "2", "rdeg": "4.7k"},
+     "mirror_w1500n_l750n_ratio2x2_d2_rdeg4700"),
+    (Mirror,    {"w": "10u", "l": "5u", "ratio": "16x8x8x8x8", "dummies": "2", "rdeg": "10000"},
+     "mirror_w10u_l5u_ratio16x8x8x8x8_d2_rdeg10k"),
 ])
 def test_name_round_trip(generator, given, name):
     piece = {"piece": True} if given.get("guard") == "0" else {}
@@ -170,11 +209,27 @@ def test_name_that_is_not_a_guard_ring_fails(name):
         GuardRing.from_name(name)
 
 
+@pytest.mark.parametrize("name", [
+    "nokit_mirror_w4u",
+    "mirror_w4u_l2u_ratio1x4_d1",
+    "mirror_w4u_l2u_ratio1x4_rdeg0",
+    "mirror_w4u_l2u_ratio1:4_d1_rdeg0",
+    "mirror_w4u_l2u_ratio1x4_d1_rdeg4.7k",
+    "MIRROR_w4u_l2u_ratio1x4_d1_rdeg0",
+])
+def test_name_that_is_not_a_mirror_fails(name):
+    with pytest.raises(ParameterError):
+        Mirror.from_name(name)
+
+
 @pytest.mark.parametrize("name, parameter", [
     ("rf_nmos_w2u_l130n_nf65",             "nf"),
     ("rf_nmos_w4u_l130n_nf16",             "w"),
     ("rf_nmos_w2u_l125n_nf16_bare",        "l"),
     ("guard_ring_ptap_w10u_h5u_width6u",   "width"),
+    ("mirror_w4u_l2u_ratio1x3_d1_rdeg0",   "ratio"),
+    ("mirror_w4u_l2u_ratio1x4_d3_rdeg0",   "dummies"),
+    ("mirror_w4u_l2u_ratio1x4_d1_rdeg20k", "rdeg"),
 ])
 def test_name_out_of_range_fails(name, parameter):
     with pytest.raises(ParameterError, match=rf"\bparameter {parameter}\b"):
@@ -187,6 +242,9 @@ def test_name_out_of_range_fails(name, parameter):
     "rf_nmos_w2000n_l130n_nf16",
     "rf_nmos_w2u_l130n_nf016",
     "guard_ring_ptap_w10000n_h5u_width600n",
+    "mirror_w4u_l2u_ratio01x4_d1_rdeg0",
+    "mirror_w4u_l2u_ratio1x4_d1_rdeg4000",
+    "mirror_w4000n_l2u_ratio1x4_d1_rdeg0",
 ])
 def test_name_in_another_spelling_is_not_renamed(name):
     try:

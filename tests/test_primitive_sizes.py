@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from diorite import cells
-from diorite.cells import guard_ring, rf_nmos
+from diorite.cells import guard_ring, mirror, rf_nmos
 from diorite.params import ParameterError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -32,7 +32,7 @@ def test_signed_sizes_are_the_sign_off_list():
 
 
 def test_sign_off_list_stays_in_budget():
-    assert len(LISTED) <= 16
+    assert len(LISTED) <= 24
 
 
 @pytest.mark.parametrize("name", SIGNED)
@@ -65,6 +65,26 @@ def test_guard_ring_least_opening_is_signed(kind):
 def test_guard_ring_extremes_are_signed(parameter, extremes):
     values = {getattr(ring, parameter) for ring in signed_of("guard_ring")}
     assert set(extremes) <= values
+
+
+@pytest.mark.parametrize("parameter, extremes", [
+    ("w",       mirror.WIDTH_RANGE),
+    ("l",       mirror.LENGTH_RANGE),
+    ("dummies", (1, 2)),
+    ("rdeg",    (0,) + mirror.RDEG_RANGE),
+])
+def test_mirror_extremes_are_signed(parameter, extremes):
+    values = {getattr(device, parameter) for device in signed_of("mirror")}
+    assert set(extremes) <= values
+
+
+def test_mirror_ratio_extremes_are_signed():
+    ratios = [device.ratio for device in signed_of("mirror")]
+    counts = {count for ratio in ratios for count in ratio}
+    assert set(mirror.COUNT_RANGE) <= counts
+    assert set(mirror.DEVICES_RANGE) <= {len(ratio) for ratio in ratios}
+    assert mirror.UNITS_MOST in {sum(ratio) for ratio in ratios}
+    assert 3 in {sum(ratio) for ratio in ratios}
 
 
 # ------------------------------------------------------------------------------

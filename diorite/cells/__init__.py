@@ -4,9 +4,10 @@
 
 from ..params import ParameterError
 from .guard_ring import GuardRing
+from .mirror import Mirror
 from .rf_nmos import RfNmos
 
-GENERATORS = {"rf_nmos": RfNmos, "guard_ring": GuardRing}
+GENERATORS = {"rf_nmos": RfNmos, "guard_ring": GuardRing, "mirror": Mirror}
 
 
 def from_name(name):

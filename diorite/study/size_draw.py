@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 from .. import cells, params
-from ..cells import guard_ring, rf_nmos
+from ..cells import guard_ring, mirror, rf_nmos
 
 
 def draw_length(generator, low, high, step):
@@ -39,11 +39,27 @@ def guard_ring_name(generator):
                                        "width": params.name_length(width)}).name
 
 
+def mirror_name(generator):
+    w = draw_length(generator, *mirror.WIDTH_RANGE, 10)
+    l = draw_length(generator, mirror.LENGTH_RANGE[0], generator.choice((1000, mirror.LENGTH_RANGE[1])), 5)
+    while True:
+        counts = [generator.randint(*mirror.COUNT_RANGE) for _ in range(generator.randint(*mirror.DEVICES_RANGE))]
+        if sum(counts) <= mirror.UNITS_MOST and sum(count % 2 for count in counts) <= 1:
+            break
+    rdeg = generator.choice((0, draw_length(generator, *mirror.RDEG_RANGE, 1)))
+    return mirror.Mirror.parse({"w": params.name_length(w), "l": params.name_length(l),
+                                "ratio": "x".join(map(str, counts)), "dummies": generator.choice(mirror.DUMMY_CHOICES),
+                                "rdeg": str(rdeg)}).name
+
+
+DRAWERS = (rf_nmos_name, guard_ring_name, mirror_name)
+
+
 def draw(count, seed):
     generator = random.Random(seed)
     names = []
     while len(names) < count:
-        name = (rf_nmos_name if len(names) % 2 == 0 else guard_ring_name)(generator)
+        name = DRAWERS[len(names) % len(DRAWERS)](generator)
         if name not in names:
             names.append(cells.from_name(name).name)
     return names

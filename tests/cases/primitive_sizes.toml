@@ -67,6 +67,23 @@ why  = "greatest opening and width"
 name = "guard_ring_ntap_w500u_h1100n_width5u"
 why  = "greatest w at the least ntap h"
 
+# mirror
+[[signed]]
+name = "mirror_w4u_l2u_ratio2x8x2x2x2_d1_rdeg4k"
+why  = "reference mirror of the driver's bias network, and the bench's cell"
+
+[[signed]]
+name = "mirror_w4u_l2u_ratio1x4_d1_rdeg0"
+why  = "1:4 mirror without degeneration, odd unit count"
+
+[[signed]]
+name = "mirror_w1u_l500n_ratio1x2_d1_rdeg500"
+why  = "least w, l, unit count, device count and degeneration"
+
+[[signed]]
+name = "mirror_w10u_l5u_ratio16x8x8x8x8_d2_rdeg10k"
+why  = "greatest w, l, count, devices, units, dummies and degeneration"
+
 # refused
 [[refused]]
 name      = "guard_ring_ntap_w1u_h1u_width300n"
@@ -87,3 +104,58 @@ why       = "no substrate tie, so LU.b fails alone"
 name      = "rf_nmos_w3u_l1u_nf64_bare"
 parameter = "guard"
 why       = "no substrate tie, so LU.b fails alone"
+
+[[refused]]
+name      = "mirror_w990n_l2u_ratio1x4_d1_rdeg0"
+parameter = "w"
+why       = "below the least unit width"
+
+[[refused]]
+name      = "mirror_w10010n_l2u_ratio1x4_d1_rdeg0"
+parameter = "w"
+why       = "above the greatest unit width"
+
+[[refused]]
+name      = "mirror_w4u_l495n_ratio1x4_d1_rdeg0"
+parameter = "l"
+why       = "below the least unit length"
+
+[[refused]]
+name      = "mirror_w4u_l5005n_ratio1x4_d1_rdeg0"
+parameter = "l"
+why       = "above the greatest unit length"
+
+[[refused]]
+name      = "mirror_w4u_l2u_ratio1x17_d1_rdeg0"
+parameter = "ratio"
+why       = "a device of 17 units"
+
+[[refused]]
+name      = "mirror_w4u_l2u_ratio2x2x2x2x2x2_d1_rdeg0"
+parameter = "ratio"
+why       = "six devices"
+
+[[refused]]
+name      = "mirror_w4u_l2u_ratio16x16x16x2_d1_rdeg0"
+parameter = "ratio"
+why       = "50 units in all"
+
+[[refused]]
+name      = "mirror_w4u_l2u_ratio1x3_d1_rdeg0"
+parameter = "ratio"
+why       = "two odd counts, so no row is symmetric"
+
+[[refused]]
+name      = "mirror_w4u_l2u_ratio1x4_d3_rdeg0"
+parameter = "dummies"
+why       = "more than two dummies at each end"
+
+[[refused]]
+name      = "mirror_w4u_l2u_ratio1x4_d1_rdeg499"
+parameter = "rdeg"
+why       = "below the least degeneration"
+
+[[refused]]
+name      = "mirror_w4u_l2u_ratio1x4_d1_rdeg10001"
+parameter = "rdeg"
+why       = "above the greatest degeneration"
