@@ -118,7 +118,127 @@ whole ring and the port label on the ring's metal. The gap is listed in
 signoff/pending as a tool row.
 
 -------------
-4 pa_core
+4 mirror
+-------------
+
+mirror is an sg13_lv_nmos current mirror whose units lie in one row, placed
+symmetrically about the row's centre so that every device has its centroid
+there. Each unit is a single finger of width w and length l, drawn by the
+kit's nmos PCell on its own Activ island, so units of different devices share
+no diffusion. The islands are placed at one pitch of l + 0.89 um. Each end of
+the row holds dummy islands whose gates and strips are tied in Metal1 to the
+sides of the ring. The units of the right half are drawn with source and
+drain exchanged, so the row is symmetric in orientation as well.
+
+A poly strap above the row joins every gate, with a Metal1 line over it. The
+drains leave upwards on Metal2 to one Metal3 track per device, and the input
+device's drains are tied to the gate line through Via1. Without degeneration
+each source goes down on Metal2 to the vss bar over the ring's lower edge.
+With degeneration each source goes down to its device's Metal3 source track
+and on to its own rppd segment below the row. The lower head of every segment
+is tied to the ring in Metal1. The cell sits in a ptap ring, and a Metal2 and
+Metal3 bar over the ring's lower edge carries vss.
+
+The parameters are listed in the table below.
+
+===========  ==========================  ======  ==========================================
+Parameter    Range                       Step    Meaning
+===========  ==========================  ======  ==========================================
+w            1u to 10u                   10 nm   unit finger width
+l            0.5u to 5u                  5 nm    unit gate length
+ratio        1 to 16 units per device,           unit counts joined by x, input first
+             2 to 5 devices, 48 units
+dummies      "1" or "2"                          dummy islands at each end of the row
+rdeg         "0", or 500 to 10k          1 ohm   degeneration per unit
+===========  ==========================  ======  ==========================================
+
+The first count of ratio is the diode-connected input and the others are the
+outputs (``"1x4"``, ``"2x8x2x2x2"``). A row can be symmetric only when at most
+one device has an odd count, and that device's odd unit takes the centre. A
+ratio with two odd counts, such as ``"1x1"`` or ``"1x3"``, is refused with an
+error that names ratio, while ``"2x2"`` is drawn as ABBA. The left half of the
+row is filled by spreading each device's pairs evenly over it, a device with
+n pairs taking the places (2k + 1) / 2n of the half, with ties going to the
+lower device. The right half is its mirror image. The pattern of the bias
+network's reference mirror (``ratio="2x8x2x2x2"``, A the input, B to E the
+outputs out1 to out4, d a dummy) is shown below.
+
+    d  B B A C D E B B  B B E D C A B B  d
+
+A single row holds every accepted size, the widest being 306 um for 48 units
+of 5 um length with two dummies at each end.
+
+The cell is named ``mirror_w{w}_l{l}_ratio{ratio}_d{dummies}_rdeg{rdeg}``,
+with rdeg in whole kilo-ohms where exact and in ohms otherwise (for example
+``mirror_w4u_l2u_ratio2x8x2x2x2_d1_rdeg4k`` and
+``mirror_w4u_l2u_ratio1x4_d1_rdeg0``). Its ports are given in the table below.
+
+==============  =========  ====================================================
+Port            Layer      Description
+==============  =========  ====================================================
+in              Metal3     input drains and the gate line, lowest drain track
+out             Metal3     output drains, when there is one output
+out1, out2 ...  Metal3     output drains in the order of ratio, one track each
+vss             Metal3     sources or resistor ends, dummies, ring, substrate
+==============  =========  ====================================================
+
+Every rppd segment is 0.5 um wide and straight (b = 0). Its length is chosen
+so that the kit's ngspice model gives rdeg at the typical sheet resistance of
+260 ohm/sq (res_typ). In that model R = 260 l / (w + 0.012 um) + 70 ohm um /
+w, where the last term holds both heads, and l is rounded to the 5 nm grid.
+This gives 7.6 um for 4 kohm (3999 ohm), 0.71 um for 500 ohm and 19.415 um
+for 10 kohm. tests/test_mirror.py runs the model at these lengths and finds
+each value within 0.2 %. The PCell's label reads about 1 % higher (4045 ohm at
+7.6 um), because its formula widens w by 6 nm where the model widens it by
+12 nm. The segments lie under the source strips at the unit pitch, which
+leaves 0.49 um between their SalBlocks at the least l, above Sal.b (0.42 um).
+
+The netlist holds one sg13_lv_nmos line per device, with a width of units
+times w and ng equal to the units. The dummies are one line with every
+terminal on vss. With degeneration the units of a device share one source
+net (s_in, s_out1, ...), and one rppd line per unit, in the order of the
+row, joins that net to vss. Magic extracts each island as a one-finger
+device and each segment as an rppd of its drawn w and l. signoff's LVS merges
+the parallel fingers and drops the shorted dummies on both sides, so the
+sizes compare directly.
+
+4.1 Ratio testbench
+-------------------
+
+The testbench benches/mirror.sp drives 50 uA from vdd into ``in`` of
+``mirror_w4u_l2u_ratio2x8x2x2x2_d1_rdeg4k``. A unity buffer holds every
+output at the diode voltage through a zero-volt source, which reads the
+output's current. The post script diorite/measure/mirror.py reports
+ratio_error_pct, the magnitude of I_out1 / (4 I_in) - 1 in percent, and
+ratio_deviation_pct, the same error with its sign, for the spread over
+mismatch.
+
+The figures below come from ``signoff run signoff/primitives.toml`` at commit
+dd74c7c, on the extracted netlist with wiring resistance. The schematic
+column is the same testbench on the generator's netlist (``signoff sim
+signoff/primitives.toml mirror --schematic``) at the same commit.
+
+=======================  ============  =========  ============  ===========
+Figure                   Corner        Extracted  Schematic     Limit
+=======================  ============  =========  ============  ===========
+ratio_error_pct (%)      tt            0.0205     0.0005        at most 1
+ratio_error_pct (%)      ss            0.0175     0.0005        at most 1
+ratio_error_pct (%)      ff            0.024      0.001         at most 1
+I_out1 (uA)              tt            200.04     200.00
+Diode voltage (V)        tt            0.6041     0.6028
+ratio_deviation_pct (%)  tt, 40        -1.594 to  -1.589 to     -2 to 2
+                         samples,      1.854      1.334         (stretch)
+                         mean +- 3 sd
+=======================  ============  =========  ============  ===========
+
+The layout moves the ratio by about 0.02 % at each corner, and the other
+three outputs carry 50.00 to 50.01 uA. tests/test_mirror.py runs the same
+testbench on the generator's netlist at tt and holds the input to 50 uA and
+out1 to 200 uA (out2 to out4 to 50 uA) within 1 %, which a doubled ratio or
+an exchanged input and output can't meet.
+
+-------------
+5 pa_core
 -------------
 
 pa_core holds the driver's differential main pair, the auxiliary pair and the
@@ -166,35 +286,40 @@ vss              Metal3     sources, ring and substrate
 ===============  =========  =================================
 
 -------------------------
-5 Measured layout figures
+6 Measured layout figures
 -------------------------
 
 The figures below are signoff's area and total wiring capacitance (``rc``
 extraction by Magic), from the fresh-clone CI run at commit 6aa3d30 (``signoff
 run signoff/primitives.toml`` and ``signoff run signoff/pa_driver.toml`` on the
 51 + 17 finger core). The reason for each library size is given in
-tests/cases/primitive_sizes.toml.
+tests/cases/primitive_sizes.toml. The mirror rows come from ``signoff run
+signoff/primitives.toml`` at commit dd74c7c.
 
-=========================================  ==========  ============
-Cell                                       Area (um2)  Wiring (fF)
-=========================================  ==========  ============
-rf_nmos_w2u_l130n_nf51                     386.3       94.1
-rf_nmos_w2u_l130n_nf17                     76.0        32.1
-rf_nmos_w2u_l130n_nf8                      34.7        16.9
-rf_nmos_w500n_l130n_nf1                    11.9        2.5
-rf_nmos_w3u_l1u_nf64                       2130.2      137.1
-rf_nmos_w3u_l130n_nf64                     830.7       162.9
-rf_nmos_w500n_l1u_nf1                      14.9        2.9
-rf_nmos_w3u_l260n_nf6                      40.9        14.3
-guard_ring_ptap_w10u_h5u_width600n         70.5        0.0
-guard_ring_ntap_w8u_h4u_width1u            67.9        1.8
-guard_ring_ptap_w1u_h1u_width300n          2.8         0.0
-guard_ring_ntap_w1100n_h1100n_width300n    4.8         0.3
-guard_ring_ntap_w2u_h2u_width500n          12.1        0.5
-guard_ring_ptap_w500u_h500u_width5u        260161.2    0.0
-guard_ring_ntap_w500u_h1100n_width5u       5911.4      46.4
-pa_core                                    1260.6      267.2
-=========================================  ==========  ============
+============================================  ==========  ============
+Cell                                          Area (um2)  Wiring (fF)
+============================================  ==========  ============
+rf_nmos_w2u_l130n_nf51                        386.3       94.1
+rf_nmos_w2u_l130n_nf17                        76.0        32.1
+rf_nmos_w2u_l130n_nf8                         34.7        16.9
+rf_nmos_w500n_l130n_nf1                       11.9        2.5
+rf_nmos_w3u_l1u_nf64                          2130.2      137.1
+rf_nmos_w3u_l130n_nf64                        830.7       162.9
+rf_nmos_w500n_l1u_nf1                         14.9        2.9
+rf_nmos_w3u_l260n_nf6                         40.9        14.3
+guard_ring_ptap_w10u_h5u_width600n            70.5        0.0
+guard_ring_ntap_w8u_h4u_width1u               67.9        1.8
+guard_ring_ptap_w1u_h1u_width300n             2.8         0.0
+guard_ring_ntap_w1100n_h1100n_width300n       4.8         0.3
+guard_ring_ntap_w2u_h2u_width500n             12.1        0.5
+guard_ring_ptap_w500u_h500u_width5u           260161.2    0.0
+guard_ring_ntap_w500u_h1100n_width5u          5911.4      46.4
+mirror_w4u_l2u_ratio2x8x2x2x2_d1_rdeg4k       1206.1      162.3
+mirror_w4u_l2u_ratio1x4_d1_rdeg0              174.2       21.6
+mirror_w1u_l500n_ratio1x2_d1_rdeg500          76.2        7.4
+mirror_w10u_l5u_ratio16x8x8x8x8_d2_rdeg10k    12388.4     1165.9
+pa_core                                       1260.6      267.2
+============================================  ==========  ============
 
 In pa_core the wiring capacitance is 97.4 fF from each drain to vss, mostly
 the drain bus, 5.4 fF from each main gate and 2.1 fF from each auxiliary gate
