@@ -7,13 +7,14 @@ import re
 import pytest
 
 from diorite import cells, params
-from diorite.cells import GuardRing, RfNmos, RppdArray
+from diorite.cells import GuardRing, Mirror, RfNmos, RppdArray
 from diorite.params import ParameterError
 
 NMOS = {"w": "2u", "l": "130n", "nf": "16", "guard": "1"}
 RING = {"w": "10u", "h": "5u", "kind": "ptap", "width": "600n"}
 ARRAY = {"w": "1u", "l": "4u", "n": "8", "connect": "parallel", "dummies": "1"}
-BASE = {RfNmos: NMOS, GuardRing: RING, RppdArray: ARRAY}
+MIRROR = {"w": "4u", "l": "2u", "ratio": "1x4", "dummies": "1", "rdeg": "4k"}
+BASE = {RfNmos: NMOS, GuardRing: RING, RppdArray: ARRAY, Mirror: MIRROR}
 
 
 def refused(generator, given, parameter):
@@ -49,6 +50,18 @@ LIMITS = [
     (RppdArray,  "n",       "1",    1,      "0"),
     (RppdArray,  "n",       "64",   64,     "65"),
     (RppdArray,  "dummies", "2",    2,      "3"),
+    (Mirror,     "w",       "1u",   1000,   "990n"),
+    (Mirror,     "w",       "10u",  10000,  "10010n"),
+    (Mirror,     "l",       "500n", 500,    "495n"),
+    (Mirror,     "l",       "5u",   5000,   "5005n"),
+    (Mirror,     "dummies", "1",    1,      "0"),
+    (Mirror,     "dummies", "2",    2,      "3"),
+    (Mirror,     "rdeg",    "500",  500,    "499"),
+    (Mirror,     "rdeg",    "10k",  10000,  "10001"),
+    (Mirror,     "ratio",   "1x16", (1, 16),             "1x17"),
+    (Mirror,     "ratio",   "1x2",  (1, 2),              "0x2"),
+    (Mirror,     "ratio",   "2x2x2x2x2", (2, 2, 2, 2, 2), "2x2x2x2x2x2"),
+    (Mirror,     "ratio",   "16x16x16",  (16, 16, 16),    "16x16x16x2"),
 ]
 
 
@@ -75,6 +88,8 @@ def test_limit_past_fails(generator, parameter, inside, value, past):
     (GuardRing, "width", "602n"),
     (RppdArray, "w",     "1002n"),
     (RppdArray, "l",     "4.0001u"),
+    (Mirror,    "w",     "4005n"),
+    (Mirror,    "l",     "2002n"),
 ])
 def test_off_grid_fails(generator, parameter, value):
     refused(generator, {**BASE[generator], parameter: value}, parameter)
@@ -104,6 +119,20 @@ def test_off_grid_fails(generator, parameter, value):
     (RppdArray, "connect", "Parallel"),
     (RppdArray, "dummies", "-1"),
     (RppdArray, "dummies", "one"),
+    (Mirror,    "ratio", "4"),
+    (Mirror,    "ratio", "1x"),
+    (Mirror,    "ratio", "x4"),
+    (Mirror,    "ratio", "1x4x"),
+    (Mirror,    "ratio", "1:4"),
+    (Mirror,    "ratio", "1X4"),
+    (Mirror,    "ratio", ""),
+    (Mirror,    "rdeg",  "4kk"),
+    (Mirror,    "rdeg",  "4 k"),
+    (Mirror,    "rdeg",  "4K"),
+    (Mirror,    "rdeg",  "1000.5"),
+    (Mirror,    "rdeg",  "-4k"),
+    (Mirror,    "rdeg",  "4meg"),
+    (Mirror,    "dummies", "one"),
 ])
 def test_garbled_value_fails(generator, parameter, value):
     refused(generator, {**BASE[generator], parameter: value}, parameter)
@@ -115,6 +144,9 @@ def test_garbled_value_fails(generator, parameter, value):
     (RfNmos,    "guard", True),
     (GuardRing, "width", 0.6),
     (RppdArray, "n",     8),
+    (Mirror,    "ratio", (1, 4)),
+    (Mirror,    "rdeg",  4000),
+    (Mirror,    "dummies", 1),
 ])
 def test_value_that_is_not_a_string_fails(generator, parameter, value):
     refused(generator, {**BASE[generator], parameter: value}, parameter)
@@ -128,7 +160,7 @@ def test_missing_parameter_fails(generator, parameter):
     refused(generator, given, parameter)
 
 
-@pytest.mark.parametrize("generator", [RfNmos, GuardRing, RppdArray])
+@pytest.mark.parametrize("generator", [RfNmos, GuardRing, RppdArray, Mirror])
 def test_unknown_parameter_fails(generator):
     refused(generator, {**BASE[generator], "colour": "1"}, "colour")
 
@@ -157,6 +189,13 @@ def test_example_name():
      "rppd_array_w500n_l2505n_n3_series_d0"),
     (RppdArray, {"w": "6.5u",  "l": "50u",   "n": "64", "connect": "series",   "dummies": "2"},
      "rppd_array_w6500n_l50u_n64_series_d2"),
+    (Mirror,    {"w": "4u", "l": "2u", "ratio": "2x8x2x2", "dummies": "1", "rdeg": "4k"},
+     "mirror_w4u_l2u_ratio2x8x2x2_d1_rdeg4k"),
+    (Mirror,    {"w": "4u", "l": "2000n", "ratio": "1x4", "dummies": "1", "rdeg": "0"}, "mirror_w4u_l2u_ratio1x4_d1_rdeg0"),
+    (Mirror,    {"w": "1.5u", "l": "0.75u", "ratio": "2x2", "dummies": "2", "rdeg": "4.7k"},
+     "mirror_w1500n_l750n_ratio2x2_d2_rdeg4700"),
+    (Mirror,    {"w": "10u", "l": "5u", "ratio": "16x8x8x8x8", "dummies": "2", "rdeg": "10000"},
+     "mirror_w10u_l5u_ratio16x8x8x8x8_d2_rdeg10k"),
 ])
 def test_name_round_trip(generator, given, name):
     piece = {"piece": True} if given.get("guard") == "0" else {}
@@ -207,6 +246,19 @@ def test_name_that_is_not_an_rppd_array_fails(name):
         RppdArray.from_name(name)
 
 
+@pytest.mark.parametrize("name", [
+    "nokit_mirror_w4u",
+    "mirror_w4u_l2u_ratio1x4_d1",
+    "mirror_w4u_l2u_ratio1x4_rdeg0",
+    "mirror_w4u_l2u_ratio1:4_d1_rdeg0",
+    "mirror_w4u_l2u_ratio1x4_d1_rdeg4.7k",
+    "MIRROR_w4u_l2u_ratio1x4_d1_rdeg0",
+])
+def test_name_that_is_not_a_mirror_fails(name):
+    with pytest.raises(ParameterError):
+        Mirror.from_name(name)
+
+
 @pytest.mark.parametrize("name, parameter", [
     ("rf_nmos_w2u_l130n_nf65",             "nf"),
     ("rf_nmos_w4u_l130n_nf16",             "w"),
@@ -217,6 +269,9 @@ def test_name_that_is_not_an_rppd_array_fails(name):
     ("rppd_array_w1u_l51u_n8_series_d1",   "l"),
     ("rppd_array_w1u_l4u_n8_parallel_d3",  "dummies"),
     ("rppd_array_w1u_l4u_n8_serial_d1",    "connect"),
+    ("mirror_w4u_l2u_ratio1x3_d1_rdeg0",   "ratio"),
+    ("mirror_w4u_l2u_ratio1x4_d3_rdeg0",   "dummies"),
+    ("mirror_w4u_l2u_ratio1x4_d1_rdeg20k", "rdeg"),
 ])
 def test_name_out_of_range_fails(name, parameter):
     with pytest.raises(ParameterError, match=rf"\bparameter {parameter}\b"):
@@ -232,6 +287,9 @@ def test_name_out_of_range_fails(name, parameter):
     "rppd_array_w1000n_l4u_n8_parallel_d1",
     "rppd_array_w1u_l4u_n08_parallel_d1",
     "rppd_array_w1u_l4u_n8_parallel_d01",
+    "mirror_w4u_l2u_ratio01x4_d1_rdeg0",
+    "mirror_w4u_l2u_ratio1x4_d1_rdeg4000",
+    "mirror_w4000n_l2u_ratio1x4_d1_rdeg0",
 ])
 def test_name_in_another_spelling_is_not_renamed(name):
     try:

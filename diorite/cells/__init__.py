@@ -4,10 +4,11 @@
 
 from ..params import ParameterError
 from .guard_ring import GuardRing
+from .mirror import Mirror
 from .rf_nmos import RfNmos
 from .rppd_array import RppdArray
 
-GENERATORS = {"rf_nmos": RfNmos, "guard_ring": GuardRing, "rppd_array": RppdArray}
+GENERATORS = {"rf_nmos": RfNmos, "guard_ring": GuardRing, "rppd_array": RppdArray, "mirror": Mirror}
 
 
 def from_name(name):

@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 from .. import cells, params
-from ..cells import guard_ring, rf_nmos, rppd_array
+from ..cells import guard_ring, mirror, rf_nmos, rppd_array
 
 
 def draw_length(generator, low, high, step):
@@ -49,7 +49,20 @@ def rppd_array_name(generator):
         "dummies": str(generator.randint(*rppd_array.DUMMY_RANGE))}).name
 
 
-DRAWS = (rf_nmos_name, guard_ring_name, rppd_array_name)
+def mirror_name(generator):
+    w = draw_length(generator, *mirror.WIDTH_RANGE, 10)
+    l = draw_length(generator, mirror.LENGTH_RANGE[0], generator.choice((1000, mirror.LENGTH_RANGE[1])), 5)
+    while True:
+        counts = [generator.randint(*mirror.COUNT_RANGE) for _ in range(generator.randint(*mirror.DEVICES_RANGE))]
+        if sum(counts) <= mirror.UNITS_MOST and sum(count % 2 for count in counts) <= 1:
+            break
+    rdeg = generator.choice((0, draw_length(generator, *mirror.RDEG_RANGE, 1)))
+    return mirror.Mirror.parse({"w": params.name_length(w), "l": params.name_length(l),
+                                "ratio": "x".join(map(str, counts)), "dummies": generator.choice(mirror.DUMMY_CHOICES),
+                                "rdeg": str(rdeg)}).name
+
+
+DRAWS = (rf_nmos_name, guard_ring_name, rppd_array_name, mirror_name)
 
 
 def draw(count, seed):

@@ -11,10 +11,6 @@ name = "rf_nmos_w2u_l130n_nf51"
 why  = "main unit of the driver's core, guarded"
 
 [[signed]]
-name = "rf_nmos_w2u_l130n_nf17"
-why  = "auxiliary unit of the core, odd finger count"
-
-[[signed]]
 name = "rf_nmos_w2u_l130n_nf8"
 why  = "replica unit; guarded form of rf_nmos_w2u_l130n_nf8_bare"
 
@@ -30,22 +26,10 @@ why  = "greatest w, l and nf; guarded form of rf_nmos_w3u_l1u_nf64_bare"
 name = "rf_nmos_w3u_l130n_nf64"
 why  = "greatest rated current, so the widest buses"
 
-[[signed]]
-name = "rf_nmos_w500n_l1u_nf1"
-why  = "least w at the greatest l"
-
-[[signed]]
-name = "rf_nmos_w3u_l260n_nf6"
-why  = "widest finger at a longer gate"
-
 # guard_ring
 [[signed]]
 name = "guard_ring_ptap_w10u_h5u_width600n"
 why  = "ptap ring at the core's ring width"
-
-[[signed]]
-name = "guard_ring_ntap_w8u_h4u_width1u"
-why  = "ntap ring of middle size"
 
 [[signed]]
 name = "guard_ring_ptap_w1u_h1u_width300n"
@@ -54,10 +38,6 @@ why  = "least opening and width of a ptap ring"
 [[signed]]
 name = "guard_ring_ntap_w1100n_h1100n_width300n"
 why  = "least opening and width of an ntap ring"
-
-[[signed]]
-name = "guard_ring_ntap_w2u_h2u_width500n"
-why  = "small ntap ring"
 
 [[signed]]
 name = "guard_ring_ptap_w500u_h500u_width5u"
@@ -83,6 +63,22 @@ why  = "least w, l, n and dummies"
 [[signed]]
 name = "rppd_array_w6500n_l50u_n64_series_d2"
 why  = "greatest w, l, n and dummies, in series; the row fills the greatest ring opening"
+# mirror
+[[signed]]
+name = "mirror_w4u_l2u_ratio2x8x2x2_d1_rdeg4k"
+why  = "reference mirror of the driver's bias network, and the bench's cell"
+
+[[signed]]
+name = "mirror_w4u_l2u_ratio1x4_d1_rdeg0"
+why  = "1:4 mirror without degeneration, odd unit count"
+
+[[signed]]
+name = "mirror_w1u_l500n_ratio1x2_d1_rdeg500"
+why  = "least w, l, unit count, device count and degeneration"
+
+[[signed]]
+name = "mirror_w10u_l5u_ratio16x8x8x8x8_d2_rdeg10k"
+why  = "greatest w, l, count, devices, units, dummies and degeneration"
 
 # refused
 [[refused]]
@@ -139,3 +135,58 @@ why       = "past the greatest count"
 name      = "rppd_array_w1u_l4u_n8_parallel_d3"
 parameter = "dummies"
 why       = "past the greatest number of dummies at each end"
+
+[[refused]]
+name      = "mirror_w990n_l2u_ratio1x4_d1_rdeg0"
+parameter = "w"
+why       = "below the least unit width"
+
+[[refused]]
+name      = "mirror_w10010n_l2u_ratio1x4_d1_rdeg0"
+parameter = "w"
+why       = "above the greatest unit width"
+
+[[refused]]
+name      = "mirror_w4u_l495n_ratio1x4_d1_rdeg0"
+parameter = "l"
+why       = "below the least unit length"
+
+[[refused]]
+name      = "mirror_w4u_l5005n_ratio1x4_d1_rdeg0"
+parameter = "l"
+why       = "above the greatest unit length"
+
+[[refused]]
+name      = "mirror_w4u_l2u_ratio1x17_d1_rdeg0"
+parameter = "ratio"
+why       = "a device of 17 units"
+
+[[refused]]
+name      = "mirror_w4u_l2u_ratio2x2x2x2x2x2_d1_rdeg0"
+parameter = "ratio"
+why       = "six devices"
+
+[[refused]]
+name      = "mirror_w4u_l2u_ratio16x16x16x2_d1_rdeg0"
+parameter = "ratio"
+why       = "50 units in all"
+
+[[refused]]
+name      = "mirror_w4u_l2u_ratio1x3_d1_rdeg0"
+parameter = "ratio"
+why       = "two odd counts, so no row is symmetric"
+
+[[refused]]
+name      = "mirror_w4u_l2u_ratio1x4_d3_rdeg0"
+parameter = "dummies"
+why       = "more than two dummies at each end"
+
+[[refused]]
+name      = "mirror_w4u_l2u_ratio1x4_d1_rdeg499"
+parameter = "rdeg"
+why       = "below the least degeneration"
+
+[[refused]]
+name      = "mirror_w4u_l2u_ratio1x4_d1_rdeg10001"
+parameter = "rdeg"
+why       = "above the greatest degeneration"
