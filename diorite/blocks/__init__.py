@@ -2,6 +2,7 @@
 # __init__.py    blocks drawn from the design files
 # ------------------------------------------------------------------------------
 
+from .pa_bias import PaBias
 from .pa_core import PaCore
 
-BLOCKS = {"pa_core": PaCore}
+BLOCKS = {"pa_core": PaCore, "pa_bias": PaBias}

@@ -1,0 +1,753 @@
+# ------------------------------------------------------------------------------
+# pa_bias.py    replica-loop bias network of the PA driver
+# ------------------------------------------------------------------------------
+"""Two rows in one ptap ring, with a routing channel between them:
+
+    PMOS row, ntap ring   XMgate XMleft XSgate XSleft | XSright XSreference XMright  aux
+    channel               one Metal3 track per net
+    lower row             mirror XNload XNoutput  reference | sense  pull-downs
+
+The switch pair XSleft and XSright is centred on x = 0, and the comparator
+pair and the two resistor arrays lie mirror-wise about that axis, so the sense
+wire from each array to its switch has the same length, width and vias. PMOS
+terminals drop to the channel on Metal2, everything in the lower row rises on
+Metal4, and a via is placed only where a drop meets its own track. vdd enters
+at the bottom edge on the axis and splits there into one feed per array.
+"""
+
+import dataclasses
+from pathlib import Path
+
+from .. import cells as library
+from .. import params, pdk
+from ..canvas import Canvas, DrawingError
+from ..cells.guard_ring import GuardRing
+
+PORTS = ["iref", "en_main", "en_aux", "rail_main", "rail_aux", "replica_drain", "vdd", "vss"]
+
+MIRROR    = "mirror_w4u_l2u_ratio2x8x2x2_d1_rdeg4k"
+SENSE     = "rppd_array_w1u_l6600n_n44_parallel_d1"
+REFERENCE = "rppd_array_w1u_l6600n_n9_parallel_d1"
+
+# Mirror ports and the nets they meet, in the schematic's order
+MIRROR_NETS = {"in": "iref", "out1": "sink_reference", "out2": "sink_gate", "out3": "sink_aux"}
+ARRAY_PORTS = ["a", "b", "vss"]
+
+# Edge where each port's track ends
+PORT_EDGES = {"iref": "left", "en_main": "right", "en_aux": "right", "rail_main": "right", "rail_aux": "right"}
+
+
+@dataclasses.dataclass(frozen=True)
+class Transistor:
+    name: str
+    kind: str
+    w: int
+    l: int
+    ng: int
+    drain: str
+    gate: str
+    source: str
+
+    @property
+    def finger(self):
+        return self.w // self.ng
+
+
+def _pmos(name, w, l, ng, drain, gate, source):
+    return Transistor(name, "pmos", w, l, ng, drain, gate, source)
+
+
+def _nmos(name, w, l, ng, drain, gate, source):
+    return Transistor(name, "nmos", w, l, ng, drain, gate, source)
+
+
+# ------------------------------------------------------------------------------
+# Devices, nm
+# ------------------------------------------------------------------------------
+
+#                     name           w       l      ng  drain            gate          source
+COMPARATOR = [
+    _pmos("XMgate",       160000, 4000,  16, "sink_gate",     "sink_gate",  "source_gate"),
+    _pmos("XMleft",       160000, 4000,  16, "load",          "sink_gate",  "source_left"),
+    _pmos("XMright",      160000, 4000,  16, "rail_main",     "sink_gate",  "source_right"),
+]
+SWITCHES = [
+    _pmos("XSgate",       40000,  130,   4,  "reference",     "en_main_b",  "source_gate"),
+    _pmos("XSleft",       40000,  130,   4,  "reference",     "en_main_b",  "source_left"),
+    _pmos("XSright",      40000,  130,   4,  "replica_drain", "en_main_b",  "source_right"),
+    _pmos("XSreference",  4000,   130,   1,  "reference",     "en_main_b",  "sink_reference"),
+]
+AUXILIARY = [
+    _pmos("XSaux",        8000,   130,   2,  "aux_supply",    "en_aux_b",   "vdd"),
+    _pmos("XPaux_in",     8000,   1000,  2,  "sink_aux",      "sink_aux",   "aux_supply"),
+    _pmos("XPaux_out",    4000,   1000,  2,  "rail_aux",      "sink_aux",   "aux_supply"),
+    _pmos("XPinv_main",   2000,   130,   1,  "en_main_b",     "en_main",    "vdd"),
+    _pmos("XPinv_aux",    2000,   130,   1,  "en_aux_b",      "en_aux",     "vdd"),
+]
+LOADS = [
+    _nmos("XNload",       16000,  16000, 2,  "load",          "load",       "vss"),
+    _nmos("XNoutput",     16000,  16000, 2,  "rail_main",     "load",       "vss"),
+]
+PULL_DOWNS = [
+    _nmos("XNmain_off",   2000,   130,   1,  "rail_main",     "en_main_b",  "vss"),
+    _nmos("XNaux",        8000,   130,   4,  "rail_aux",      "rail_aux",   "vss"),
+    _nmos("XNaux_off",    1000,   130,   1,  "rail_aux",      "en_aux_b",   "vss"),
+    _nmos("XNinv_main",   1000,   130,   1,  "en_main_b",     "en_main",    "vss"),
+    _nmos("XNinv_aux",    1000,   130,   1,  "en_aux_b",      "en_aux",     "vss"),
+]
+TRANSISTORS = COMPARATOR + SWITCHES + AUXILIARY + LOADS + PULL_DOWNS
+
+# ------------------------------------------------------------------------------
+# Currents, mA
+# ------------------------------------------------------------------------------
+# The sense array carries the replica's 1.418 mA and one comparator branch,
+# the reference array the mirror's 200 uA and two branches. Every other wire
+# carries a branch current of 50 uA or less.
+
+SENSE_MA     = 1.5
+REFERENCE_MA = 0.3
+BRANCH_MA    = 0.05
+SUPPLY_MA    = SENSE_MA + REFERENCE_MA + 4 * BRANCH_MA
+GROUND_MA    = 10 * BRANCH_MA
+
+# Each vdd feed is drawn with a width in proportion to its array's current,
+# so both feeds add the same fraction to their array's drop and the ratio
+# that the comparator sees is kept.
+SENSE_UNITS     = 44
+REFERENCE_UNITS = 9
+
+# ------------------------------------------------------------------------------
+# Geometry, nm
+# ------------------------------------------------------------------------------
+# Heights are taken from y = 0 at the inner lower edge of the ptap ring.
+
+STRIP            = 290                    # strip stack, drop and pad width
+STRAP_START      = pdk.rule("Gat.c")
+STRAP_HEIGHT     = pdk.CONTACT_SIZE + 2 * pdk.rule("Cnt.d")
+BAR_OFFSET       = STRAP_START + pdk.rule("Cnt.d")
+BAR_HEIGHT       = pdk.CONTACT_SIZE
+PAD_OFFSET       = BAR_OFFSET + BAR_HEIGHT // 2 - STRIP // 2
+GATE_STEP        = 510                    # gate drop past the last strip
+DEVICE_GAP       = 500
+SWITCH_GAP       = 1000
+CELL_GAP         = 1500
+LIFT_GAP         = 300
+LIFT             = 500
+
+RING_WIDTH       = 600
+RING_GAP         = 600
+WELL_GAP         = 1000
+
+GROUND_TOP       = 1200                   # vss bus over the ring's lower edge
+LOAD_RAIL        = (1500, 2300)
+LOAD_TAB         = 2000
+NMOS_BASE        = 2800
+CELL_BASE        = 1500
+
+TRACK            = 400
+TRACK_GAP        = pdk.rule("Mn.e")
+CHANNEL_GAP      = 600
+
+SUPPLY_WIDTH     = 4000
+SUPPLY_METALS    = ("Metal3", "Metal4")
+FEED_BASE        = 1500
+STUB             = 1000
+REFERENCE_FEED   = 1000
+SENSE_FEED       = pdk.snap_up(REFERENCE_FEED * SENSE_UNITS / REFERENCE_UNITS)
+STRAP_SPLIT      = pdk.rule("Mn.e")
+BRANCH_WIDTH     = 1000
+KELVIN           = 500
+KELVIN_OFFSET    = 1000
+OUTLET_OFFSET    = 2500
+REFERENCE_OUTLET = 800
+REPLICA_OUTLET   = 3000
+REPLICA_WIDTH    = 8000
+
+
+# ------------------------------------------------------------------------------
+# Channel
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Drop:
+    x: int
+    width: int
+    side: str           # "above" lands on Metal2, "below" on Metal4
+    start: int = 0      # y where the drop leaves its device
+    metal: str = ""
+    foot: tuple = ()    # (via, y1, y2) joining the drop to the port it leaves
+
+
+@dataclasses.dataclass
+class Track:
+    name: str
+    width: int = TRACK
+    current_ma: float = BRANCH_MA
+    edge: str = ""      # "left" or "right" for a port track
+    drops: list = dataclasses.field(default_factory=list)
+    low: int = 0
+
+    @property
+    def high(self):
+        return self.low + self.width
+
+    def span(self, left, right):
+        if not self.drops:
+            raise DrawingError(f"pa_bias: track {self.name} has no drops")
+        x1 = min(drop.x - drop.width // 2 for drop in self.drops)
+        x2 = max(drop.x + drop.width // 2 for drop in self.drops)
+        if self.edge == "left":
+            x1 = left
+        elif self.edge == "right":
+            x2 = right
+        return x1, x2
+
+
+# Tracks that share a row, so that the drops of the two sides match in length
+PAIRED_ROWS = [("reference_sense", "replica_sense"), ("source_left", "source_right")]
+
+
+def pack_rows(tracks, left, right):
+    """Rows of track names, bottom first; a row holds tracks whose spans keep TRACK_GAP apart."""
+    rows = [list(pair) for pair in PAIRED_ROWS]
+    paired = {name for pair in PAIRED_ROWS for name in pair}
+    for row in rows:
+        spans = sorted(tracks[name].span(left, right) for name in row)
+        for first, second in zip(spans, spans[1:]):
+            if second[0] < first[1] + TRACK_GAP:
+                raise DrawingError(f"pa_bias: the paired tracks {', '.join(row)} overlap")
+    ends = []
+    for name in sorted((name for name in tracks if name not in paired),
+                       key=lambda name: tracks[name].span(left, right)):
+        x1, x2 = tracks[name].span(left, right)
+        for index, end in enumerate(ends):
+            if x1 >= end + TRACK_GAP:
+                rows[len(PAIRED_ROWS) + index].append(name)
+                ends[index] = x2
+                break
+        else:
+            rows.append([name])
+            ends.append(x2)
+    return rows
+
+
+# ------------------------------------------------------------------------------
+# Block
+# ------------------------------------------------------------------------------
+
+class PaBias:
+    name = "pa_bias"
+
+    def __init__(self, root):
+        self.root = Path(root)
+
+    def draw(self, layout, cells):
+        cell = layout.create_cell(self.name)
+        self.layout, self.canvas, self.tracks = layout, Canvas(layout, cell), {}
+        canvas = self.canvas
+
+        cores = {device.name: self._core(device) for device in TRANSISTORS}
+        mirror = cells.get(layout, library.from_name(MIRROR))
+        sense = cells.get(layout, library.from_name(SENSE))
+        reference = cells.get(layout, library.from_name(REFERENCE))
+        for child, ports in ((mirror, list(MIRROR_NETS) + ["vss"]), (sense, ARRAY_PORTS),
+                             (reference, ARRAY_PORTS)):
+            found = {text.string for text, _ in _labels(layout, child)}
+            missing = [port for port in ports if port not in found]
+            if missing:
+                raise DrawingError(f"{self.name}: {child.name} has no label {', '.join(missing)}")
+
+        # x of both rows about the switch axis
+        upper = self._place_upper(cores)
+        for item in upper:
+            self._upper_drops(item, cores)
+        arrays = self._place_arrays(sense, reference)
+        left_group = self._place_lower(cores, [mirror] + LOADS, arrays["reference"]["left"] - CELL_GAP, -1)
+        right_group = self._place_lower(cores, PULL_DOWNS, arrays["sense"]["right"] + CELL_GAP, 1)
+
+        # outline
+        ntap_left = min(item["left"] for item in upper) - RING_GAP
+        ntap_right = max(item["right"] for item in upper) + RING_GAP
+        well = RING_WIDTH + pdk.rule("NW.e")
+        lower = left_group + right_group + list(arrays.values())
+        left = min(min(item["left"] for item in lower), ntap_left - well) - WELL_GAP
+        right = max(max(item["right"] for item in lower), ntap_right + well) + WELL_GAP
+        edge_left, edge_right = left - RING_WIDTH, right + RING_WIDTH
+
+        # lower row
+        tops = [self._draw_lower(item, cores) for item in left_group + right_group]
+        self._load_rail(left_group, cores)
+        _check_current("vss bus", ("Metal2", "Metal3"), GROUND_TOP + RING_WIDTH, GROUND_MA)
+        canvas.stack(("Metal2", "Metal3"), edge_left, -RING_WIDTH, edge_right, GROUND_TOP)
+        canvas.vias("Via1", edge_left, -RING_WIDTH, edge_right, 0)
+
+        # arrays, straps, feeds and outlets
+        array_base = FEED_BASE + SENSE_FEED + STUB
+        for item in arrays.values():
+            item["y"] = array_base - item["a"].bottom
+            canvas.place(item["cell"], item["x"], item["y"])
+            self._tie_ring(item)
+        strap_top = max(item["y"] + item["b"].top for item in arrays.values())
+        for item in arrays.values():
+            self._strap(item, strap_top)
+        self._feeds(arrays, array_base)
+        self._outlets(arrays, strap_top, edge_right)
+        tops += [strap_top] + [item["y"] + item["box"].top for item in arrays.values()]
+
+        # channel
+        tie = Drop(ntap_right + RING_WIDTH // 2, STRIP, "above")
+        self._drop("vdd", tie)
+        channel_bottom = max(tops) + CHANNEL_GAP
+        self._supply_branch()
+        for name, edge in PORT_EDGES.items():
+            self.tracks[name].edge = edge
+        low = channel_bottom
+        for row in pack_rows(self.tracks, edge_left, edge_right):
+            for name in row:
+                self.tracks[name].low = low
+            low += max(self.tracks[name].width for name in row) + TRACK_GAP
+        channel_top = low - TRACK_GAP
+
+        # PMOS row in its ntap ring and NWell
+        ntap_outer = channel_top + CHANNEL_GAP + pdk.rule("NW.e")
+        ntap_bottom = ntap_outer + RING_WIDTH
+        pmos_base = ntap_bottom + RING_GAP + PAD_OFFSET + STRIP
+        for item in upper:
+            self._draw_upper(item, cores, pmos_base)
+        ntap_top = pmos_base + max(item["device"].finger for item in upper) + RING_GAP
+        ntap = GuardRing.parse({
+            "w": params.name_length(ntap_right - ntap_left), "h": params.name_length(ntap_top - ntap_bottom),
+            "kind": "ntap", "width": params.name_length(RING_WIDTH)})
+        canvas.place(cells.get(layout, ntap), ntap_left, ntap_bottom)
+        canvas.box("NWell", ntap_left - well, ntap_bottom - well, ntap_right + well, ntap_top + well)
+        tie.start = ntap_bottom
+        canvas.box("Metal2", tie.x - STRIP // 2, ntap_outer, tie.x + STRIP // 2, ntap_bottom)
+        canvas.vias("Via1", tie.x - STRIP // 2, ntap_outer, tie.x + STRIP // 2, ntap_bottom)
+
+        # tracks and drops
+        self._draw_channel(edge_left, edge_right)
+
+        # ptap ring
+        ptap = GuardRing.parse({
+            "w": params.name_length(right - left), "h": params.name_length(ntap_top + well + WELL_GAP),
+            "kind": "ptap", "width": params.name_length(RING_WIDTH)})
+        canvas.place(cells.get(layout, ptap), left, 0)
+
+        # port labels
+        for name, track in self.tracks.items():
+            if track.edge:
+                x = edge_left + RING_WIDTH // 2 if track.edge == "left" else edge_right - RING_WIDTH // 2
+                canvas.label("Metal3", name, x, (track.low + track.high) // 2)
+        canvas.label("Metal5", "replica_drain", edge_right - RING_WIDTH // 2, strap_top - REPLICA_WIDTH // 2)
+        canvas.label("Metal4", "vdd", 0, -RING_WIDTH // 2)
+        # vss is marked where the auxiliary diode's sources meet the bus,
+        # because rail_aux is referred to that point.
+        diode = [item for item in right_group if item["device"].name == "XNaux"][0]
+        strips = cores["XNaux"]["strips"]
+        canvas.label("Metal2", "vss", diode["x"] + strips[len(strips) // 2], -RING_WIDTH // 2)
+        return cell
+
+    # --------------------------------------------------------------------------
+    # Device cores
+    # --------------------------------------------------------------------------
+
+    def _core(self, device):
+        """The kit's PCell, with its strip centres and finger edges."""
+        import klayout.db as db
+
+        layout = self.layout
+        core = layout.create_cell(device.kind, pdk.LIBRARY, {
+            "w": params.spice_length(device.w), "l": params.spice_length(device.l), "ng": str(device.ng)})
+        if core is None:
+            raise RuntimeError(f"{self.name}: the {pdk.LIBRARY} library is not loaded "
+                               f"(run under klayout -zz with KLAYOUT_PATH)")
+
+        def merged(name):
+            found = db.Region(core.begin_shapes_rec(layout.layer(*pdk.layer(name))))
+            found.merge()
+            return found
+
+        active = merged("Activ")
+        strips = sorted(box.bbox().center().x for box in merged("Metal1").each())
+        fingers = sorted((box.bbox().left, box.bbox().right) for box in (merged("GatPoly") & active).each())
+        outline = active.bbox()
+        if len(strips) != device.ng + 1 or len(fingers) != device.ng:
+            raise RuntimeError(f"{self.name}: the PCell of {device.name} drew {len(strips)} strips "
+                               f"and {len(fingers)} fingers")
+        if (outline.left, outline.bottom, outline.top) != (0, 0, device.finger) or active.count() != 1:
+            raise RuntimeError(f"{self.name}: the PCell of {device.name} has its Activ at {outline}")
+        return {"cell": core, "strips": strips, "fingers": fingers, "width": outline.right,
+                "gate": strips[-1] + GATE_STEP}
+
+    # --------------------------------------------------------------------------
+    # Placement
+    # --------------------------------------------------------------------------
+
+    def _place_upper(self, cores):
+        """PMOS row items, each with its Activ origin x and footprint."""
+        def item(device, x):
+            return {"device": device, "x": x, "left": x, "right": x + cores[device.name]["gate"] + STRIP // 2}
+
+        def centred(device, centre):
+            width = cores[device.name]["width"]
+            if width % (2 * pdk.GRID):
+                raise DrawingError(f"{self.name}: {device.name} is {width} nm wide, so its centre is off the grid")
+            return item(device, centre - width // 2)
+
+        by_name = {device.name: device for device in COMPARATOR + SWITCHES}
+
+        # switch pair about the axis
+        reach = item(by_name["XSleft"], 0)["right"]
+        spacing = pdk.snap_up((reach + SWITCH_GAP) / 2)
+        placed = [centred(by_name["XSleft"], -spacing), centred(by_name["XSright"], spacing)]
+        outer = item(by_name["XSgate"], 0)["right"]
+        placed.insert(0, item(by_name["XSgate"], placed[0]["left"] - DEVICE_GAP - outer))
+        placed.append(item(by_name["XSreference"], placed[-1]["right"] + DEVICE_GAP))
+
+        # comparator pair, mirror-wise about the axis
+        pair = centred(by_name["XMleft"], 0)
+        distance = max(pair["right"] - placed[0]["left"] + DEVICE_GAP,
+                       placed[-1]["right"] + DEVICE_GAP - pair["left"])
+        placed.insert(0, centred(by_name["XMleft"], -distance))
+        placed.append(centred(by_name["XMright"], distance))
+        outer = item(by_name["XMgate"], 0)["right"]
+        placed.insert(0, item(by_name["XMgate"], placed[0]["left"] - DEVICE_GAP - outer))
+
+        # auxiliary devices to the right
+        for device in AUXILIARY:
+            placed.append(item(device, placed[-1]["right"] + DEVICE_GAP))
+        return placed
+
+    def _place_arrays(self, sense, reference):
+        """Both arrays with their bus centres mirror-wise about the axis."""
+        arrays = {}
+        for role, child in (("sense", sense), ("reference", reference)):
+            low, high = _port_box(self.layout, child, "a"), _port_box(self.layout, child, "b")
+            centre = (low.left + low.right) // 2
+            if (high.left + high.right) // 2 != centre:
+                raise DrawingError(f"{self.name}: the buses of {child.name} are not centred on each other")
+            arrays[role] = {"cell": child, "a": low, "b": high, "centre": centre, "box": child.bbox()}
+        sense_reach = arrays["sense"]["centre"] - arrays["sense"]["box"].left
+        reference_reach = arrays["reference"]["box"].right - arrays["reference"]["centre"]
+        offset = pdk.snap_up((sense_reach + reference_reach + CELL_GAP) / 2)
+        for role, side in (("sense", 1), ("reference", -1)):
+            item = arrays[role]
+            item["x"] = side * offset - item["centre"]
+            item["left"], item["right"] = item["x"] + item["box"].left, item["x"] + item["box"].right
+        return arrays
+
+    def _place_lower(self, cores, members, anchor, direction):
+        """Lower row items from the anchor outwards: devices as Transistors, library cells as cells."""
+        items = []
+        cursor = anchor
+        for member in (members if direction > 0 else reversed(members)):
+            if isinstance(member, Transistor):
+                low, high = 0, cores[member.name]["gate"] + STRIP // 2
+            else:
+                low, high = member.bbox().left, member.bbox().right
+            x = cursor - low if direction > 0 else cursor - high
+            key = "device" if isinstance(member, Transistor) else "cell"
+            items.append({key: member, "x": x, "left": x + low, "right": x + high})
+            cursor = items[-1]["right"] + CELL_GAP if direction > 0 else items[-1]["left"] - CELL_GAP
+        return items
+
+    # --------------------------------------------------------------------------
+    # Lower row
+    # --------------------------------------------------------------------------
+
+    def _draw_lower(self, item, cores):
+        """Draws one lower item and returns its top edge."""
+        if "cell" in item:
+            return self._draw_mirror(item)
+
+        canvas = self.canvas
+        device, core = item["device"], cores[item["device"].name]
+        x0, y0, finger = item["x"], NMOS_BASE, item["device"].finger
+        half = STRIP // 2
+        canvas.place(core["cell"], x0, y0)
+        lift = y0 + finger + PAD_OFFSET + STRIP + LIFT_GAP
+        source_low = LOAD_RAIL[0] if device in LOADS else 0
+        if device.source != "vss":
+            raise DrawingError(f"{self.name}: {device.name} has its source off vss")
+
+        # drains up, sources down
+        for index, centre in enumerate(core["strips"]):
+            x = x0 + centre
+            canvas.stack(("Metal1", "Metal2"), x - half, y0, x + half, y0 + finger)
+            if index % 2:
+                canvas.box("Metal2", x - half, y0, x + half, lift + LIFT)
+                self._lift(x, lift)
+                self._drop(device.drain, Drop(x, STRIP, "below", lift))
+            else:
+                canvas.box("Metal2", x - half, source_low, x + half, y0)
+
+        # gate
+        gate = x0 + core["gate"]
+        self._gate_strap(core, x0, y0 + finger + STRAP_START, y0 + finger + BAR_OFFSET)
+        pad_low = y0 + finger + PAD_OFFSET
+        canvas.box("Metal1", gate - half, pad_low, gate + half, pad_low + STRIP)
+        canvas.vias("Via1", gate - half, pad_low, gate + half, pad_low + STRIP)
+        canvas.box("Metal2", gate - half, pad_low, gate + half, lift + LIFT)
+        self._lift(gate, lift)
+        self._drop(device.gate, Drop(gate, STRIP, "below", lift))
+        return lift + LIFT
+
+    def _draw_mirror(self, item):
+        """The reference mirror: a drop from each drain track, and its vss bar joined to the bus."""
+        canvas, child = self.canvas, item["cell"]
+        y = CELL_BASE - child.bbox().bottom
+        canvas.place(child, item["x"], y)
+        middle = item["x"] + (child.bbox().left + child.bbox().right) // 2
+        for index, (port, net) in enumerate(MIRROR_NETS.items()):
+            box = _port_box(self.layout, child, port)
+            if _port_metal(self.layout, child, port) != "Metal3":
+                raise DrawingError(f"{self.name}: {child.name} labels {port} off Metal3")
+            x = middle + (2 * index - len(MIRROR_NETS) + 1) * GATE_STEP
+            if not item["x"] + box.left + STRIP // 2 <= x <= item["x"] + box.right - STRIP // 2:
+                raise DrawingError(f"{self.name}: the {port} track of {child.name} is too short for its drop")
+            foot = ("Via3", y + box.bottom, y + box.top)
+            self._drop(net, Drop(x, STRIP, "below", y + box.bottom, foot=foot))
+        bar = _port_box(self.layout, child, "vss")
+        if _port_metal(self.layout, child, "vss") != "Metal3":
+            raise DrawingError(f"{self.name}: {child.name} labels vss off Metal3")
+        canvas.box("Metal3", item["x"] + bar.left, 0, item["x"] + bar.right, y + bar.top)
+        return y + child.bbox().top
+
+    def _load_rail(self, items, cores):
+        """The load pair's sources on one rail, tied to the bus midway between them.
+
+        The rail keeps bus current out of the pair's sources, so both see the
+        same vss and the comparator's offset is not moved.
+        """
+        canvas = self.canvas
+        loads = [item for item in items if item.get("device") in LOADS]
+        if len(loads) != 2:
+            raise DrawingError(f"{self.name}: the load pair is not in the lower row")
+        sources = [item["x"] + centre for item in loads for centre in cores[item["device"].name]["strips"][::2]]
+        centres = [item["x"] + cores[item["device"].name]["width"] // 2 for item in loads]
+        tab = pdk.snap_down(sum(centres) / 2)
+        canvas.box("Metal2", min(sources) - STRIP // 2, LOAD_RAIL[0], max(sources) + STRIP // 2, LOAD_RAIL[1])
+        canvas.box("Metal2", tab - LOAD_TAB // 2, 0, tab + LOAD_TAB // 2, LOAD_RAIL[0])
+
+    def _lift(self, x, y):
+        """Metal2 to Metal4 at a drop's foot."""
+        half = STRIP // 2
+        self.canvas.box("Metal3", x - half, y, x + half, y + LIFT)
+        self.canvas.vias("Via2", x - half, y, x + half, y + LIFT)
+        self.canvas.vias("Via3", x - half, y, x + half, y + LIFT)
+
+    def _gate_strap(self, core, x0, strap_low, bar_low):
+        canvas = self.canvas
+        fingers = core["fingers"]
+        strap_left = min(fingers[0][0], (fingers[0][0] + fingers[-1][1]) // 2 - STRAP_HEIGHT // 2)
+        strap_right = max(fingers[-1][1], strap_left + STRAP_HEIGHT)
+        canvas.box("GatPoly", x0 + strap_left, strap_low, x0 + strap_right, strap_low + STRAP_HEIGHT)
+        inset = pdk.rule("Cnt.d")
+        canvas.contacts(x0 + strap_left + inset, bar_low, x0 + strap_right - inset, bar_low + BAR_HEIGHT)
+        canvas.box("Metal1", x0 + strap_left, bar_low, x0 + core["gate"] + STRIP // 2, bar_low + BAR_HEIGHT)
+
+    # --------------------------------------------------------------------------
+    # Resistor arrays
+    # --------------------------------------------------------------------------
+
+    def _tie_ring(self, item):
+        """Joins an array's ptap ring to the block's ring at both lower corners on Metal1."""
+        outer, width = _ring_outline(self.layout, item["cell"])
+        x, y = item["x"], item["y"]
+        for x1 in (outer.left, outer.right - width):
+            self.canvas.box("Metal1", x + x1, -RING_WIDTH // 2, x + x1 + width, y + outer.bottom + width)
+
+    def _strap(self, item, strap_top):
+        """Metal3 and Metal4 over each bus and half the bodies, tied down along the bus."""
+        canvas, child, x, y = self.canvas, item["cell"], item["x"], item["y"]
+        middle = y + (item["a"].top + item["b"].bottom) // 2
+        for port, y1, y2 in (("a", y + item["a"].bottom, pdk.snap_down(middle - STRAP_SPLIT // 2)),
+                             ("b", pdk.snap_up(middle + STRAP_SPLIT // 2), strap_top)):
+            box, metal = item[port], _port_metal(self.layout, child, port)
+            canvas.stack(SUPPLY_METALS, x + box.left, y1, x + box.right, y2)
+            if metal == "Metal2":
+                canvas.vias("Via2", x + box.left, max(y + box.bottom, y1), x + box.right, min(y + box.top, y2))
+            elif metal != "Metal3":
+                raise DrawingError(f"{self.name}: {child.name} has its bus {port} on {metal}")
+        item["b_low"] = pdk.snap_up(middle + STRAP_SPLIT // 2)
+
+    def _feeds(self, arrays, array_base):
+        """vdd from the bottom edge to one point on the axis, and a feed from there to each array.
+
+        The entry crosses the vss bus on Metal4 alone.
+        """
+        canvas = self.canvas
+        feed_top = array_base - STUB
+        half = SUPPLY_WIDTH // 2
+        canvas.box("Metal4", -half, -RING_WIDTH, half, feed_top)
+        canvas.stack(SUPPLY_METALS, -half, FEED_BASE, half, feed_top)
+        _check_current("vdd entry", ("Metal4",), SUPPLY_WIDTH, SUPPLY_MA)
+        for role, width, current in (("sense", SENSE_FEED, SENSE_MA), ("reference", REFERENCE_FEED, REFERENCE_MA)):
+            _check_current(f"{role} feed", SUPPLY_METALS, width, current)
+            centre = arrays[role]["x"] + arrays[role]["centre"]
+            stub_left, stub_right = centre - width // 2, centre + width // 2
+            feed_left, feed_right = (0, stub_right) if centre > 0 else (stub_left, 0)
+            canvas.stack(SUPPLY_METALS, feed_left, feed_top - width, feed_right, feed_top)
+            canvas.stack(SUPPLY_METALS, stub_left, feed_top - width, stub_right, array_base + STUB // 2)
+        if FEED_BASE < GROUND_TOP + TRACK_GAP or feed_top - SENSE_FEED < FEED_BASE:
+            raise DrawingError(f"{self.name}: the vdd feeds do not fit between the vss bus and the arrays")
+
+    def _outlets(self, arrays, strap_top, edge_right):
+        """A Kelvin wire from each b strap to its switch, and the current's own way out.
+
+        The replica's current leaves on a wide Metal5 line to the right edge,
+        so that its drop stays off the sense wire.
+        """
+        canvas = self.canvas
+        start = strap_top - STRIP
+        for role, kelvin, side in (("sense", "replica_sense", 1), ("reference", "reference_sense", -1)):
+            centre = arrays[role]["x"] + arrays[role]["centre"]
+            self._drop(kelvin, Drop(centre - side * KELVIN_OFFSET, KELVIN, "below", start))
+
+        reference = arrays["reference"]["x"] + arrays["reference"]["centre"]
+        _check_current("reference outlet", ("Metal4",), REFERENCE_OUTLET, REFERENCE_MA)
+        self._drop("reference_feed", Drop(reference - OUTLET_OFFSET, REFERENCE_OUTLET, "below", start))
+        self.tracks["reference_feed"].current_ma = REFERENCE_MA
+
+        outlet = arrays["sense"]["x"] + arrays["sense"]["centre"] + OUTLET_OFFSET
+        _check_current("replica_drain line", ("Metal5",), REPLICA_WIDTH, SENSE_MA)
+        canvas.box("Metal5", outlet - REPLICA_OUTLET // 2, strap_top - REPLICA_WIDTH, edge_right, strap_top)
+        placed = canvas.vias("Via4", outlet - REPLICA_OUTLET // 2, arrays["sense"]["b_low"],
+                             outlet + REPLICA_OUTLET // 2, strap_top)
+        if placed * pdk.VIA_MA < SENSE_MA:
+            raise DrawingError(f"{self.name}: {placed} Via4 carry the replica's current")
+
+    def _supply_branch(self):
+        """vdd for the PMOS row, taken off the entry below the feeds on Metal5."""
+        half = BRANCH_WIDTH // 2
+        self.canvas.vias("Via4", -half, -RING_WIDTH, half, 0)
+        self._drop("vdd", Drop(0, BRANCH_WIDTH, "below", -RING_WIDTH, metal="Metal5"))
+
+    # --------------------------------------------------------------------------
+    # PMOS row
+    # --------------------------------------------------------------------------
+
+    def _upper_drops(self, item, cores):
+        """Registers the PMOS drops, whose feet are set once the row's height is known."""
+        device, core = item["device"], cores[item["device"].name]
+        item["drops"] = []
+        for index, centre in enumerate(core["strips"]):
+            net = device.drain if index % 2 else device.source
+            drop = Drop(item["x"] + centre, STRIP, "above")
+            self._drop(_sense_track(device, net), drop)
+            item["drops"].append((drop, device.finger))
+        drop = Drop(item["x"] + core["gate"], STRIP, "above")
+        self._drop(device.gate, drop)
+        item["drops"].append((drop, -PAD_OFFSET))
+
+    def _draw_upper(self, item, cores, base):
+        canvas = self.canvas
+        device, core = item["device"], cores[item["device"].name]
+        x0, finger, half = item["x"], item["device"].finger, STRIP // 2
+        canvas.place(core["cell"], x0, base)
+        for drop, offset in item["drops"]:
+            drop.start = base + offset
+        for centre in core["strips"]:
+            canvas.stack(("Metal1", "Metal2"), x0 + centre - half, base, x0 + centre + half, base + finger)
+        gate = x0 + core["gate"]
+        self._gate_strap(core, x0, base - STRAP_START - STRAP_HEIGHT, base - BAR_OFFSET - BAR_HEIGHT)
+        pad_high = base - PAD_OFFSET
+        canvas.box("Metal1", gate - half, pad_high - STRIP, gate + half, pad_high)
+        canvas.vias("Via1", gate - half, pad_high - STRIP, gate + half, pad_high)
+
+    # --------------------------------------------------------------------------
+    # Channel
+    # --------------------------------------------------------------------------
+
+    def _drop(self, track, drop):
+        drop.metal = drop.metal or ("Metal2" if drop.side == "above" else "Metal4")
+        self.tracks.setdefault(track, Track(track)).drops.append(drop)
+
+    def _draw_channel(self, left, right):
+        canvas = self.canvas
+        for name, track in self.tracks.items():
+            _check_current(f"track {name}", ("Metal3",), track.width, track.current_ma)
+            x1, x2 = track.span(left, right)
+            canvas.box("Metal3", x1, track.low, x2, track.high)
+            for drop in track.drops:
+                d1, d2 = drop.x - drop.width // 2, drop.x + drop.width // 2
+                if drop.side == "above":
+                    if drop.start <= track.high:
+                        raise DrawingError(f"{self.name}: a drop of {name} starts below its track")
+                    canvas.box(drop.metal, d1, track.low, d2, drop.start)
+                    canvas.vias("Via2", d1, track.low, d2, track.high)
+                    continue
+                if drop.start >= track.low:
+                    raise DrawingError(f"{self.name}: a drop of {name} starts above its track")
+                canvas.box(drop.metal, d1, drop.start, d2, track.high)
+                if drop.metal == "Metal5":
+                    canvas.box("Metal4", d1, track.low, d2, track.high)
+                    canvas.vias("Via4", d1, track.low, d2, track.high)
+                if drop.foot:
+                    via, y1, y2 = drop.foot
+                    canvas.vias(via, d1, y1, d2, y2)
+                canvas.vias("Via3", d1, track.low, d2, track.high)
+
+
+def _sense_track(device, net):
+    """XSleft and XSright each take their array's voltage on a wire of their own."""
+    if net == "reference":
+        return "reference_sense" if device.name == "XSleft" else "reference_feed"
+    if net == "replica_drain":
+        return "replica_sense"
+    return net
+
+
+# ------------------------------------------------------------------------------
+# Library cell geometry
+# ------------------------------------------------------------------------------
+
+def _labels(layout, cell):
+    """(text, metal) for every text on a metal's text layer in the cell itself."""
+    import klayout.db as db
+
+    found = []
+    for metal in pdk.METALS:
+        texts = db.Texts(cell.shapes(layout.layer(*pdk.text_layer(metal))))
+        found += [(text, metal) for text in texts.each()]
+    return found
+
+
+def _port_metal(layout, cell, port):
+    metals = {metal for text, metal in _labels(layout, cell) if text.string == port}
+    if len(metals) != 1:
+        raise DrawingError(f"pa_bias: {cell.name} labels {port} on {sorted(metals) or 'no metal'}")
+    return metals.pop()
+
+
+def _port_box(layout, cell, port):
+    """Bounding box of the metal piece that carries the port's label."""
+    import klayout.db as db
+
+    metal = _port_metal(layout, cell, port)
+    shapes = db.Region(cell.begin_shapes_rec(layout.layer(*pdk.layer(metal))))
+    shapes.merge()
+    spots = [text for text, on in _labels(layout, cell) if text.string == port and on == metal]
+    pieces = shapes.interacting(db.Region(db.Box(spots[0].bbox()).enlarged(1, 1)))
+    if pieces.count() != 1:
+        raise DrawingError(f"pa_bias: the label {port} of {cell.name} lies on {pieces.count()} pieces of {metal}")
+    return pieces.bbox()
+
+
+def _ring_outline(layout, cell):
+    """Outer box and width of the one ptap ring placed in a library cell."""
+    import klayout.db as db
+
+    rings = [instance for instance in cell.each_inst() if instance.cell.name.startswith("guard_ring_ptap_")]
+    if len(rings) != 1:
+        raise DrawingError(f"pa_bias: {cell.name} holds {len(rings)} ptap rings, not one")
+    ring = GuardRing.from_name(rings[0].cell.name)
+    outer = db.Box(-ring.width, -ring.width, ring.w + ring.width, ring.h + ring.width).transformed(rings[0].trans)
+    return outer, ring.width
+
+
+def _check_current(what, metals, width, current_ma):
+    rating = sum(pdk.line_current_ma(metal, width) for metal in metals)
+    if current_ma > rating:
+        raise DrawingError(f"pa_bias: the {what} ({width} nm on {', '.join(metals)}) carries "
+                           f"{current_ma} mA, over its {rating:.2f} mA")
