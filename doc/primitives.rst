@@ -372,8 +372,90 @@ replica_drain    Metal3     replica drain
 vss              Metal3     sources, ring and substrate
 ===============  =========  =================================
 
+-------------
+7 pa_bias
+-------------
+
+pa_bias is the driver's bias network (doc/bias.rst), drawn from the device
+table in diorite/blocks/pa_bias.py and checked against
+schematics/pa_bias.spice. Two rows lie inside one ptap ring, with a routing
+channel between them.
+
+    PMOS row, ntap ring   XMgate  XMleft  XSgate XSleft | XSright XSreference  XMright  aux
+    channel               one Metal3 track per net
+    lower row             mirror  XNload XNoutput  reference | sense  pull-downs
+
+Every transistor is one kit PCell with the schematic's w, l and ng. Its gate
+fingers are strapped in poly on the channel side, and each source and drain
+strip is stacked on Metal1 and Metal2. XNaux is drawn from the same nmos
+PCell that rf_nmos places, four fingers of 2 um on one Activ, so its fingers
+match the auxiliary pair's units. The PMOS devices lie in one NWell inside an
+ntap ring that is tied to vdd. The mirror and the two arrays are the library
+cells mirror_w4u_l2u_ratio2x8x2x2_d1_rdeg4k,
+rppd_array_w1u_l6600n_n44_parallel_d1 (sense) and
+rppd_array_w1u_l6600n_n9_parallel_d1 (reference), each in its own ptap ring.
+
+PMOS terminals drop to the channel on Metal2. Everything in the lower row
+rises to it on Metal4, the NMOS drains and gates through a Metal2 to Metal4
+stack above each device. A via is placed only where a drop meets its own
+track. The NMOS sources go down to a vss bus on Metal2 and Metal3 over the
+ring's lower edge, except those of the load pair, which share a Metal2 rail
+that meets the bus at one point midway between XNload and XNoutput. Both
+sources of the comparator's load therefore see the same vss.
+
+The switch pair XSleft and XSright is centred on the block's axis, and the
+comparator pair and the two arrays lie mirror-wise about it, so the sense
+wire from each array to its switch has the same length, width and vias. Each
+array's buses are strapped on Metal3 and Metal4 over half the array. At the
+centre of each upper strap a Kelvin wire leaves for the array's switch, on a
+track of its own, and the array's current leaves on a second wire: the
+reference current to XSgate and XSreference, and the replica's current to the
+replica_drain port on an 8 um Metal5 line. vdd enters at the bottom edge on
+the axis and splits there into one feed for each array, which ends at the
+centre of the array's lower strap. The two feeds are equally long, and their
+widths are in the ratio of the arrays' currents (44 to 9), so each feed adds
+the same fraction to its array's drop. The rated currents of the wiring are
+listed in the table below, with the kit's line limits from diorite/pdk.py.
+
+=====================  ==============  =========  ============
+Wire                   Layer           Width      Current
+=====================  ==============  =========  ============
+vdd entry              Metal4          4 um       2.0 mA
+sense feed             Metal3, 4       4.89 um    1.5 mA
+reference feed         Metal3, 4       1 um       0.3 mA
+replica_drain line     Metal5          8 um       1.5 mA
+reference outlet       Metal4          0.8 um     0.3 mA
+reference track        Metal3          0.4 um     0.3 mA
+vss bus                Metal2, 3       1.8 um     0.5 mA
+other tracks           Metal3          0.4 um     0.05 mA
+=====================  ==============  =========  ============
+
+The vss port is labelled where XNaux's sources meet the bus, because rail_aux
+is referred to that point. The level above must join vss there.
+
+The ports are given in the table below, each labelled on its metal at the
+block's edge.
+
+=============  =======  ======  =============================================
+Port           Layer    Edge    Description
+=============  =======  ======  =============================================
+iref           Metal3   left    reference current into the mirror's input
+en_main        Metal3   right   main rail enable
+en_aux         Metal3   right   auxiliary rail enable
+rail_main      Metal3   right   main rail, the comparator's output
+rail_aux       Metal3   right   auxiliary rail, XNaux's gate and drain
+replica_drain  Metal5   right   sense array to the replica's drain
+vdd            Metal4   bottom  supply, on the axis
+vss            Metal2   bottom  ground, rings and substrate
+=============  =======  ======  =============================================
+
+The block is 255.05 um by 46.23 um. signoff gives it an area of 11789.7 um2
+and a total wiring capacitance of 1143.0 fF (``rc`` extraction by Magic), from
+``signoff run signoff/pa_driver.toml`` at commit 0cc0dfd, where pa_bias passed
+DRC, LVS with device sizes and extraction. No bench measures it there yet.
+
 -------------------------
-7 Measured layout figures
+8 Measured layout figures
 -------------------------
 
 The figures below are signoff's area and total wiring capacitance (``rc``
