@@ -42,7 +42,7 @@ LENGTH_UM              = 0.13
 MAIN_DENSITY_MA_PER_UM = 0.09
 AUX_RATIO              = 3
 AUX_OFFSET_V           = 0.3
-REPLICA_FINGERS        = 8
+REPLICA_FINGERS        = 16
 CLASS_A_HEADROOM       = 1.2
 KNEE_FRACTION          = 0.8
 DROP_ALLOWANCE_V       = 0.04
@@ -59,10 +59,10 @@ COUPLING_RATIO         = 5.0
 NEUTRAL_FRACTION       = 0.8
 FEED_TIME_LIMIT_NS     = 9.0
 
-# Wiring on each drain to every other net (97.3 fF of it to vss), summed by
+# Wiring on each drain to every other net (97.5 fF of it to vss), summed by
 # python3 -m diorite.wiring from build/extracted/pa_core.spice, which
-# signoff extract writes, for the 51 + 17 finger core.
-DRAIN_WIRING_FF = 105.1
+# signoff extract writes, for the 51 + 17 finger core with its 16-finger replica.
+DRAIN_WIRING_FF = 105.3
 
 
 class SizingError(ValueError):

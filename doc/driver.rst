@@ -78,7 +78,7 @@ primary L1                 6.477 nH           load line
 quiescent current          9.04 mA a side     1.2 x the class-A peak of 0.754 V
 main pair                  51 x 2 um          0.09 mA/um
 auxiliary pair             17 x 2 um          a third of the main width
-replica                    8 x 2 um, 1.42 mA  the main pair's density
+replica                    16 x 2 um 2.84 mA  the main pair's density
 feed resistors             400, 1200 ohm      largest with an input tuning
 series gate resistors      100, 300 ohm       stability study
 coupling capacitors        0.9, 0.3 pF        reactance a fifth of the feed

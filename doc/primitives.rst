@@ -350,7 +350,7 @@ Device          Fingers    Width (w = 2 um, l = 0.13 um)
 ==============  =========  ==========================================
 main, per side  51         102 um
 aux, per side   17         34 um (the paper's 3:1)
-replica         8          16 um
+replica         16         32 um
 ==============  =========  ==========================================
 
 Where a unit's drain bus is narrower than the widest, its source strips can

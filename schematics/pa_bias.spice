@@ -2,12 +2,12 @@
 * pa_bias.spice    replica-loop bias network with rail switches
 * ------------------------------------------------------------------------------
 * The reference mirror and the two resistor arrays are library cells, netlisted
-* by their generators into build/spice/. The replica itself is the 8-finger
+* by their generators into build/spice/. The replica itself is the 16-finger
 * device inside pa_core; its drain comes in at replica_drain.
 
 .include ../build/spice/mirror_w4u_l2u_ratio2x8x2x2_d1_rdeg4k.spice
-.include ../build/spice/rppd_array_w1u_l6600n_n44_parallel_d1.spice
-.include ../build/spice/rppd_array_w1u_l6600n_n9_parallel_d1.spice
+.include ../build/spice/rppd_array_w1u_l3500n_n49_parallel_d1.spice
+.include ../build/spice/rppd_array_w1u_l3500n_n5_parallel_d1.spice
 
 .subckt pa_bias iref en_main en_aux rail_main rail_aux replica_drain vdd vss
 
@@ -21,11 +21,11 @@ XNinv_aux   en_aux_b   en_aux     vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
 Xmirror     iref sink_reference sink_gate sink_aux vss mirror_w4u_l2u_ratio2x8x2x2_d1_rdeg4k
 
 * sense and reference resistors, one rppd unit
-Xsense      vdd replica_drain vss rppd_array_w1u_l6600n_n44_parallel_d1
-Xreference  vdd reference     vss rppd_array_w1u_l6600n_n9_parallel_d1
+Xsense      vdd replica_drain vss rppd_array_w1u_l3500n_n49_parallel_d1
+Xreference  vdd reference     vss rppd_array_w1u_l3500n_n5_parallel_d1
 
-* reference branch, opened below the resistor
-XSreference reference  en_main_b  sink_reference vdd sg13_lv_pmos w=4u l=0.13u ng=1
+* reference branch, cascoded from the rail, so it is open while the rail is low
+XNcascode   reference  rail_main  sink_reference vss sg13_lv_nmos w=160u l=0.5u ng=16
 
 * common-gate comparator, sources switched
 XSgate      reference     en_main_b  source_gate    vdd sg13_lv_pmos w=40u l=0.13u ng=4

@@ -2,6 +2,8 @@
 # test_design.py    driver sizes and their SPICE parameters
 # ------------------------------------------------------------------------------
 
+import re
+
 import pytest
 
 from diorite import design
@@ -32,7 +34,7 @@ def core_text(core, table="core"):
 
 def test_committed_design(root):
     core = design.load(root / design.DESIGN)
-    assert core == design.Core(finger_width=2000, length=130, main_fingers=51, aux_fingers=17, replica_fingers=8)
+    assert core == design.Core(finger_width=2000, length=130, main_fingers=51, aux_fingers=17, replica_fingers=16)
 
 
 def test_main_to_auxiliary_ratio_is_three_to_one(root):
@@ -45,7 +47,7 @@ def test_main_to_auxiliary_ratio_is_three_to_one(root):
 def test_units_are_bare_devices(root):
     core = design.load(root / design.DESIGN)
     assert core.unit(core.main_fingers).name == "rf_nmos_w2u_l130n_nf51_bare"
-    assert core.unit(core.replica_fingers).name == "rf_nmos_w2u_l130n_nf8_bare"
+    assert core.unit(core.replica_fingers).name == "rf_nmos_w2u_l130n_nf16_bare"
 
 
 # ------------------------------------------------------------------------------
@@ -165,7 +167,8 @@ def test_committed_values_are_read(root):
     ("tune            = 255.4", "must be a string"),
 ])
 def test_bad_value_fails_naming_it(root, tmp_path, text, reason):
-    path = write(tmp_path, committed_text(root).replace('tune            = "255.4f"', text))
+    # the first tune key is the output table's
+    path = write(tmp_path, re.sub(r'^tune +=.*$', lambda match: text, committed_text(root), count=1, flags=re.M))
     with pytest.raises(ParameterError, match=rf"\[output\]: parameter tune = .*{reason}"):
         design.load_values(path)
 

@@ -11,8 +11,8 @@ name = "rf_nmos_w2u_l130n_nf51"
 why  = "main unit of the driver's core, guarded"
 
 [[signed]]
-name = "rf_nmos_w2u_l130n_nf8"
-why  = "replica unit; guarded form of rf_nmos_w2u_l130n_nf8_bare"
+name = "rf_nmos_w2u_l130n_nf16"
+why  = "replica unit; the guarded form of a bare size, such as rf_nmos_w2u_l130n_nf8_bare"
 
 [[signed]]
 name = "rf_nmos_w500n_l130n_nf1"
@@ -49,11 +49,11 @@ why  = "greatest w at the least ntap h"
 
 # rppd_array
 [[signed]]
-name = "rppd_array_w1u_l6600n_n44_parallel_d1"
+name = "rppd_array_w1u_l3500n_n49_parallel_d1"
 why  = "sense resistor of the bias replica loop"
 
 [[signed]]
-name = "rppd_array_w1u_l6600n_n9_parallel_d1"
+name = "rppd_array_w1u_l3500n_n5_parallel_d1"
 why  = "reference resistor of the replica loop, same unit as the sense resistor"
 
 [[signed]]
