@@ -10,11 +10,12 @@ pa_bias bias network datasheet
 1 Design
 --------
 
-pa_bias sets the main pair's quiescent current through the 8-finger replica
+pa_bias sets the main pair's quiescent current through the 16-finger replica
 that pa_core holds at the centre of the main array, and sets the auxiliary
 rail from a small diode of RF unit fingers. The reference current (50 uA into
-iref) enters a common-centroid NMOS mirror with rppd source degeneration,
-whose three outputs carry 200, 50 and 50 uA.
+iref) enters a common-centroid NMOS mirror with 4 kohm rppd source
+degeneration on every unit (mirror_w4u_l2u_ratio2x8x2x2_d1_rdeg4k), whose
+three outputs carry 200, 50 and 50 uA.
 
 The replica's drain is fed from vdd through a sense resistor that is a scaled
 copy of the DC loss between vdd and each drain. The bench-side balun feeds
@@ -22,34 +23,49 @@ each side through half its primary, whose loss resistance is pi f0 L1 / Q
 (4.07 ohm at L1 = 6.477 nH and Q = 12), and both sides through the centre
 tap's feed (1 nH at the same Q, 1.26 ohm). Each drain therefore sits
 9.042 mA x (4.07 + 2 x 1.26) ohm = 59.5 mV below vdd. The sense resistor is
-44 rppd units (1 um by 6.6 um) in parallel and carries the replica's 1.418 mA
+49 rppd units (1 um by 3.5 um) in parallel and carries the replica's 2.84 mA
 and one comparator branch, so the replica's drain sits at the pair's drain
-voltage when the replica carries its share (8/51 of the side current).
+voltage when the replica carries its share (16/51 of the side current).
 Channel-length modulation at L = 0.13 um is 21 %/V (gds/I from the device
 data at tt), so this match removes the 10 % error that a diode-connected
 replica would have.
 
-A reference resistor of 9 units of the same rppd unit carries the mirror's
+A reference resistor of 5 units of the same rppd unit carries the mirror's
 200 uA and two 50 uA comparator branches. A common-gate PMOS comparator
 compares the two resistor drops and drives the main rail, which is the
 replica's gate and feeds the main gates through the feed resistors. At
 balance the replica current is
 
     I_replica = (I_reference + 2 I_branch) n_sense / n_reference - I_branch
-              = (200 + 100) uA x 44 / 9 - 50 uA = 1.417 mA
 
 which is set by one current ratio of the mirror and one resistor ratio. The
-absolute sheet resistance enters only through the drop itself.
+absolute sheet resistance enters only through the drop itself. The unit
+counts were trimmed on the schematic at the three corners (48 units gave a
+main-pair current 2.4 % low at tt and 49 units 0.4 % low), because the
+mirror's 200 uA output and the comparator each leave about 1 % of
+systematic error.
+
+The 200 uA branch is cascoded by an NMOS (160 um / 0.5 um) whose gate is the
+main rail. The cascode holds the mirror output's drain near the mirror
+diode's voltage, 0.5 V below the reference node, where an uncascoded output
+ran 4 % high at tt and 6 % high at ff. Because its gate is the rail, the
+cascode also opens the branch whenever the rail is pulled down.
 
 The comparator's two PMOS devices (160 um / 4 um) take their gate from a
 third, diode-connected one at the reference node, and its NMOS load
 (16 um / 16 um, one diode and one output) is sized so that the load diode sits
 near the main rail's voltage. Both PMOS devices then see nearly the same
 source-drain voltage, and so do both NMOS devices, which keeps the systematic
-offset under 1 mV (1.7 % of the current) at every corner. The comparator drives the rail from a high
-impedance, which is the loop's one dominant pole. The rail's load is the
-replica's gate and the two main gates behind their feed resistors (about 2 pF
-in all), so the loop needs no further compensation.
+offset under 1 mV (1.7 % of the current) at every corner. The comparator
+drives the rail from a high impedance, which is the loop's one dominant
+pole. The rail's load is the replica's gate and the two main gates behind
+their feed resistors (about 2 pF in all), so the loop needs no further
+compensation.
+
+The loop cannot rest with the rail at vss. With the replica and the cascode
+off, the reference resistor still carries the two 50 uA comparator branches
+and the sense resistor only one, so the sense node sits about 18 mV above
+the reference node and the right-hand PMOS pulls the rail up.
 
 The auxiliary rail is the gate-drain voltage of a diode of four RF unit
 fingers (2 um / 0.13 um) fed with 25 uA from a PMOS mirror of the third
@@ -69,10 +85,10 @@ recharge. The switches are listed in the table below.
 ================  ======================  =====================================
 Switch            Gate                    Action when the enable is low
 ================  ======================  =====================================
-XSreference       en_main inverted        opens the 200 uA reference branch
 XSgate, XSleft,   en_main inverted        open the three comparator sources
 XSright
 XNmain_off        en_main inverted        pulls the main rail to vss
+XNcascode         main rail               opens the 200 uA reference branch
 XSaux             en_aux inverted         opens the auxiliary mirror's supply
 XNaux_off         en_aux inverted         pulls the auxiliary rail to vss
 ================  ======================  =====================================
@@ -101,27 +117,25 @@ length, and gm/I is 5.78 /V (an ngspice .op of the 51-finger device at tt,
 0.765 V gate, 1.163 V drain). Comparator terms are referred to its input and
 divided by the 59.5 mV drop, so 1 mV at the input is 1.7 % of the current.
 
-The terms are given in the table below.
+The terms at tt are given in the table below.
 
 =====================================  ================================  ========
 Term                                   Working                           Sigma
 =====================================  ================================  ========
-Replica (2.08 um2) against one main    threshold 2.91 mV x 5.78 /V       1.68 %
+Replica (4.16 um2) against one main    threshold 2.19 mV x 5.78 /V       1.27 %
 side (13.26 um2), threshold
 Same, length of each instance          0.52 x 2 nm / 130 nm x sqrt 2     1.13 %
-Same, mobility                         0.5 % / sqrt 2.08, and 13.26      0.37 %
+Same, mobility                         0.5 % / sqrt 4.16, and 13.26      0.28 %
 Comparator PMOS pair (640 um2 each)    0.12 mV at the input              0.21 %
 Comparator NMOS load (256 um2 each)    0.12 mV at the input              0.20 %
 Comparator source switches             0.08 mV at the input              0.13 %
 Reference mirror, 200 uA output        1.09 mV, halved by degeneration   0.37 %
-Resistor ratio, 44 and 9 units         1.2 % per unit                    0.43 %
-**Whole chain, root sum of squares**                                     **2.2 %**
+Resistor ratio, 49 and 5 units         1.3 % per unit                    0.62 %
+**Whole chain, root sum of squares**                                     **1.9 %**
 =====================================  ================================  ========
 
-The replica's own mismatch takes most of the budget, as the plan expects of
-an 8-finger replica. The quiescent-current rows hold every one of 40 samples
-at each corner to within 10 %, which this budget meets with a margin of more
-than three standard deviations once the systematic error is small.
-
-The budget is checked by the iq bench at 40 samples for each corner. The
-200-sample run outside CI is not built yet and stands in signoff/pending.
+The replica's own mismatch takes most of the budget. Its length term does not
+shrink with the replica's size, because the kit draws one length deviation
+for each instance, so a replica of 16 fingers instead of 8 lowers the whole
+chain only from 2.2 % to 1.9 % at tt. At ff the gm/I of the cold device is
+higher, and the runs in section 4 give a larger spread there than at tt.
