@@ -17,7 +17,7 @@ Ediode   held   0      in  0  1
 Vout1    held   out1   0
 Vout2    held   out2   0
 Vout3    held   out3   0
-Xdut     in out1 out2 out3 0 mirror_w4u_l2u_ratio2x8x2x2_d1_rdeg4k
+Xdut     in out1 out2 out3 0 mirror_w4u_l2u_ratio2x8x4x2_d1_rdeg4k
 
 .control
 set num_threads=1

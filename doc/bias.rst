@@ -14,8 +14,9 @@ pa_bias sets the main pair's quiescent current through the 16-finger replica
 that pa_core holds at the centre of the main array, and sets the auxiliary
 rail from a small diode of RF unit fingers. The reference current (50 uA into
 iref) enters a common-centroid NMOS mirror with 4 kohm rppd source
-degeneration on every unit (mirror_w4u_l2u_ratio2x8x2x2_d1_rdeg4k), whose
-three outputs carry 200, 50 and 50 uA.
+degeneration on every unit (mirror_w4u_l2u_ratio2x8x4x2_d1_rdeg4k), whose
+three outputs carry 200, 100 and 50 uA. A 2 pF MOS capacitor holds the
+mirror's gate line against kicks from the outputs' drains.
 
 The replica's drain is fed from vdd through a sense resistor that is a scaled
 copy of the DC loss between vdd and each drain. The bench-side balun feeds
@@ -23,7 +24,7 @@ each side through half its primary, whose loss resistance is pi f0 L1 / Q
 (4.07 ohm at L1 = 6.477 nH and Q = 12), and both sides through the centre
 tap's feed (1 nH at the same Q, 1.26 ohm). Each drain therefore sits
 9.042 mA x (4.07 + 2 x 1.26) ohm = 59.5 mV below vdd. The sense resistor is
-49 rppd units (1 um by 3.5 um) in parallel and carries the replica's 2.84 mA
+38 rppd units (1 um by 2.6 um) in parallel and carries the replica's 2.84 mA
 and one comparator branch, so the replica's drain sits at the pair's drain
 voltage when the replica carries its share (16/51 of the side current).
 Channel-length modulation at L = 0.13 um is 21 %/V (gds/I from the device
@@ -31,7 +32,7 @@ data at tt), so this match removes the 10 % error that a diode-connected
 replica would have.
 
 A reference resistor of 5 units of the same rppd unit carries the mirror's
-200 uA and two 50 uA comparator branches. A common-gate PMOS comparator
+200 uA and two 100 uA comparator branches. A common-gate PMOS comparator
 compares the two resistor drops and drives the main rail, which is the
 replica's gate and feeds the main gates through the feed resistors. At
 balance the replica current is
@@ -40,8 +41,8 @@ balance the replica current is
 
 which is set by one current ratio of the mirror and one resistor ratio. The
 absolute sheet resistance enters only through the drop itself. The unit
-counts were trimmed on the schematic at the three corners (48 units gave a
-main-pair current 2.4 % low at tt and 49 units 0.4 % low), because the
+counts were trimmed on the schematic at the three corners (37 units gave a
+main-pair current 2.1 % low at tt and 38 units 0.6 % high), because the
 mirror's 200 uA output and the comparator each leave about 1 % of
 systematic error.
 
@@ -51,25 +52,29 @@ diode's voltage, 0.5 V below the reference node, where an uncascoded output
 ran 4 % high at tt and 6 % high at ff. Because its gate is the rail, the
 cascode also opens the branch whenever the rail is pulled down.
 
-The comparator's two PMOS devices (160 um / 4 um) take their gate from a
-third, diode-connected one at the reference node, and its NMOS load
-(16 um / 16 um, one diode and one output) is sized so that the load diode sits
-near the main rail's voltage. Both PMOS devices then see nearly the same
+The comparator's two PMOS devices (240 um / 2 um, 100 uA each) take their
+gate from a third, diode-connected one at the reference node, and its NMOS
+load (15 um / 6 um, one diode and one output) is sized so that the load diode
+sits near the main rail's voltage. Both PMOS devices then see nearly the same
 source-drain voltage, and so do both NMOS devices, which keeps the systematic
-offset under 1 mV (1.7 % of the current) at every corner. The comparator
+offset under 1 mV (1.7 % of the current) at tt, ss and ff. The comparator
 drives the rail from a high impedance, which is the loop's one dominant
 pole. The rail's load is the replica's gate and the two main gates behind
 their feed resistors (about 2 pF in all), so the loop needs no further
-compensation.
+compensation. The loop's unity-gain frequency is set by the right-hand
+PMOS's gm against that load, scaled by the replica's gm times the sense
+resistance (0.34, fixed by the 59.5 mV drop), which is why the comparator
+runs at 100 uA a branch. The small NMOS load also recharges quickly after
+off mode, which keeps the rail from overshooting on power-up.
 
 The loop cannot rest with the rail at vss. With the replica and the cascode
 off, the reference resistor still carries the two 50 uA comparator branches
-and the sense resistor only one, so the sense node sits about 18 mV above
+and the sense resistor only one, so the sense node sits about 27 mV above
 the reference node and the right-hand PMOS pulls the rail up.
 
 The auxiliary rail is the gate-drain voltage of a diode of four RF unit
-fingers (2 um / 0.13 um) fed with 25 uA from a PMOS mirror of the third
-reference output. At tt it sits 0.30 V below the main rail, the offset that
+fingers (2 um / 0.13 um) fed with 25 uA from a PMOS mirror (32 um and
+16 um, 1 um long) of the third reference output. At tt it sits 0.30 V below the main rail, the offset that
 the sizing chose, and it tracks the device's threshold over the corners.
 
 ---------
@@ -97,7 +102,7 @@ With both enables low no branch has a path from vdd, so the current from vdd
 is leakage only. The replica's gate is at vss with the main rail, so the
 sense resistor carries no current either.
 
-The comparator's source switches are 40 um wide, so their drop at 50 uA is a
+The comparator's source switches are 80 um wide, so their drop at 100 uA is a
 few mV and their mismatch adds under 0.1 mV at the comparator's input. The
 three switches are equal, so their drops cancel.
 
@@ -126,12 +131,13 @@ Replica (4.16 um2) against one main    threshold 2.19 mV x 5.78 /V       1.27 %
 side (13.26 um2), threshold
 Same, length of each instance          0.52 x 2 nm / 130 nm x sqrt 2     1.13 %
 Same, mobility                         0.5 % / sqrt 4.16, and 13.26      0.28 %
-Comparator PMOS pair (640 um2 each)    0.12 mV at the input              0.21 %
-Comparator NMOS load (256 um2 each)    0.12 mV at the input              0.20 %
-Comparator source switches             0.08 mV at the input              0.13 %
+Comparator PMOS pair (480 um2 each)    0.14 mV at the input              0.24 %
+Comparator NMOS load (90 um2 each)     0.15 mV at the input              0.25 %
+Comparator source switches             length of each instance, from     0.35 %
+                                       the review's run (section 4)
 Reference mirror, 200 uA output        1.09 mV, halved by degeneration   0.37 %
-Resistor ratio, 49 and 5 units         1.3 % per unit                    0.62 %
-**Whole chain, root sum of squares**                                     **1.9 %**
+Resistor ratio, 38 and 5 units         1.4 % per unit                    0.68 %
+**Whole chain, root sum of squares**                                     **2.0 %**
 =====================================  ================================  ========
 
 The replica's own mismatch takes most of the budget. Its length term does not

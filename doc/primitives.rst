@@ -246,17 +246,17 @@ error that names ratio, while ``"2x2"`` is drawn as ABBA. The left half of the
 row is filled by spreading each device's pairs evenly over it, a device with
 n pairs taking the places (2k + 1) / 2n of the half, with ties going to the
 lower device. The right half is its mirror image. The pattern of the bias
-network's reference mirror (``ratio="2x8x2x2"``, A the input, B to D the
+network's reference mirror (``ratio="2x8x4x2"``, A the input, B to D the
 outputs out1 to out3, d a dummy) is shown below.
 
-    d  B B A C D B B  B B D C A B B  d
+    d  B C B A D B C B  B C B D A B C B  d
 
 A single row holds every accepted size, the widest being 306 um for 48 units
 of 5 um length with two dummies at each end.
 
 The cell is named ``mirror_w{w}_l{l}_ratio{ratio}_d{dummies}_rdeg{rdeg}``,
 with rdeg in whole kilo-ohms where exact and in ohms otherwise (for example
-``mirror_w4u_l2u_ratio2x8x2x2_d1_rdeg4k`` and
+``mirror_w4u_l2u_ratio2x8x4x2_d1_rdeg4k`` and
 ``mirror_w4u_l2u_ratio1x4_d1_rdeg0``). Its ports are given in the table below.
 
 ==============  =========  ====================================================
@@ -292,7 +292,7 @@ sizes compare directly.
 -------------------
 
 The testbench benches/mirror.sp drives 50 uA from vdd into ``in`` of
-``mirror_w4u_l2u_ratio2x8x2x2_d1_rdeg4k``. A unity buffer holds every
+``mirror_w4u_l2u_ratio2x8x4x2_d1_rdeg4k``. A unity buffer holds every
 output at the diode voltage through a zero-volt source, which reads the
 output's current. The post script diorite/measure/mirror.py reports
 ratio_error_pct, the magnitude of I_out1 / (4 I_in) - 1 in percent, and
@@ -321,7 +321,7 @@ ratio_deviation_pct (%)  tt, 40        -1.594 to  -1.589 to     -2 to 2
 The layout moved the ratio by about 0.02 % at each corner, and the other
 outputs carried 50.00 to 50.01 uA. tests/test_mirror.py runs the same
 testbench on the generator's netlist at tt and holds the input to 50 uA and
-out1 to 200 uA (out2 and out3 to 50 uA) within 1 %, which a doubled ratio or
+out1 to 200 uA, out2 to 100 uA and out3 to 50 uA within 1 %, which a doubled ratio or
 an exchanged input and output can't meet.
 
 -------------
@@ -401,7 +401,7 @@ guard_ring_ntap_w1100n_h1100n_width300n       4.8         0.3
 guard_ring_ntap_w2u_h2u_width500n             12.1        0.5
 guard_ring_ptap_w500u_h500u_width5u           260161.2    0.0
 guard_ring_ntap_w500u_h1100n_width5u          5911.4      46.4
-mirror_w4u_l2u_ratio2x8x2x2_d1_rdeg4k       1206.1      162.3
+mirror_w4u_l2u_ratio2x8x4x2_d1_rdeg4k       1206.1      162.3
 mirror_w4u_l2u_ratio1x4_d1_rdeg0              174.2       21.6
 mirror_w1u_l500n_ratio1x2_d1_rdeg500          76.2        7.4
 mirror_w10u_l5u_ratio16x8x8x8x8_d2_rdeg10k    12388.4     1165.9

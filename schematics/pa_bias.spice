@@ -5,9 +5,9 @@
 * by their generators into build/spice/. The replica itself is the 16-finger
 * device inside pa_core; its drain comes in at replica_drain.
 
-.include ../build/spice/mirror_w4u_l2u_ratio2x8x2x2_d1_rdeg4k.spice
-.include ../build/spice/rppd_array_w1u_l3500n_n49_parallel_d1.spice
-.include ../build/spice/rppd_array_w1u_l3500n_n5_parallel_d1.spice
+.include ../build/spice/mirror_w4u_l2u_ratio2x8x4x2_d1_rdeg4k.spice
+.include ../build/spice/rppd_array_w1u_l2600n_n38_parallel_d1.spice
+.include ../build/spice/rppd_array_w1u_l2600n_n5_parallel_d1.spice
 
 .subckt pa_bias iref en_main en_aux rail_main rail_aux replica_drain vdd vss
 
@@ -18,32 +18,34 @@ XPinv_aux   en_aux_b   en_aux     vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
 XNinv_aux   en_aux_b   en_aux     vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
 
 * reference mirror, always on, so iref holds its voltage in every mode
-Xmirror     iref sink_reference sink_gate sink_aux vss mirror_w4u_l2u_ratio2x8x2x2_d1_rdeg4k
+Xmirror     iref sink_reference sink_gate sink_aux vss mirror_w4u_l2u_ratio2x8x4x2_d1_rdeg4k
+* gate line decoupling, against kicks from the outputs' drains
+XNdecouple  vss iref vss vss sg13_lv_nmos w=20u l=10u ng=2
 
 * sense and reference resistors, one rppd unit
-Xsense      vdd replica_drain vss rppd_array_w1u_l3500n_n49_parallel_d1
-Xreference  vdd reference     vss rppd_array_w1u_l3500n_n5_parallel_d1
+Xsense      vdd replica_drain vss rppd_array_w1u_l2600n_n38_parallel_d1
+Xreference  vdd reference     vss rppd_array_w1u_l2600n_n5_parallel_d1
 
 * reference branch, cascoded from the rail, so it is open while the rail is low
 XNcascode   reference  rail_main  sink_reference vss sg13_lv_nmos w=160u l=0.5u ng=16
 
 * common-gate comparator, sources switched
-XSgate      reference     en_main_b  source_gate    vdd sg13_lv_pmos w=40u l=0.13u ng=4
-XSleft      reference     en_main_b  source_left    vdd sg13_lv_pmos w=40u l=0.13u ng=4
-XSright     replica_drain en_main_b  source_right   vdd sg13_lv_pmos w=40u l=0.13u ng=4
-XMgate      sink_gate  sink_gate  source_gate  vdd sg13_lv_pmos w=160u l=4u ng=16
-XMleft      load       sink_gate  source_left  vdd sg13_lv_pmos w=160u l=4u ng=16
-XMright     rail_main  sink_gate  source_right vdd sg13_lv_pmos w=160u l=4u ng=16
-XNload      load       load       vss  vss sg13_lv_nmos w=16u  l=16u ng=2
-XNoutput    rail_main  load       vss  vss sg13_lv_nmos w=16u  l=16u ng=2
+XSgate      reference     en_main_b  source_gate    vdd sg13_lv_pmos w=80u l=0.13u ng=8
+XSleft      reference     en_main_b  source_left    vdd sg13_lv_pmos w=80u l=0.13u ng=8
+XSright     replica_drain en_main_b  source_right   vdd sg13_lv_pmos w=80u l=0.13u ng=8
+XMgate      sink_gate  sink_gate  source_gate  vdd sg13_lv_pmos w=240u l=2u ng=24
+XMleft      load       sink_gate  source_left  vdd sg13_lv_pmos w=240u l=2u ng=24
+XMright     rail_main  sink_gate  source_right vdd sg13_lv_pmos w=240u l=2u ng=24
+XNload      load       load       vss  vss sg13_lv_nmos w=15u  l=6u ng=1
+XNoutput    rail_main  load       vss  vss sg13_lv_nmos w=15u  l=6u ng=1
 
 * main rail pull-down
 XNmain_off  rail_main  en_main_b  vss  vss sg13_lv_nmos w=2u   l=0.13u ng=1
 
 * auxiliary rail, a diode of four RF unit fingers fed from a PMOS mirror
-XSaux       aux_supply en_aux_b   vdd  vdd sg13_lv_pmos w=8u   l=0.13u ng=2
-XPaux_in    sink_aux   sink_aux   aux_supply vdd sg13_lv_pmos w=8u l=1u ng=2
-XPaux_out   rail_aux   sink_aux   aux_supply vdd sg13_lv_pmos w=4u l=1u ng=2
+XSaux       aux_supply en_aux_b   vdd  vdd sg13_lv_pmos w=16u  l=0.13u ng=2
+XPaux_in    sink_aux   sink_aux   aux_supply vdd sg13_lv_pmos w=32u l=1u ng=4
+XPaux_out   rail_aux   sink_aux   aux_supply vdd sg13_lv_pmos w=16u l=1u ng=2
 XNaux       rail_aux   rail_aux   vss  vss sg13_lv_nmos w=8u   l=0.13u ng=4
 XNaux_off   rail_aux   en_aux_b   vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
 

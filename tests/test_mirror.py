@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 LIMITS = Path("signoff") / "primitives.limits.toml"
 LISTED = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())["library"]["cells"]
 MIRRORS = [name for name in LISTED if name.startswith("mirror_")]
-BIAS = "mirror_w4u_l2u_ratio2x8x2x2_d1_rdeg4k"
+BIAS = "mirror_w4u_l2u_ratio2x8x4x2_d1_rdeg4k"
 
 
 def given(ratio, rdeg="0"):
@@ -174,8 +174,8 @@ def test_bench_on_the_schematic(root, tmp_path):
     values = measure.printed(text)
     assert values["i_in_ua"] == pytest.approx(50, rel=1e-3)
     assert values["i_out1_ua"] == pytest.approx(200, rel=0.01)
-    for output in (2, 3):
-        assert values[f"i_out{output}_ua"] == pytest.approx(50, rel=0.01)
+    assert values["i_out2_ua"] == pytest.approx(100, rel=0.01)
+    assert values["i_out3_ua"] == pytest.approx(50, rel=0.01)
     assert measure.figures(values)["ratio_error_pct"] < 1
 
 

@@ -49,11 +49,11 @@ why  = "greatest w at the least ntap h"
 
 # rppd_array
 [[signed]]
-name = "rppd_array_w1u_l3500n_n49_parallel_d1"
+name = "rppd_array_w1u_l2600n_n38_parallel_d1"
 why  = "sense resistor of the bias replica loop"
 
 [[signed]]
-name = "rppd_array_w1u_l3500n_n5_parallel_d1"
+name = "rppd_array_w1u_l2600n_n5_parallel_d1"
 why  = "reference resistor of the replica loop, same unit as the sense resistor"
 
 [[signed]]
@@ -65,7 +65,7 @@ name = "rppd_array_w6500n_l50u_n64_series_d2"
 why  = "greatest w, l, n and dummies, in series; the row fills the greatest ring opening"
 # mirror
 [[signed]]
-name = "mirror_w4u_l2u_ratio2x8x2x2_d1_rdeg4k"
+name = "mirror_w4u_l2u_ratio2x8x4x2_d1_rdeg4k"
 why  = "reference mirror of the driver's bias network, and the bench's cell"
 
 [[signed]]
