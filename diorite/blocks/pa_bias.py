@@ -3,9 +3,9 @@
 # ------------------------------------------------------------------------------
 """Two rows in one ptap ring, with a routing channel between them:
 
-    PMOS row, ntap ring   XMgate XMleft XSgate XSleft | XSright XSreference XMright  aux
+    PMOS row, ntap ring   XMgate XMleft XSgate XSleft | XSright XMright  aux
     channel               one Metal3 track per net
-    lower row             mirror XNload XNoutput  reference | sense  pull-downs
+    lower row             XNdecouple mirror XNload XNoutput XNcascode  reference | sense  pull-downs
 
 The switch pair XSleft and XSright is centred on x = 0, and the comparator
 pair and the two resistor arrays lie mirror-wise about that axis, so the sense
@@ -25,9 +25,9 @@ from ..cells.guard_ring import GuardRing
 
 PORTS = ["iref", "en_main", "en_aux", "rail_main", "rail_aux", "replica_drain", "vdd", "vss"]
 
-MIRROR    = "mirror_w4u_l2u_ratio2x8x2x2_d1_rdeg4k"
-SENSE     = "rppd_array_w1u_l6600n_n44_parallel_d1"
-REFERENCE = "rppd_array_w1u_l6600n_n9_parallel_d1"
+MIRROR    = "mirror_w4u_l2u_ratio2x8x4x2_d1_rdeg4k"
+SENSE     = "rppd_array_w1u_l2600n_n38_parallel_d1"
+REFERENCE = "rppd_array_w1u_l2600n_n5_parallel_d1"
 
 # Mirror ports and the nets they meet, in the schematic's order
 MIRROR_NETS = {"in": "iref", "out1": "sink_reference", "out2": "sink_gate", "out3": "sink_aux"}
@@ -67,26 +67,31 @@ def _nmos(name, w, l, ng, drain, gate, source):
 
 #                     name           w       l      ng  drain            gate          source
 COMPARATOR = [
-    _pmos("XMgate",       160000, 4000,  16, "sink_gate",     "sink_gate",  "source_gate"),
-    _pmos("XMleft",       160000, 4000,  16, "load",          "sink_gate",  "source_left"),
-    _pmos("XMright",      160000, 4000,  16, "rail_main",     "sink_gate",  "source_right"),
+    _pmos("XMgate",       240000, 2000,  24, "sink_gate",      "sink_gate",  "source_gate"),
+    _pmos("XMleft",       240000, 2000,  24, "load",           "sink_gate",  "source_left"),
+    _pmos("XMright",      240000, 2000,  24, "rail_main",      "sink_gate",  "source_right"),
 ]
 SWITCHES = [
-    _pmos("XSgate",       40000,  130,   4,  "reference",     "en_main_b",  "source_gate"),
-    _pmos("XSleft",       40000,  130,   4,  "reference",     "en_main_b",  "source_left"),
-    _pmos("XSright",      40000,  130,   4,  "replica_drain", "en_main_b",  "source_right"),
-    _pmos("XSreference",  4000,   130,   1,  "reference",     "en_main_b",  "sink_reference"),
+    _pmos("XSgate",       80000,  130,   8,  "reference",      "en_main_b",  "source_gate"),
+    _pmos("XSleft",       80000,  130,   8,  "reference",      "en_main_b",  "source_left"),
+    _pmos("XSright",      80000,  130,   8,  "replica_drain",  "en_main_b",  "source_right"),
 ]
 AUXILIARY = [
-    _pmos("XSaux",        8000,   130,   2,  "aux_supply",    "en_aux_b",   "vdd"),
-    _pmos("XPaux_in",     8000,   1000,  2,  "sink_aux",      "sink_aux",   "aux_supply"),
-    _pmos("XPaux_out",    4000,   1000,  2,  "rail_aux",      "sink_aux",   "aux_supply"),
-    _pmos("XPinv_main",   2000,   130,   1,  "en_main_b",     "en_main",    "vdd"),
-    _pmos("XPinv_aux",    2000,   130,   1,  "en_aux_b",      "en_aux",     "vdd"),
+    _pmos("XSaux",        16000,  130,   2,  "aux_supply",     "en_aux_b",   "vdd"),
+    _pmos("XPaux_in",     32000,  1000,  4,  "sink_aux",       "sink_aux",   "aux_supply"),
+    _pmos("XPaux_out",    16000,  1000,  2,  "rail_aux",       "sink_aux",   "aux_supply"),
+    _pmos("XPinv_main",   2000,   130,   1,  "en_main_b",      "en_main",    "vdd"),
+    _pmos("XPinv_aux",    2000,   130,   1,  "en_aux_b",       "en_aux",     "vdd"),
+]
+DECOUPLING = [
+    _nmos("XNdecouple",   20000,  10000, 2,  "vss",            "iref",       "vss"),
 ]
 LOADS = [
-    _nmos("XNload",       16000,  16000, 2,  "load",          "load",       "vss"),
-    _nmos("XNoutput",     16000,  16000, 2,  "rail_main",     "load",       "vss"),
+    _nmos("XNload",       15000,  6000,  1,  "load",           "load",       "vss"),
+    _nmos("XNoutput",     15000,  6000,  1,  "rail_main",      "load",       "vss"),
+]
+CASCODE = [
+    _nmos("XNcascode",    160000, 500,   16, "reference",      "rail_main",  "sink_reference"),
 ]
 PULL_DOWNS = [
     _nmos("XNmain_off",   2000,   130,   1,  "rail_main",     "en_main_b",  "vss"),
@@ -95,26 +100,26 @@ PULL_DOWNS = [
     _nmos("XNinv_main",   1000,   130,   1,  "en_main_b",     "en_main",    "vss"),
     _nmos("XNinv_aux",    1000,   130,   1,  "en_aux_b",      "en_aux",     "vss"),
 ]
-TRANSISTORS = COMPARATOR + SWITCHES + AUXILIARY + LOADS + PULL_DOWNS
+TRANSISTORS = COMPARATOR + SWITCHES + AUXILIARY + DECOUPLING + LOADS + CASCODE + PULL_DOWNS
 
 # ------------------------------------------------------------------------------
 # Currents, mA
 # ------------------------------------------------------------------------------
-# The sense array carries the replica's 1.418 mA and one comparator branch,
+# The sense array carries the replica's 2.84 mA and one comparator branch,
 # the reference array the mirror's 200 uA and two branches. Every other wire
-# carries a branch current of 50 uA or less.
+# carries a comparator branch of 100 uA or less.
 
-SENSE_MA     = 1.5
-REFERENCE_MA = 0.3
-BRANCH_MA    = 0.05
-SUPPLY_MA    = SENSE_MA + REFERENCE_MA + 4 * BRANCH_MA
-GROUND_MA    = 10 * BRANCH_MA
+SENSE_MA     = 3.0
+REFERENCE_MA = 0.4
+BRANCH_MA    = 0.1
+SUPPLY_MA    = SENSE_MA + REFERENCE_MA + BRANCH_MA
+GROUND_MA    = 7 * BRANCH_MA
 
 # Each vdd feed is drawn with a width in proportion to its array's current,
 # so both feeds add the same fraction to their array's drop and the ratio
 # that the comparator sees is kept.
-SENSE_UNITS     = 44
-REFERENCE_UNITS = 9
+SENSE_UNITS     = 38
+REFERENCE_UNITS = 5
 
 # ------------------------------------------------------------------------------
 # Geometry, nm
@@ -262,7 +267,8 @@ class PaBias:
         for item in upper:
             self._upper_drops(item, cores)
         arrays = self._place_arrays(sense, reference)
-        left_group = self._place_lower(cores, [mirror] + LOADS, arrays["reference"]["left"] - CELL_GAP, -1)
+        left_group = self._place_lower(cores, DECOUPLING + [mirror] + LOADS + CASCODE,
+                                       arrays["reference"]["left"] - CELL_GAP, -1)
         right_group = self._place_lower(cores, PULL_DOWNS, arrays["sense"]["right"] + CELL_GAP, 1)
 
         # outline
@@ -402,7 +408,6 @@ class PaBias:
         placed = [centred(by_name["XSleft"], -spacing), centred(by_name["XSright"], spacing)]
         outer = item(by_name["XSgate"], 0)["right"]
         placed.insert(0, item(by_name["XSgate"], placed[0]["left"] - DEVICE_GAP - outer))
-        placed.append(item(by_name["XSreference"], placed[-1]["right"] + DEVICE_GAP))
 
         # comparator pair, mirror-wise about the axis
         pair = centred(by_name["XMleft"], 0)
@@ -466,20 +471,19 @@ class PaBias:
         half = STRIP // 2
         canvas.place(core["cell"], x0, y0)
         lift = y0 + finger + PAD_OFFSET + STRIP + LIFT_GAP
-        source_low = LOAD_RAIL[0] if device in LOADS else 0
-        if device.source != "vss":
-            raise DrawingError(f"{self.name}: {device.name} has its source off vss")
+        ground_low = LOAD_RAIL[0] if device in LOADS else 0
 
-        # drains up, sources down
+        # strips on vss down, the others up
         for index, centre in enumerate(core["strips"]):
             x = x0 + centre
+            net = device.drain if index % 2 else device.source
             canvas.stack(("Metal1", "Metal2"), x - half, y0, x + half, y0 + finger)
-            if index % 2:
+            if net == "vss":
+                canvas.box("Metal2", x - half, ground_low, x + half, y0)
+            else:
                 canvas.box("Metal2", x - half, y0, x + half, lift + LIFT)
                 self._lift(x, lift)
-                self._drop(device.drain, Drop(x, STRIP, "below", lift))
-            else:
-                canvas.box("Metal2", x - half, source_low, x + half, y0)
+                self._drop(_sense_track(device, net), Drop(x, STRIP, "below", lift))
 
         # gate
         gate = x0 + core["gate"]
@@ -514,7 +518,7 @@ class PaBias:
         return y + child.bbox().top
 
     def _load_rail(self, items, cores):
-        """The load pair's sources on one rail, tied to the bus midway between them.
+        """The load pair's sources on one rail, tied to the bus midway between their strips.
 
         The rail keeps bus current out of the pair's sources, so both see the
         same vss and the comparator's offset is not moved.
@@ -524,8 +528,7 @@ class PaBias:
         if len(loads) != 2:
             raise DrawingError(f"{self.name}: the load pair is not in the lower row")
         sources = [item["x"] + centre for item in loads for centre in cores[item["device"].name]["strips"][::2]]
-        centres = [item["x"] + cores[item["device"].name]["width"] // 2 for item in loads]
-        tab = pdk.snap_down(sum(centres) / 2)
+        tab = pdk.snap_down(sum(sources) / len(sources))
         canvas.box("Metal2", min(sources) - STRIP // 2, LOAD_RAIL[0], max(sources) + STRIP // 2, LOAD_RAIL[1])
         canvas.box("Metal2", tab - LOAD_TAB // 2, 0, tab + LOAD_TAB // 2, LOAD_RAIL[0])
 
