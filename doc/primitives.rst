@@ -381,9 +381,9 @@ table in diorite/blocks/pa_bias.py and checked against
 schematics/pa_bias.spice. Two rows lie inside one ptap ring, with a routing
 channel between them.
 
-    PMOS row, ntap ring   XMgate  XMleft  XSgate XSleft | XSright XSreference  XMright  aux
+    PMOS row, ntap ring   XMgate  XMleft  XSgate XSleft | XSright  XMright  aux
     channel               one Metal3 track per net
-    lower row             mirror  XNload XNoutput  reference | sense  pull-downs
+    lower row             XNdecouple  mirror  XNload XNoutput XNcascode  reference | sense  pull-downs
 
 Every transistor is one kit PCell with the schematic's w, l and ng. Its gate
 fingers are strapped in poly on the channel side, and each source and drain
@@ -391,17 +391,17 @@ strip is stacked on Metal1 and Metal2. XNaux is drawn from the same nmos
 PCell that rf_nmos places, four fingers of 2 um on one Activ, so its fingers
 match the auxiliary pair's units. The PMOS devices lie in one NWell inside an
 ntap ring that is tied to vdd. The mirror and the two arrays are the library
-cells mirror_w4u_l2u_ratio2x8x2x2_d1_rdeg4k,
-rppd_array_w1u_l6600n_n44_parallel_d1 (sense) and
-rppd_array_w1u_l6600n_n9_parallel_d1 (reference), each in its own ptap ring.
+cells mirror_w4u_l2u_ratio2x8x4x2_d1_rdeg4k,
+rppd_array_w1u_l2600n_n38_parallel_d1 (sense) and
+rppd_array_w1u_l2600n_n5_parallel_d1 (reference), each in its own ptap ring.
 
 PMOS terminals drop to the channel on Metal2. Everything in the lower row
-rises to it on Metal4, the NMOS drains and gates through a Metal2 to Metal4
-stack above each device. A via is placed only where a drop meets its own
-track. The NMOS sources go down to a vss bus on Metal2 and Metal3 over the
-ring's lower edge, except those of the load pair, which share a Metal2 rail
-that meets the bus at one point midway between XNload and XNoutput. Both
-sources of the comparator's load therefore see the same vss.
+rises to it on Metal4, the NMOS gates and every NMOS strip off vss through a
+Metal2 to Metal4 stack above each device. A via is placed only where a drop
+meets its own track. The NMOS strips on vss go down to a vss bus on Metal2 and
+Metal3 over the ring's lower edge, except those of the load pair, which share
+a Metal2 rail that meets the bus at one point midway between the two source
+strips. Both sources of the comparator's load therefore see the same vss.
 
 The switch pair XSleft and XSright is centred on the block's axis, and the
 comparator pair and the two arrays lie mirror-wise about it, so the sense
@@ -409,25 +409,25 @@ wire from each array to its switch has the same length, width and vias. Each
 array's buses are strapped on Metal3 and Metal4 over half the array. At the
 centre of each upper strap a Kelvin wire leaves for the array's switch, on a
 track of its own, and the array's current leaves on a second wire: the
-reference current to XSgate and XSreference, and the replica's current to the
+reference current to XSgate and XNcascode, and the replica's current to the
 replica_drain port on an 8 um Metal5 line. vdd enters at the bottom edge on
 the axis and splits there into one feed for each array, which ends at the
 centre of the array's lower strap. The two feeds are equally long, and their
-widths are in the ratio of the arrays' currents (44 to 9), so each feed adds
+widths are in the ratio of the arrays' unit counts (38 to 5), so each feed adds
 the same fraction to its array's drop. The rated currents of the wiring are
 listed in the table below, with the kit's line limits from diorite/pdk.py.
 
 =====================  ==============  =========  ============
 Wire                   Layer           Width      Current
 =====================  ==============  =========  ============
-vdd entry              Metal4          4 um       2.0 mA
-sense feed             Metal3, 4       4.89 um    1.5 mA
-reference feed         Metal3, 4       1 um       0.3 mA
-replica_drain line     Metal5          8 um       1.5 mA
-reference outlet       Metal4          0.8 um     0.3 mA
-reference track        Metal3          0.4 um     0.3 mA
-vss bus                Metal2, 3       1.8 um     0.5 mA
-other tracks           Metal3          0.4 um     0.05 mA
+vdd entry              Metal4          4 um       3.5 mA
+sense feed             Metal3, 4       7.6 um     3.0 mA
+reference feed         Metal3, 4       1 um       0.4 mA
+replica_drain line     Metal5          8 um       3.0 mA
+reference outlet       Metal4          0.8 um     0.4 mA
+reference track        Metal3          0.4 um     0.4 mA
+vss bus                Metal2, 3       1.8 um     0.7 mA
+other tracks           Metal3          0.4 um     0.1 mA
 =====================  ==============  =========  ============
 
 The vss port is labelled where XNaux's sources meet the bus, because rail_aux
@@ -449,9 +449,9 @@ vdd            Metal4   bottom  supply, on the axis
 vss            Metal2   bottom  ground, rings and substrate
 =============  =======  ======  =============================================
 
-The block is 255.05 um by 46.23 um. signoff gives it an area of 11789.7 um2
-and a total wiring capacitance of 1143.0 fF (``rc`` extraction by Magic), from
-``signoff run signoff/pa_driver.toml`` at commit 0cc0dfd, where pa_bias passed
+The block is 233.21 um by 46.23 um. signoff gives it an area of 10780.1 um2
+and a total wiring capacitance of 1176.1 fF (``rc`` extraction by Magic), from
+``signoff run signoff/pa_driver.toml`` at commit 144c3e4, where pa_bias passed
 DRC, LVS with device sizes and extraction. No bench measures it there yet.
 
 -------------------------
