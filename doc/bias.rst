@@ -47,17 +47,22 @@ mirror's 200 uA output and the comparator each leave about 1 % of
 systematic error.
 
 The 200 uA branch is cascoded by an NMOS (160 um / 0.5 um) whose gate is the
-main rail. The cascode holds the mirror output's drain near the mirror
-diode's voltage, 0.5 V below the reference node, where an uncascoded output
-ran 4 % high at tt and 6 % high at ff. Because its gate is the rail, the
+main rail. Without it the mirror output's drain sat at the reference node,
+0.5 V above the mirror diode, and the output ran 4 % high at tt and 6 % high
+at ff. The cascode holds that drain 0.15 to 0.21 V below the diode's voltage,
+still in saturation, and its output resistance keeps the branch at 193.9 to
+197.8 uA over the corners and crossings. Because its gate is the rail, the
 cascode also opens the branch whenever the rail is pulled down.
 
 The comparator's two PMOS devices (240 um / 2 um, 100 uA each) take their
 gate from a third, diode-connected one at the reference node, and its NMOS
 load (15 um / 6 um, one diode and one output) is sized so that the load diode
-sits near the main rail's voltage. Both PMOS devices then see nearly the same
-source-drain voltage, and so do both NMOS devices, which keeps the systematic
-offset under 1 mV (1.7 % of the current) at tt, ss and ff. The comparator
+sits below the main rail by only 0.12 V at tt. The two PMOS devices, and the
+two NMOS devices, then see similar drain voltages, and the comparator's
+systematic offset is 1.2 to 1.7 mV at tt, ss and ff (2 to 3 % of the
+current), most of which the resistor trim takes out. At the crossing of ss
+with -40 C the load diode sits 0.21 V below the rail and the offset grows to
+2.7 mV, which leaves the main-pair current 3.7 % low there (section 4). The comparator
 drives the rail from a high impedance, which is the loop's one dominant
 pole. The rail's load is the replica's gate and the two main gates behind
 their feed resistors (about 2 pF in all), so the loop needs no further
@@ -68,7 +73,7 @@ runs at 100 uA a branch. The small NMOS load also recharges quickly after
 off mode, which keeps the rail from overshooting on power-up.
 
 The loop cannot rest with the rail at vss. With the replica and the cascode
-off, the reference resistor still carries the two 50 uA comparator branches
+off, the reference resistor still carries the two 100 uA comparator branches
 and the sense resistor only one, so the sense node sits about 27 mV above
 the reference node and the right-hand PMOS pulls the rail up.
 
@@ -133,11 +138,10 @@ Same, length of each instance          0.52 x 2 nm / 130 nm x sqrt 2     1.13 %
 Same, mobility                         0.5 % / sqrt 4.16, and 13.26      0.28 %
 Comparator PMOS pair (480 um2 each)    0.14 mV at the input              0.24 %
 Comparator NMOS load (90 um2 each)     0.15 mV at the input              0.25 %
-Comparator source switches             length of each instance, from     0.35 %
-                                       the review's run (section 4)
+Comparator source switches             2 nm of length on a 3.5 mV drop   0.13 %
 Reference mirror, 200 uA output        1.09 mV, halved by degeneration   0.37 %
 Resistor ratio, 38 and 5 units         1.4 % per unit                    0.68 %
-**Whole chain, root sum of squares**                                     **2.0 %**
+**Whole chain, root sum of squares**                                     **1.9 %**
 =====================================  ================================  ========
 
 The replica's own mismatch takes most of the budget. Its length term does not

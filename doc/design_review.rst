@@ -404,17 +404,160 @@ tap, the corner crossings, start-up with the quiescent current from 1 to
 let every kick decay. The reviewer's runs used ideal passives and no
 extraction.
 
+-------------------
+6 Bias network
+-------------------
+
+The bias network (doc/bias.rst) replaces the bias stand-in. Its first design
+was given to a reviewer with no part in it, together with the requirements
+and the plan, and a device-level copy of the circuit with the kit's models,
+the gate network, the tank's DC loss and a PMOS-mirror reference source. The
+reviewer worked headroom, range, loop stability, start-up, mode changes,
+off mode and mismatch at tt, ss, ff and at two crossings (ss at -40 C, ff at
+85 C and 1.14 V). The design was revised, and the revision was given to a
+second reviewer with the first review's findings and the same cases. The
+findings of both are listed in the table below. Settling there is timed from
+the enable edge, because the mode controller is not built yet. The runs are
+device-level copies without extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 32 7 24 19
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The main rail settles too slowly on enable
+     - Off to low-power and off to high-power took the main rail and gate
+       81 to 124 ns to reach 1 %, against 50 ns. The NMOS load (two 16 um by
+       16 um devices) recharged from 50 uA after off mode while the rail
+       overshot, and the loop's unity-gain frequency was 6.6 to 9.6 MHz.
+     - high
+     - The comparator runs at 100 uA a branch with a 15 um by 6 um load, and
+       the replica has 16 fingers. The second review measured 31.8 to
+       42.0 ns at the five corners and crossings, and a unity-gain frequency
+       of 21.5 to 31.3 MHz with 76 to 79 degrees of phase margin.
+     - The settle row, whose bench is not built yet (unbuilt:bench:settle).
+       At ss only 8 ns remain for the controller's delay.
+   * - 20
+     - The main-pair current overshoots on enable
+     - The current peaked at 17 to 31 mA against 9 mA for 60 to 80 ns.
+     - medium
+     - The same change brought the peaks to 10.2 to 13.8 mA. The rest comes
+       from the comparator gate node, which the mirror's 100 uA output holds
+       at vss in off mode, so the reference node dips by 131 to 163 mV on
+       enable. No row bounds it, and it is not fixed further.
+     - Finding 28 and the settle row.
+   * - 21
+     - Systematic error at the slow and cold crossing
+     - At ss, 1.14 V and -40 C the comparator's offset of 1.7 mV left the
+       main-pair current 5.0 % low, and one of 40 samples at -10.08 %.
+     - medium
+     - The faster comparator. The second review measured -3.7 % at that
+       crossing and, over 200 samples, a worst of -9.11 %.
+     - Finding 26. The crossings study is not built yet
+       (unbuilt:study:crossings).
+   * - 22
+     - The sense resistor left out the centre-tap feed's loss
+     - The bench's tap feed (1.257 ohm, both sides' current) put the pair's
+       drains 22.7 mV below the replica's drain, a -0.47 % error at every
+       corner.
+     - low
+     - The sense and reference resistors copy the whole 59.5 mV drop. The
+       replica's drain sits within -2.9 to +9.0 mV of the pair's drains at
+       the five corners and crossings.
+     - The iq bench's figures replica_drain_offset_lp_mv and
+       replica_drain_offset_hp_mv at every corner.
+   * - 23
+     - The mismatch budget was understated
+     - The whole chain gave 2.28, 1.82 and 2.79 % at tt, ss and ff against
+       the budget's 2.2 %. The replica term used gm/I at tt, and the switch
+       term missed the length deviation of each instance.
+     - low
+     - A 16-finger replica and a budget with those terms (doc/bias.rst,
+       section 3). The second review measured 1.68, 1.44 and 1.98 %, and
+       2.28 % over 200 samples at ff.
+     - Rows iq_lp and iq_hp at 40 samples for each corner after extraction.
+       The 200-sample run outside CI is not built yet
+       (unbuilt:study:iq_mismatch).
+   * - 24
+     - The auxiliary PMOS mirror's output was in triode at ss
+     - Its output had 0.173 V across it against 0.312 V needed, and the
+       auxiliary reference was 21.8 uA instead of 25 uA.
+     - low
+     - Wider devices (32 um and 16 um at 1 um). The second review measured
+       0.643 V against 0.220 V needed at ss.
+     - The iq bench's aux_current_hp_ma.
+   * - 25
+     - iref is kicked on every mode change
+     - The iref pin went to 0.98 to 1.03 V on enable and 0.45 to 0.60 V on
+       disable, against 0.63 to 0.77 V in operation, through the mirror
+       outputs' Cgd.
+     - medium
+     - A 2 pF MOS capacitor on the mirror's gate line. The second review
+       measured -47 to +58 mV around the operating point.
+     - The settle row (unbuilt:bench:settle), whose reference source is the
+       plan's PMOS mirror.
+   * - 26
+     - The comparator's offset is over 1 mV and moves with the corner
+     - The offset was 1.3, 1.2 and 1.7 mV at tt, ss and ff, 2.7 mV at ss and
+       -40 C, and 0.4 mV at ff, 85 C and 1.14 V, because the load diode sits
+       0.12 to 0.21 V below the rail. The iq error was -3.7 % and +2.96 % at
+       the two crossings.
+     - medium
+     - None now. A cascode on the comparator's outputs has no headroom at
+       1.14 V, since the right-hand PMOS keeps only 78 mV above its
+       saturation voltage at ss. The resistor trim centres tt, ss and ff
+       (+0.55, -0.62 and +1.30 %), and the worst crossing keeps 0.9 % of
+       margin over 200 samples.
+     - Rows iq_lp and iq_hp at tt, ss and ff, and the crossings study
+       (unbuilt:study:crossings).
+   * - 27
+     - The datasheet's claims did not match the runs
+     - It said the offset was under 1 mV, that the cascode held the mirror
+       output at the diode's voltage, that the load diode sat at the rail,
+       that the comparator branches carried 50 uA, and gave the switch term
+       as 0.35 % where the run gave 0.12 %.
+     - low
+     - doc/bias.rst states the measured values.
+     - doc/bias.rst, sections 1 and 3.
+   * - 28
+     - The comparator gate node starts from vss on every enable
+     - In off mode the mirror's 100 uA output holds the gate node of the
+       three comparator PMOS devices at vss. On enable they charge through
+       the reference resistor, and the reference node dips 131 to 163 mV
+       below the sense node 1 ns after the edge.
+     - low
+     - None now. It is the cause of finding 20, and the settling it costs is
+       inside finding 19's figures.
+     - The settle row.
+
+Both reviews also ran cases that showed no fault: headroom of every device
+at ss, the loop's stability with the gate load at every corner and crossing,
+a second loop through the rail-gated cascode (return ratio 0.037), start-up
+from zero with supply ramps of 1 ns to 20 us, a sweep of the rail that showed
+one stable point only, short off requests of 10 to 50 ns, off-mode current
+(0.0003 to 0.32 uA, and 4.64 uA at ff, 85 C and 1.14 V against the 5 uA
+stretch row), RF ripple on the rails under 4.5 mV peak to peak, and a 20 mV
+supply step that settled in 5.1 ns at most.
+
 -------------------------
-6 Cover in this landing
+7 Cover in this landing
 -------------------------
 
-This landing adds the sizing code, the bench-side models, the small-signal
-and large-signal benches with their post scripts, and the faults
-halved_main_fingers and halved_main_gain. CI runs them after extraction at
-tt, ss and ff. The bias network, the mode controller, the top cell with its
-coupling and feed devices, the datasheet generator and the hand-over views
-are not built yet. Each stands in signoff/pending under its unbuilt row, and
-the cover of its findings lands with it.
+The sizing code, the bench-side models, the small-signal and large-signal
+benches with their post scripts, and the faults halved_main_fingers and
+halved_main_gain were added first. This landing adds the bias network
+(pa_bias with its mirror and resistor arrays) and the iq bench, whose rows
+CI runs after extraction at tt, ss and ff over 40 samples. The mode
+controller, the top cell with its coupling and feed devices, the datasheet
+generator and the hand-over views are not built yet. Each stands in
+signoff/pending under its unbuilt row, and the cover of its findings lands
+with it.
 
 Later work that changes the architecture is examined in the same way, and its
 findings are added to these tables.

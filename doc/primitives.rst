@@ -134,7 +134,8 @@ at both heads.
 
 The parameters are listed in the table below.
 
-===========  ======================  ============================Parameter    Range                   Meaning
+===========  ======================  ===================================
+Parameter    Range                   Meaning
 ===========  ======================  ===================================
 w            0.5u to 6.5u, 5 nm      segment width
 l            0.5u to 50u, 5 nm       segment length
@@ -148,7 +149,7 @@ is set by the ring: 64 segments of 6.5 um with two dummies at each end need
 an opening of 498.02 um, within the 500 um that guard_ring accepts.
 
 The cell is named ``rppd_array_w{w}_l{l}_n{n}_{connect}_d{dummies}`` (for
-example ``rppd_array_w1u_l4u_n47_parallel_d1``). Its ports are given in the
+example ``rppd_array_w1u_l2600n_n38_parallel_d1``). Its ports are given in the
 table below.
 
 ======  =========  ========================================================
@@ -181,29 +182,19 @@ At tt the kit's model gives each segment a resistance of 260 ohm/sq times
 l / (w + 6 nm), plus 35 ohm um / w at each head. The resistance of the bias
 network's two sizes is given in the table below, from an ngspice ``.op`` of
 tests/cases/rppd_resistance.sp at tt on the built netlists (0.1 V from a to
-b, commit ca67300). Both share one unit of 1 um by 4 um (1103.8 ohm by hand),
-so their ratio is 47/8.
+b, at commit d73cd40). Both share one unit of 1 um by 2.6 um (742.0 ohm by
+hand), so their ratio is 38/5.
 
 =====================================  ============  ============
 Cell                                   ngspice       By hand
 =====================================  ============  ============
-rppd_array_w1u_l4u_n47_parallel_d1     23.35 ohm     23.49 ohm
-rppd_array_w1u_l4u_n8_parallel_d1      137.21 ohm    137.97 ohm
+rppd_array_w1u_l2600n_n38_parallel_d1  19.42 ohm     19.53 ohm
+rppd_array_w1u_l2600n_n5_parallel_d1   147.60 ohm    148.39 ohm
 =====================================  ============  ============
 
-The area and total wiring capacitance of the library's sizes are given in the
-table below, from ``signoff run signoff/primitives.toml`` at commit ca67300.
-Every size passed DRC, LVS and extraction there.
+The area and wiring of the library's rppd_array sizes are given in section 8.
 
-=========================================  ==========  ============
-Cell                                       Area (um2)  Wiring (fF)
-=========================================  ==========  ============
-rppd_array_w1u_l4u_n47_parallel_d1         927.0       74.1
-rppd_array_w1u_l4u_n8_parallel_d1          141.2       13.4
-rppd_array_w500n_l500n_n1_parallel_d0      10.4        0.7
-rppd_array_w6500n_l50u_n64_series_d2       26591.7     2455.2
-=========================================  ==========  ============
-=======
+-------------
 5 mirror
 -------------
 
