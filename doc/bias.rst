@@ -144,8 +144,69 @@ Resistor ratio, 38 and 5 units         1.4 % per unit                    0.68 %
 **Whole chain, root sum of squares**                                     **1.9 %**
 =====================================  ================================  ========
 
-The replica's own mismatch takes most of the budget. Its length term does not
-shrink with the replica's size, because the kit draws one length deviation
-for each instance, so a replica of 16 fingers instead of 8 lowers the whole
-chain only from 2.2 % to 1.9 % at tt. At ff the gm/I of the cold device is
+The replica's own mismatch takes most of the budget. On the schematic its
+length term does not shrink with the replica's size, because each device is
+one instance there and the kit draws one length deviation for each instance,
+so a replica of 16 fingers instead of 8 lowers the whole chain only from
+2.2 % to 1.9 % at tt. The extracted netlist holds one instance for each
+finger, and its spread is smaller (section 4). At ff the gm/I of the cold device is
 higher, and the runs in section 4 give a larger spread there than at tt.
+
+--------------------
+4 Measured figures
+--------------------
+
+The iq bench (benches/iq.sp) runs an .op of each mode with the bias network,
+pa_core, the gate network stand-in and the bench-side baluns, fed by a PMOS
+mirror from vdd that carries a bench current of 50 uA. Each side's current is
+read through a zero-volt source in its drain feed. In high-power mode a third
+.op cuts the main gates from their rail, and the auxiliary pair's current read
+there is taken from the high-power reading. The post script
+diorite/measure/iq.py reports the larger of the two sides' distances from the
+target of 9.042 mA.
+
+The figures without mismatch are given in the table below, from ``signoff sim
+signoff/pa_driver.toml iq --schematic --samples 0`` at commit 08ad84b.
+
+=============================  ========  ========  ========
+Figure                         tt        ss        ff
+=============================  ========  ========  ========
+main pair, low power (mA)      9.092     8.986     9.160
+main pair, high power (mA)     9.083     8.978     9.150
+replica drain offset (mV)      +2.45     -2.93     +7.69
+auxiliary pair (mA)            0.197     0.181     0.207
+=============================  ========  ========  ========
+
+The replica drain offset is the replica's drain voltage less the pair's, in
+low-power mode. The same run with ``--at probe_devices=1`` also prints the
+main device's own current, which the schematic allows. The net reading
+matched it within 0.0003 % in low-power mode and within 0.08 % in high-power
+mode at every corner, where the auxiliary pair's current rises slightly once
+the main gates are cut.
+
+The spread over 40 mismatch samples at each corner is given in the table
+below. The extracted column comes from ``signoff run
+signoff/pa_driver.toml`` at commit 08ad84b, the schematic column from
+``signoff sim signoff/pa_driver.toml iq --schematic`` at the same commit.
+Both hold MOS and resistor mismatch.
+
+===========================================  ===========  ===========  ===========
+Figure                                       tt           ss           ff
+===========================================  ===========  ===========  ===========
+sigma of the main current, extracted         1.33 %       1.16 %       1.48 %
+worst iq error, low / high power, extracted  2.99/2.81 %  3.50/3.66 %  3.93/3.75 %
+replica drain offset, extracted (mV)         -4.2..-1.3   -9.4..-6.8   +0.8..+4.2
+sigma of the main current, schematic         1.67 %       1.45 %       1.95 %
+worst iq error, low / high power, schematic  6.61/6.51 %  4.64/4.55 %  7.92/7.81 %
+===========================================  ===========  ===========  ===========
+
+The extracted spread is smaller than the schematic's, because the extraction
+splits the multi-finger devices into instances that each draw their own
+length deviation. The schematic keeps one instance, and so one draw, for
+each device. The layout's sense wiring lowers the replica's drain by about
+5 mV against the schematic.
+
+The faults halved_main_iq (the sense array halved to 19 units) and
+mirror_two_to_one (the mirror's reference output halved) are planted by
+signoff in a copy. In the same run they gave iq errors of 49.0 to 53.2 % and
+19.9 to 28.3 % over all 120 samples.

@@ -10,8 +10,10 @@ kit's PCell form and returns a layout cell together with a SPICE subcircuit
 written from the parameters alone. The library is proved on a 2.4 GHz
 dual-mode PA driver, whose core (the main pair, the auxiliary pair and the main
 replica in one guard ring) is drawn here from the sizes in
-design/pa_driver.toml. The sizing code writes that file, and the small-signal
-and large-signal benches measure the driver after extraction.
+design/pa_driver.toml, together with its bias network (a replica loop fed from
+a common-centroid mirror, with rail switches). The sizing code writes that
+file, and the small-signal, large-signal and quiescent-current benches measure
+the driver after extraction.
 
 ## 1 Commands
 
@@ -72,6 +74,8 @@ SG13_dev library. No Debian package is needed beyond what the machine holds.
 | doc/        | primitives datasheet, design review                       |
 | tests/      | pytest; own inputs in tests/cases/, fault patches in tests/faults/ |
 
-The primitives and the core are described in doc/primitives.rst, the driver's
-sizing, bench models and measured figures in doc/driver.rst, and the design
-review with the cover of each finding in doc/design_review.rst.
+The primitives, the core and the bias block are described in
+doc/primitives.rst, the driver's sizing, bench models and measured figures in
+doc/driver.rst, the bias network's design, mismatch budget and quiescent
+current in doc/bias.rst, and the design review with the cover of each finding
+in doc/design_review.rst.
