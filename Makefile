@@ -8,6 +8,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 VENV         ?= .venv
 PYTHON       := $(VENV)/bin/python
 PACKAGES     := numpy scipy sympy scikit-rf matplotlib pytest klayout
+VLNGGEN      ?= $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
 DRAW_COUNT   ?= 24
 DRAW_SEED    ?= 1
 CONFIGS      := primitives pa_driver
@@ -46,7 +47,7 @@ $(VENV)/installed:
 # Build
 # ------------------------------------------------------------------------------
 
-build: build/design/pa_driver.spice build/stamp
+build: build/design/pa_driver.spice build/stamp build/rtl/mode_ctl.so
 
 build/design/pa_driver.spice: design/pa_driver.toml diorite/design.py | $(VENV)/installed
 	$(PYTHON) -m diorite.design $< $@
@@ -60,6 +61,13 @@ build/stamp: $(SOURCES) | $(VENV)/installed
 	@mkdir -p build && rm -f build/built.list
 	$(call timed,build,TMPDIR=$$(mktemp -d build/klayout.XXXXXX) klayout -zz -r diorite/build.py -rd root=. -rd cells="$(CELLS)" && test -s build/built.list)
 	@touch $@
+
+# The mode controller runs inside ngspice through d_cosim, as a Verilator
+# library that ngspice's vlnggen script builds in the folder it is run from.
+build/rtl/mode_ctl.so: rtl/mode_ctl.v
+	@test -f "$(VLNGGEN)" || { echo "make: vlnggen is not at $(VLNGGEN)" >&2; exit 1; }
+	@mkdir -p build/rtl
+	$(call timed,controller,cd build/rtl && ngspice -b "$(VLNGGEN)" ../../rtl/mode_ctl.v > vlnggen.log 2>&1 && test -s mode_ctl.so)
 
 # ------------------------------------------------------------------------------
 # Sizing
