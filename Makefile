@@ -25,7 +25,7 @@ define timed
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all venv build test unit signoff sizing characterise stability size-draw clean $(CONFIGS)
+.PHONY: all venv build test unit signoff sizing characterise stability efficiency size-draw clean $(CONFIGS)
 
 all: signoff
 
@@ -81,6 +81,11 @@ characterise: build
 
 stability: build
 	$(PYTHON) -m diorite.study.stability
+
+# The figure is committed with doc/efficiency.rst and remade only here.
+efficiency: venv
+	$(PYTHON) -m diorite.study.efficiency table
+	$(PYTHON) -m diorite.study.efficiency plot doc/efficiency.svg
 
 # Random sizes of every generator through the kit's DRC and LVS. Guard rings
 # fail signoff's LVS for want of a device, as in the library's own run.

@@ -26,6 +26,7 @@ Two commands are used. Both put the project's venv first on PATH.
 | `make sizing` | measures the device data and writes the driver's sizes (committed files) |
 | `make characterise` | runs the long power sweep for the datasheet, outside CI         |
 | `make stability` | runs the small-signal bench under changed bench assumptions, outside CI |
+| `make efficiency` | prints the dual-mode efficiency study and redraws doc/efficiency.svg, outside CI |
 
 Both `make` and `make test` create the venv (.venv, Python 3.11) when it is
 missing, with `make venv`, which CI calls too. `make size-draw` runs a seeded
@@ -56,7 +57,7 @@ The machine provides the tools below, and CI uses them where they lie.
 | signoff   | DRC, LVS, extraction and specification rows                   |
 | klayout   | runs the generators, with the kit's SG13_dev PCells           |
 | magic, netgen | called by signoff                                   |
-| ngspice   | called by signoff, and by the sizing's device characterisation and the bench-model tests |
+| ngspice   | called by signoff, and by the sizing's device characterisation, the bench-model tests and the efficiency study |
 | Python 3.11 | venv for the unit tests and post scripts                    |
 
 The kit is IHP SG13G2 under $PDK_ROOT (default /opt/pdk). KLAYOUT_PATH is set
@@ -77,5 +78,6 @@ SG13_dev library. No Debian package is needed beyond what the machine holds.
 The primitives, the core and the bias block are described in
 doc/primitives.rst, the driver's sizing, bench models and measured figures in
 doc/driver.rst, the bias network's design, mismatch budget and quiescent
-current in doc/bias.rst, and the design review with the cover of each finding
-in doc/design_review.rst.
+current in doc/bias.rst, the dual-mode efficiency study against the reference
+paper in doc/efficiency.rst, and the design review with the cover of each
+finding in doc/design_review.rst.
