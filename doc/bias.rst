@@ -210,3 +210,46 @@ The faults halved_main_iq (the sense array halved to 19 units) and
 mirror_two_to_one (the mirror's reference output halved) are planted by
 signoff in a copy. In the same run they gave iq errors of 49.0 to 53.2 % and
 19.9 to 28.3 % over all 120 samples.
+
+---------------------------------
+5 Settling, off current and kick
+---------------------------------
+
+The settle bench (benches/settle.sp) runs the mode controller of
+doc/mode_controller.rst in d_cosim at its slowest allowed clock (20 MHz) and
+lets it drive en_main and en_aux of pa_bias, with pa_core, the gate network
+stand-in and the bench-side baluns. The requests are off, low-power,
+high-power, low-power, off, high-power and off, one every 300 ns. The
+reference source is the PMOS mirror from vdd, so the mirror's gate line and
+the iref pin are in the figure. Before the sequence, an .op of each mode
+with the enables held by the bench gives every node's final value. The post
+script diorite/measure/settle.py times the main and auxiliary rails and one
+main and one auxiliary gate (gate_main_p and gate_aux_p, behind their series
+resistors) from the clock edge that samples each request, with a band of
+1 % of the node's on-value. A node must stay in its band for 20 ns before
+the window ends. The figures are given in the table below, from ``signoff
+sim signoff/pa_driver.toml settle`` (extracted pa_bias and pa_core) and the
+same command with ``--schematic``, both at commit f6a616c.
+
+=================================  ========  ========  ========  ============
+Figure                             tt        ss        ff        Limit
+=================================  ========  ========  ========  ============
+settle_worst_ns, extracted         40.8      47.1      36.6      at most 50
+settle_worst_ns, schematic         38.0      44.1      34.3      at most 50
+off_current_ua, extracted          0.123     0.319     0.019     at most 5
+kick_decay_ns, extracted           7.6       7.2       7.8
+=================================  ========  ========  ========  ============
+
+The slowest node at every corner is the main gate after the sixth request,
+off to high-power, when the comparator's gate node and the main rail start
+from vss together (doc/design_review.rst, findings 19 and 28). The ss figure
+leaves 2.9 ns of margin.
+
+The off current is the current from vdd, which feeds pa_bias and both drains
+through the balun's primary, in an .op of off mode. The reference source has
+a supply of its own and is not counted.
+
+The kick is 1 mA into each drain for 1 ns in high-power mode with the
+enables held. kick_decay_ns is the time from the kick until the drains'
+common mode stays within 1 % of its peak deviation from the high-power .op.
+It is printed and gates nothing.

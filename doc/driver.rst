@@ -226,8 +226,9 @@ period, and the bench gave no figure.
 
 The figures were measured at tt, ss and ff after RC extraction of pa_core by
 ``signoff run signoff/pa_driver.toml`` in the CI run of a fresh clone of
-commit 19870aa, and before layout by ``signoff sim signoff/pa_driver.toml
-BENCH --schematic`` at the same commit. The worst corner of every row was ss, but for the FFT comparisons
+commit c1508f4, and before layout by ``signoff sim signoff/pa_driver.toml
+BENCH --schematic`` at commit f6a616c, whose driver and benches are the same.
+Both include the 16-finger replica's 2.84 mA in the supply current. The worst corner of every row was ss, but for the FFT comparisons
 and the stretch rows, whose worst corner was ff. The figures at the worst
 corner are listed in the table below.
 
@@ -239,9 +240,9 @@ gain_hp         >= 10 dB        13.67 (ss)    12.55 (ss)   2.55 dB
 mu_lp           > 1.001         1.0458 (ss)   1.0386 (ss)  0.038
 mu_hp           > 1.001         1.0461 (ss)   1.0388 (ss)  0.038
 op1db_hp        >= 5 dBm        7.09 (ss)     7.35 (ss)    2.35 dB
-pae_hp          >= 15 %         28.8 (ss)     30.4 (ss)    15.4 points
+pae_hp          >= 15 %         27.1 (ss)     28.5 (ss)    13.5 points
 four_fft_pout   <= 0.05 dB      0.0012 (ff)   0.0012 (ff)  0.049 dB
-four_fft_pae    <= 0.25 points  0.013 (ff)    0.014 (ff)   0.24 points
+four_fft_pae    <= 0.25 points  0.013 (ff)    0.013 (ff)   0.24 points
 bw_3db          >= 400 MHz      1176 (ff)     1021 (ff)    stretch, met
 vstress         <= 2.0 V        2.40 (ff)     2.35 (ff)    stretch, missed
 ==============  ==============  ============  ===========  =============
@@ -256,9 +257,9 @@ gain_hp_db                  13.32      12.55      13.89
 mu_min_lp                   1.0389     1.0386     1.0392
 mu_min_hp                   1.0391     1.0388     1.0393
 op1db_hp_dbm                7.81       7.35       8.35
-pae_peak_hp_pct             31.7       30.4       33.2
+pae_peak_hp_pct             29.7       28.5       31.2
 pout_four_fft_delta_db      0.00124    0.00124    0.00124
-pae_four_fft_delta_pct      0.0141     0.0139     0.0143
+pae_four_fft_delta_pct      0.0133     0.0130     0.0135
 bw_3db_hp_mhz               1042       1057       1021
 vstress_lv_v                2.22       2.11       2.35
 ==========================  =========  =========  =========
