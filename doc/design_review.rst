@@ -441,8 +441,8 @@ device-level copies without extraction.
        the replica has 16 fingers. The second review measured 31.8 to
        42.0 ns at the five corners and crossings, and a unity-gain frequency
        of 21.5 to 31.3 MHz with 76 to 79 degrees of phase margin.
-     - The settle row, whose bench is not built yet (unbuilt:bench:settle).
-       At ss only 8 ns remain for the controller's delay.
+     - The settle row after extraction, with the controller in d_cosim:
+       40.8, 47.1 and 36.6 ns at tt, ss and ff (doc/bias.rst, section 5).
    * - 20
      - The main-pair current overshoots on enable
      - The current peaked at 17 to 31 mA against 9 mA for 60 to 80 ns.
@@ -500,8 +500,7 @@ device-level copies without extraction.
      - medium
      - A 2 pF MOS capacitor on the mirror's gate line. The second review
        measured -47 to +58 mV around the operating point.
-     - The settle row (unbuilt:bench:settle), whose reference source is the
-       plan's PMOS mirror.
+     - The settle row, whose reference source is the plan's PMOS mirror.
    * - 26
      - The comparator's offset is over 1 mV and moves with the corner
      - The offset was 1.3, 1.2 and 1.7 mV at tt, ss and ff, 2.7 mV at ss and
@@ -551,11 +550,12 @@ supply step that settled in 5.1 ns at most.
 
 The sizing code, the bench-side models, the small-signal and large-signal
 benches with their post scripts, and the faults halved_main_fingers and
-halved_main_gain were added first. This landing adds the bias network
-(pa_bias with its mirror and resistor arrays) and the iq bench, whose rows
-CI runs after extraction at tt, ss and ff over 40 samples. The mode
-controller, the top cell with its coupling and feed devices, the datasheet
-generator and the hand-over views are not built yet. Each stands in
+halved_main_gain were added first. The bias network
+(pa_bias with its mirror and resistor arrays), the iq bench, the mode
+controller and the settle bench followed, and CI runs their rows after
+extraction at tt, ss and ff. The top cell with its coupling and feed
+devices, the datasheet generator and the hand-over views are not built
+yet. Each stands in
 signoff/pending under its unbuilt row, and the cover of its findings lands
 with it.
 
