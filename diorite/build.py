@@ -4,8 +4,9 @@
 """Run as: klayout -zz -r diorite/build.py -rd root=. [-rd cells="a b"]
 
 KLAYOUT_PATH must name the kit's KLayout folder, so that SG13_dev is loaded.
-Each cell goes to build/gds/NAME.gds with its subcells. Primitives also get
-build/spice/NAME.spice, written from their parameters.
+Each cell goes to build/gds/NAME.gds with its subcells. Every primitive, and
+every primitive that a block draws, also gets build/spice/NAME.spice, written
+from its parameters, for the blocks' schematics to include.
 """
 
 import sys
@@ -28,13 +29,15 @@ def build(root, names):
         layout = db.Layout()
         layout.dbu = pdk.DBU_UM
         layout.technology_name = pdk.TECHNOLOGY
+        drawn = cells.Cells()
         if name in blocks.BLOCKS:
-            block = blocks.BLOCKS[name](root)
-            cell = block.draw(layout, cells.Cells())
+            cell = blocks.BLOCKS[name](root).draw(layout, drawn)
         else:
-            generator = cells.from_name(name)
-            cell = cells.Cells().get(layout, generator)
-            (spice / f"{name}.spice").write_text(generator.netlist())
+            cell = drawn.get(layout, cells.from_name(name))
+
+        # netlists of the primitive and its subcells, which a block's schematic includes
+        for generator in drawn.drawn.values():
+            (spice / f"{generator.name}.spice").write_text(generator.netlist())
         options = db.SaveLayoutOptions()
         options.add_cell(cell.cell_index())
         layout.write(str(gds / f"{name}.gds"), options)

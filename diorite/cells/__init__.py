@@ -20,10 +20,14 @@ def from_name(name):
 
 
 class Cells:
-    """Draws each named cell once per layout."""
+    """Draws each named cell once per layout, and keeps every generator drawn."""
+
+    def __init__(self):
+        self.drawn = {}
 
     def get(self, layout, generator):
         existing = layout.cell(generator.name)
         if existing is not None:
             return existing
+        self.drawn[generator.name] = generator
         return generator.draw(layout, self)
