@@ -88,3 +88,14 @@ Cloop    rail_main 0 5p
 Vreplica rail_main replica_gate 0
 Baux     rail_aux 0 V = {enable_aux} * (v(rail_main) - {bias_aux_offset})
 .ends bias_standin
+
+* ------------------------------------------------------------------------------
+* Reference source
+* ------------------------------------------------------------------------------
+* The plan's reference: a PMOS mirror from its own supply, fed by a bench
+* current, so the iref pin can never rise above that supply.
+.subckt reference_source supply iref
+Ireference reference_in 0 50u
+XPin       reference_in reference_in supply supply sg13_lv_pmos w=128u l=4u ng=8
+XPout      iref         reference_in supply supply sg13_lv_pmos w=128u l=4u ng=8
+.ends reference_source
