@@ -45,7 +45,10 @@ LAYERS = {
     "Via4":      (66, 0),
     "Metal5":    (67, 0),
     "Substrate": (40, 0),
+    "MIM":       (36, 0),
+    "TopMetal1": (126, 0),
     "PolyRes":   (128, 0),
+    "Vmim":      (129, 0),
 }
 
 PIN_DATATYPE = 2
@@ -123,6 +126,11 @@ RULES = {
     "Vn.b":    (220, "5.20", "Via2 to Via4 space"),
     "Vn.b1":   (290, "5.20", "Via2 to Via4 space in an array over 3 by 3"),
     "V.c1":    (50,  "5.19", "Metal endcap enclosure of a via, below and above"),
+    "TM1.a":   (1640, "5.22", "TopMetal1 width"),
+    "MIM.a":   (1140, "6.11", "MIM width"),
+    "MIM.b":   (600,  "6.11", "MIM space"),
+    "MIM.c":   (600,  "6.11", "Metal5 enclosure of MIM"),
+    "MIM.d":   (360,  "6.11", "MIM enclosure of TopVia1"),
     "NW.a":    (620, "5.1",  "NWell width"),
     "NW.b":    (620, "5.1",  "NWell space or notch, same net"),
     "NW.e":    (240, "5.1",  "NWell enclosure of an NWell tie"),

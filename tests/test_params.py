@@ -7,14 +7,15 @@ import re
 import pytest
 
 from diorite import cells, params
-from diorite.cells import GuardRing, Mirror, RfNmos, RppdArray
+from diorite.cells import CmimArray, GuardRing, Mirror, RfNmos, RppdArray
 from diorite.params import ParameterError
 
 NMOS = {"w": "2u", "l": "130n", "nf": "16", "guard": "1"}
 RING = {"w": "10u", "h": "5u", "kind": "ptap", "width": "600n"}
 ARRAY = {"w": "1u", "l": "4u", "n": "8", "connect": "parallel", "dummies": "1"}
 MIRROR = {"w": "4u", "l": "2u", "ratio": "1x4", "dummies": "1", "rdeg": "4k"}
-BASE = {RfNmos: NMOS, GuardRing: RING, RppdArray: ARRAY, Mirror: MIRROR}
+CMIM = {"w": "12.25u", "l": "12.25u", "nx": "2", "ny": "2"}
+BASE = {RfNmos: NMOS, GuardRing: RING, RppdArray: ARRAY, Mirror: MIRROR, CmimArray: CMIM}
 
 
 def refused(generator, given, parameter):
@@ -62,6 +63,14 @@ LIMITS = [
     (Mirror,     "ratio",   "1x2",  (1, 2),              "0x2"),
     (Mirror,     "ratio",   "2x2x2x2x2", (2, 2, 2, 2, 2), "2x2x2x2x2x2"),
     (Mirror,     "ratio",   "16x16x16",  (16, 16, 16),    "16x16x16x2"),
+    (CmimArray,  "w",       "1145n", 1145,  "1140n"),
+    (CmimArray,  "w",       "25u",  25000,  "25005n"),
+    (CmimArray,  "l",       "1145n", 1145,  "1140n"),
+    (CmimArray,  "l",       "25u",  25000,  "25005n"),
+    (CmimArray,  "nx",      "1",    1,      "0"),
+    (CmimArray,  "nx",      "8",    8,      "9"),
+    (CmimArray,  "ny",      "1",    1,      "0"),
+    (CmimArray,  "ny",      "8",    8,      "9"),
 ]
 
 
@@ -90,6 +99,8 @@ def test_limit_past_fails(generator, parameter, inside, value, past):
     (RppdArray, "l",     "4.0001u"),
     (Mirror,    "w",     "4005n"),
     (Mirror,    "l",     "2002n"),
+    (CmimArray, "w",     "12.251u"),
+    (CmimArray, "l",     "12252n"),
 ])
 def test_off_grid_fails(generator, parameter, value):
     refused(generator, {**BASE[generator], parameter: value}, parameter)
@@ -133,6 +144,12 @@ def test_off_grid_fails(generator, parameter, value):
     (Mirror,    "rdeg",  "-4k"),
     (Mirror,    "rdeg",  "4meg"),
     (Mirror,    "dummies", "one"),
+    (CmimArray, "w",     "12.25um"),
+    (CmimArray, "l",     "12,25u"),
+    (CmimArray, "nx",    "2.0"),
+    (CmimArray, "nx",    "two"),
+    (CmimArray, "ny",    "-2"),
+    (CmimArray, "ny",    ""),
 ])
 def test_garbled_value_fails(generator, parameter, value):
     refused(generator, {**BASE[generator], parameter: value}, parameter)
@@ -147,6 +164,8 @@ def test_garbled_value_fails(generator, parameter, value):
     (Mirror,    "ratio", (1, 4)),
     (Mirror,    "rdeg",  4000),
     (Mirror,    "dummies", 1),
+    (CmimArray, "w",     12250),
+    (CmimArray, "nx",    2),
 ])
 def test_value_that_is_not_a_string_fails(generator, parameter, value):
     refused(generator, {**BASE[generator], parameter: value}, parameter)
@@ -160,7 +179,7 @@ def test_missing_parameter_fails(generator, parameter):
     refused(generator, given, parameter)
 
 
-@pytest.mark.parametrize("generator", [RfNmos, GuardRing, RppdArray, Mirror])
+@pytest.mark.parametrize("generator", [RfNmos, GuardRing, RppdArray, Mirror, CmimArray])
 def test_unknown_parameter_fails(generator):
     refused(generator, {**BASE[generator], "colour": "1"}, "colour")
 
@@ -196,6 +215,9 @@ def test_example_name():
      "mirror_w1500n_l750n_ratio2x2_d2_rdeg4700"),
     (Mirror,    {"w": "10u", "l": "5u", "ratio": "16x8x8x8x8", "dummies": "2", "rdeg": "10000"},
      "mirror_w10u_l5u_ratio16x8x8x8x8_d2_rdeg10k"),
+    (CmimArray, {"w": "12.25u", "l": "12250n", "nx": "2", "ny": "2"}, "cmim_array_w12250n_l12250n_nx2_ny2"),
+    (CmimArray, {"w": "1.145u", "l": "1145n",  "nx": "1", "ny": "1"}, "cmim_array_w1145n_l1145n_nx1_ny1"),
+    (CmimArray, {"w": "25u",    "l": "25000n", "nx": "8", "ny": "8"}, "cmim_array_w25u_l25u_nx8_ny8"),
 ])
 def test_name_round_trip(generator, given, name):
     piece = {"piece": True} if given.get("guard") == "0" else {}
@@ -272,6 +294,10 @@ def test_name_that_is_not_a_mirror_fails(name):
     ("mirror_w4u_l2u_ratio1x3_d1_rdeg0",   "ratio"),
     ("mirror_w4u_l2u_ratio1x4_d3_rdeg0",   "dummies"),
     ("mirror_w4u_l2u_ratio1x4_d1_rdeg20k", "rdeg"),
+    ("cmim_array_w26u_l10u_nx2_ny1",       "w"),
+    ("cmim_array_w10u_l1u_nx2_ny1",        "l"),
+    ("cmim_array_w10u_l10u_nx10_ny1",      "nx"),
+    ("cmim_array_w10u_l10u_nx2_ny0",       "ny"),
 ])
 def test_name_out_of_range_fails(name, parameter):
     with pytest.raises(ParameterError, match=rf"\bparameter {parameter}\b"):
@@ -290,6 +316,8 @@ def test_name_out_of_range_fails(name, parameter):
     "mirror_w4u_l2u_ratio01x4_d1_rdeg0",
     "mirror_w4u_l2u_ratio1x4_d1_rdeg4000",
     "mirror_w4000n_l2u_ratio1x4_d1_rdeg0",
+    "cmim_array_w10000n_l10u_nx2_ny1",
+    "cmim_array_w10u_l10u_nx02_ny1",
 ])
 def test_name_in_another_spelling_is_not_renamed(name):
     try:

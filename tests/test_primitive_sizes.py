@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from diorite import cells
-from diorite.cells import guard_ring, mirror, rf_nmos, rppd_array
+from diorite.cells import cmim_array, guard_ring, mirror, rf_nmos, rppd_array
 from diorite.params import ParameterError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -32,7 +32,7 @@ def test_signed_sizes_are_the_sign_off_list():
 
 
 def test_sign_off_list_stays_in_budget():
-    assert len(LISTED) <= 18
+    assert len(LISTED) <= 21
 
 
 @pytest.mark.parametrize("name", SIGNED)
@@ -87,6 +87,17 @@ def test_guard_ring_extremes_are_signed(parameter, extremes):
 ])
 def test_mirror_extremes_are_signed(parameter, extremes):
     values = {getattr(device, parameter) for device in signed_of("mirror")}
+    assert set(extremes) <= values
+
+
+@pytest.mark.parametrize("parameter, extremes", [
+    ("w",  cmim_array.WIDTH_RANGE),
+    ("l",  cmim_array.LENGTH_RANGE),
+    ("nx", cmim_array.COUNT_RANGE),
+    ("ny", cmim_array.COUNT_RANGE),
+])
+def test_cmim_array_extremes_are_signed(parameter, extremes):
+    values = {getattr(device, parameter) for device in signed_of("cmim_array")}
     assert set(extremes) <= values
 
 

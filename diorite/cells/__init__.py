@@ -3,12 +3,14 @@
 # ------------------------------------------------------------------------------
 
 from ..params import ParameterError
+from .cmim_array import CmimArray
 from .guard_ring import GuardRing
 from .mirror import Mirror
 from .rf_nmos import RfNmos
 from .rppd_array import RppdArray
 
-GENERATORS = {"rf_nmos": RfNmos, "guard_ring": GuardRing, "rppd_array": RppdArray, "mirror": Mirror}
+GENERATORS = {"rf_nmos": RfNmos, "guard_ring": GuardRing, "rppd_array": RppdArray, "mirror": Mirror,
+              "cmim_array": CmimArray}
 
 
 def from_name(name):

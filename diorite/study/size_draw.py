@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 from .. import cells, params
-from ..cells import guard_ring, mirror, rf_nmos, rppd_array
+from ..cells import cmim_array, guard_ring, mirror, rf_nmos, rppd_array
 
 
 def draw_length(generator, low, high, step):
@@ -62,7 +62,15 @@ def mirror_name(generator):
                                 "rdeg": str(rdeg)}).name
 
 
-DRAWS = (rf_nmos_name, guard_ring_name, rppd_array_name, mirror_name)
+def cmim_array_name(generator):
+    w, l = (draw_length(generator, cmim_array.WIDTH_RANGE[0], generator.choice((5000, cmim_array.WIDTH_RANGE[1])), 5)
+            for _ in range(2))
+    nx, ny = (generator.randint(*cmim_array.COUNT_RANGE) for _ in range(2))
+    return cmim_array.CmimArray.parse({"w": params.name_length(w), "l": params.name_length(l),
+                                       "nx": str(nx), "ny": str(ny)}).name
+
+
+DRAWS = (rf_nmos_name, guard_ring_name, rppd_array_name, mirror_name, cmim_array_name)
 
 
 def draw(count, seed):

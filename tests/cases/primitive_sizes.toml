@@ -80,6 +80,19 @@ why  = "least w, l, unit count, device count and degeneration"
 name = "mirror_w10u_l5u_ratio16x8x8x8x8_d2_rdeg10k"
 why  = "greatest w, l, count, devices, units, dummies and degeneration"
 
+# cmim_array
+[[signed]]
+name = "cmim_array_w12250n_l12250n_nx2_ny2"
+why  = "main coupling capacitor of the driver, 0.9 pF"
+
+[[signed]]
+name = "cmim_array_w1145n_l1145n_nx1_ny1"
+why  = "least w, l, nx and ny; the least square unit over MIM.f"
+
+[[signed]]
+name = "cmim_array_w25u_l25u_nx8_ny8"
+why  = "greatest w, l, nx and ny, 40000 um2 of MIM"
+
 # refused
 [[refused]]
 name      = "guard_ring_ntap_w1u_h1u_width300n"
@@ -135,6 +148,46 @@ why       = "past the greatest count"
 name      = "rppd_array_w1u_l4u_n8_parallel_d3"
 parameter = "dummies"
 why       = "past the greatest number of dummies at each end"
+
+[[refused]]
+name      = "cmim_array_w1140n_l2u_nx1_ny1"
+parameter = "w"
+why       = "a square unit of this width is under MIM.f"
+
+[[refused]]
+name      = "cmim_array_w25005n_l2u_nx1_ny1"
+parameter = "w"
+why       = "past the greatest width, which keeps four greatest arrays within MIM.gR"
+
+[[refused]]
+name      = "cmim_array_w2u_l1140n_nx1_ny1"
+parameter = "l"
+why       = "a square unit of this length is under MIM.f"
+
+[[refused]]
+name      = "cmim_array_w2u_l25005n_nx1_ny1"
+parameter = "l"
+why       = "past the greatest length"
+
+[[refused]]
+name      = "cmim_array_w2u_l2u_nx0_ny1"
+parameter = "nx"
+why       = "no unit in a row"
+
+[[refused]]
+name      = "cmim_array_w2u_l2u_nx9_ny1"
+parameter = "nx"
+why       = "past the greatest units per row"
+
+[[refused]]
+name      = "cmim_array_w2u_l2u_nx1_ny0"
+parameter = "ny"
+why       = "no row"
+
+[[refused]]
+name      = "cmim_array_w2u_l2u_nx1_ny9"
+parameter = "ny"
+why       = "past the greatest number of rows"
 
 [[refused]]
 name      = "mirror_w990n_l2u_ratio1x4_d1_rdeg0"
