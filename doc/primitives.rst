@@ -192,10 +192,95 @@ rppd_array_w1u_l2600n_n38_parallel_d1  19.42 ohm     19.53 ohm
 rppd_array_w1u_l2600n_n5_parallel_d1   147.60 ohm    148.39 ohm
 =====================================  ============  ============
 
-The area and wiring of the library's rppd_array sizes are given in section 8.
+The area and wiring of the library's rppd_array sizes are given in section 9.
 
 -------------
-5 mirror
+5 cmim_array
+-------------
+
+cmim_array is an nx by ny array of equal MIM capacitor units, joined into one
+capacitor. The kit's cmim PCell draws each unit as a MIM of w by l on its own
+Metal5 lower plate, with an array of vias up to a TopMetal1 patch. The PCell
+draws these vias on Vmim (129/0), which the kit's DRC and LVS decks read as
+TopVia1 over MIM. The units are placed in rows at a pitch of w + 0.6 um and
+l + 0.6 um, so neighbouring MIMs are exactly MIM.b apart. One Metal5 sheet
+reaches MIM.c (0.6 um) past the outer MIMs and joins every lower plate, and
+one TopMetal1 sheet covers every unit's patch and the gaps between them. The
+cell's origin is the lower left corner of the first MIM.
+
+The parameters are listed in the table below.
+
+===========  ======================  ===================================
+Parameter    Range                   Meaning
+===========  ======================  ===================================
+w            1.145u to 25u, 5 nm     unit MIM width
+l            1.145u to 25u, 5 nm     unit MIM length
+nx           1 to 8                  units per row
+ny           1 to 8                  rows
+===========  ======================  ===================================
+
+The least w and l are set by MIM.f, which asks for 1.3 um2 per MIM. A square
+unit of MIM.a (1.14 um) holds 1.2996 um2 and fails it, and 1.145 um is the
+next size on the grid. MIM.gR limits the MIM of a chip to 174800 um2. signoff
+checks every listed cell in one layout, so that limit applies to the sum of a
+run's cells. The greatest w and l (25 um) give 64 units 40000 um2, and four
+greatest arrays fit in one run. A TopMetal1 sheet narrower than TM1.a
+(1.64 um) over a single small unit is widened about its centre.
+
+The cell is named ``cmim_array_w{w}_l{l}_nx{nx}_ny{ny}`` (for example
+``cmim_array_w12250n_l12250n_nx2_ny2``). Its ports are given in the table
+below.
+
+======  =========  ========================================================
+Port    Layer      Description
+======  =========  ========================================================
+top     TopMetal1  upper plate of every unit, the model's PLUS
+bottom  Metal5     lower plate of every unit, the model's MINUS
+======  =========  ========================================================
+
+The bottom label lies on the Metal5 margin left of the first unit, clear of
+the MIM. No guard ring is drawn, because no kit rule asks for one round a
+cmim. The kit's substrate tie rules for capacitors (rfcmim, cmim_tie) apply
+only to the rfcmim, which sits in a PWell block.
+
+The netlist holds one kit ``cap_cmim`` line per unit (``XC1`` onwards), each
+with the PCell's w and l and ``m=1``, and the upper plate first. Magic
+extracts each unit as ``cap_cmim top bottom`` with its w and l, and the kit's
+KLayout deck names the terminals PLUS (top) and MINUS (bottom) in the same
+order. signoff merges the parallel units and compares their area, and it
+holds the number of units to the schematic's.
+
+At tt the kit's model (cmim_core in capacitors_mod.lib, with cap_carea from
+cornerCAP.lib) gives each unit 1.5 fF/um2 of area and 0.04 fF/um of
+perimeter, plus 55 mohm in series. The capacitance of the driver's four sizes
+is given in the table below, from an ngspice ``.ac`` at 1 MHz of
+tests/cases/cmim_capacitance.sp at tt on the generator's netlists, at commit
+3e71e90.
+
+==================================  ==========  ==========  ==============
+Cell                                ngspice     By hand     Use
+==================================  ==========  ==========  ==============
+cmim_array_w12250n_l12250n_nx2_ny2  908.2 fF    908.2 fF    main coupling
+cmim_array_w10u_l10u_nx2_ny1        303.2 fF    303.2 fF    aux coupling
+cmim_array_w4610n_l4610n_nx1_ny1    32.62 fF    32.62 fF    main neutralising
+cmim_array_w2570n_l2570n_nx1_ny1    10.32 fF    10.32 fF    aux neutralising
+==================================  ==========  ==========  ==============
+
+The perimeter term adds 0.9 % to the main coupling size and 4 % to the
+smallest one. Of the main coupling size's 14.0 fF of wiring, 2.7 fF lies
+between the plates (TopMetal1 over the Metal5 gaps), 7.8 fF from the lower
+plate to the substrate and 3.5 fF from the upper plate, from the ``rc``
+extraction of ``signoff run signoff/primitives.toml`` at commit 3e71e90. The
+area and wiring of the library's cmim_array sizes are given in section 9.
+
+A draw of 16 random sizes (``python3 -m diorite.study.size_draw
+build/size_draw.toml 16 7``, then ``signoff run build/size_draw.toml`` at
+commit 3e71e90) held three cmim_array sizes, two of them with unequal sides in
+both orders (cmim_array_w2625n_l7050n_nx2_ny5 and
+cmim_array_w19525n_l4140n_nx2_ny7). All three passed DRC, LVS and extraction.
+
+-------------
+6 mirror
 -------------
 
 mirror is an sg13_lv_nmos current mirror whose units lie in one row, placed
@@ -316,7 +401,7 @@ out1 to 200 uA, out2 to 100 uA and out3 to 50 uA within 1 %, which a doubled rat
 an exchanged input and output can't meet.
 
 -------------
-6 pa_core
+7 pa_core
 -------------
 
 pa_core holds the driver's differential main pair, the auxiliary pair and the
@@ -364,7 +449,7 @@ vss              Metal3     sources, ring and substrate
 ===============  =========  =================================
 
 -------------
-7 pa_bias
+8 pa_bias
 -------------
 
 pa_bias is the driver's bias network (doc/bias.rst), drawn from the device
@@ -446,7 +531,7 @@ and a total wiring capacitance of 1176.1 fF (``rc`` extraction by Magic), from
 DRC, LVS with device sizes and extraction. No bench measures it there yet.
 
 -------------------------
-8 Measured layout figures
+9 Measured layout figures
 -------------------------
 
 The figures below are signoff's area and total wiring capacitance (``rc``
@@ -454,7 +539,10 @@ extraction by Magic), from the fresh-clone CI run at commit 6aa3d30 (``signoff
 run signoff/primitives.toml`` and ``signoff run signoff/pa_driver.toml`` on the
 51 + 17 finger core). The reason for each library size is given in
 tests/cases/primitive_sizes.toml. The mirror rows come from ``signoff run
-signoff/primitives.toml`` at commit dd74c7c.
+signoff/primitives.toml`` at commit dd74c7c. The cmim_array rows of the library
+sizes come from the same command at commit 3e71e90, and those of the other
+three driver sizes from a configuration in build/ that listed the four driver
+sizes alone, at that commit, where each passed DRC, LVS and extraction.
 
 ============================================  ==========  ============
 Cell                                          Area (um2)  Wiring (fF)
@@ -478,6 +566,12 @@ mirror_w4u_l2u_ratio2x8x4x2_d1_rdeg4k       1206.1      162.3
 mirror_w4u_l2u_ratio1x4_d1_rdeg0              174.2       21.6
 mirror_w1u_l500n_ratio1x2_d1_rdeg500          76.2        7.4
 mirror_w10u_l5u_ratio16x8x8x8x8_d2_rdeg10k    12388.4     1165.9
+cmim_array_w12250n_l12250n_nx2_ny2            691.7       14.0
+cmim_array_w10u_l10u_nx2_ny1                  244.2       7.3
+cmim_array_w4610n_l4610n_nx1_ny1              33.8        1.7
+cmim_array_w2570n_l2570n_nx1_ny1              14.2        1.1
+cmim_array_w1145n_l1145n_nx1_ny1              5.5         0.7
+cmim_array_w25u_l25u_nx8_ny8                  42189.2     436.8
 pa_core                                       1260.6      267.2
 ============================================  ==========  ============
 
