@@ -42,11 +42,13 @@ XNoutput    rail_main  load       vss  vss sg13_lv_nmos w=15u  l=6u ng=1
 * main rail pull-down
 XNmain_off  rail_main  en_main_b  vss  vss sg13_lv_nmos w=2u   l=0.13u ng=1
 
-* auxiliary rail, a diode of four RF unit fingers fed from a PMOS mirror
+* auxiliary rail, a diode of four RF unit fingers fed from a PMOS mirror, and
+* decoupled, so that the aux gates' common mode sees a low rail at RF
 XSaux       aux_supply en_aux_b   vdd  vdd sg13_lv_pmos w=16u  l=0.13u ng=2
 XPaux_in    sink_aux   sink_aux   aux_supply vdd sg13_lv_pmos w=32u l=1u ng=4
 XPaux_out   rail_aux   sink_aux   aux_supply vdd sg13_lv_pmos w=16u l=1u ng=2
 XNaux       rail_aux   rail_aux   vss  vss sg13_lv_nmos w=8u   l=0.13u ng=4
 XNaux_off   rail_aux   en_aux_b   vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
+XNdecouple_aux vss     rail_aux   vss  vss sg13_lv_nmos w=10u  l=5u    ng=2
 
 .ends pa_bias

@@ -85,6 +85,7 @@ AUXILIARY = [
 ]
 DECOUPLING = [
     _nmos("XNdecouple",   20000,  10000, 2,  "vss",            "iref",       "vss"),
+    _nmos("XNdecouple_aux", 10000, 5000, 2,  "vss",            "rail_aux",   "vss"),
 ]
 LOADS = [
     _nmos("XNload",       15000,  6000,  1,  "load",           "load",       "vss"),
