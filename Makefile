@@ -26,7 +26,7 @@ define timed
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all venv build test unit signoff sizing characterise stability efficiency size-draw clean $(CONFIGS)
+.PHONY: all venv build test unit signoff datasheet sizing characterise stability efficiency size-draw clean $(CONFIGS)
 
 all: signoff
 
@@ -111,8 +111,11 @@ size-draw: venv
 unit: build
 	$(call timed,unit,$(PYTHON) -m pytest -q tests)
 
+# The datasheet runs even when the sign-off fails, and either failing fails
+# the target.
 test: unit
-	$(MAKE) --no-print-directory signoff
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory datasheet || status=1; exit $$status
 
 # Both configurations run even when the first fails, and the last line of
 # each is kept for the CI summary.
@@ -124,6 +127,12 @@ signoff: build
 $(CONFIGS): build
 	@mkdir -p build/logs
 	$(call timed,$@,(signoff run signoff/$@.toml 2>&1 | tee build/logs/signoff-$@.txt; exit $${PIPESTATUS[0]}))
+
+# Pre-layout figures of every bench, one bench after another, beside the
+# extracted ones of the last sign-off.
+datasheet: build
+	@mkdir -p build/logs
+	$(call timed,datasheet,(python3 -m diorite.datasheet signoff/pa_driver.toml 2>&1 | tee build/logs/datasheet.txt; exit $${PIPESTATUS[0]}))
 
 clean:
 	rm -rf build
