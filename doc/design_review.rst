@@ -416,8 +416,9 @@ reviewer worked headroom, range, loop stability, start-up, mode changes,
 off mode and mismatch at tt, ss, ff and at two crossings (ss at -40 C, ff at
 85 C and 1.14 V). The design was revised, and the revision was given to a
 second reviewer with the first review's findings and the same cases. The
-findings of both are listed in the table below. Settling there is timed from
-the enable edge, because the mode controller is not built yet. The runs are
+findings of both are listed in the table below, and finding 29 came later
+from the benches on the whole driver. Settling in the reviews was timed from
+the enable edge, because the mode controller was not built yet. The runs are
 device-level copies without extraction.
 
 .. list-table::
@@ -534,6 +535,20 @@ device-level copies without extraction.
      - None now. It is the cause of finding 20, and the settling it costs is
        inside finding 19's figures.
      - The settle row.
+
+   * - 29
+     - The auxiliary rail leaves the aux gates' common mode undamped
+     - With the benches moved onto the whole driver's schematic, so that the
+       aux rail is driven by the bias network's diode (about 1.6 kohm) in
+       place of the stand-in's ideal source, the high-power common-mode mu
+       at ff fell to 1.0156 at 2.75 GHz (``signoff sim`` of the sparam bench
+       on pa_driver's schematic).
+     - medium
+     - A 0.4 pF MOS capacitor (10 um by 5 um, two fingers) from the aux rail
+       to vss in pa_bias. The same run then gave a common-mode mu of 1.153
+       at ff, and the settle bench 45.6 ns at ss on the schematic. A 1.6 pF
+       capacitor gave 1.16 but slowed the aux rail to 57.4 ns.
+     - Rows mu_hp and settle on the whole driver after extraction.
 
 Both reviews also ran cases that showed no fault: headroom of every device
 at ss, the loop's stability with the gate load at every corner and crossing,

@@ -24,8 +24,8 @@ def test_deck_has_absolute_includes_and_late_overrides(root):
 
 
 def test_bench_without_control_fails(root, tmp_path):
-    (tmp_path / "benches").mkdir()
-    (tmp_path / "benches" / "sparam.sp").write_text("title\n.include x.spice\n.end\n")
+    (tmp_path / stability.BENCH).parent.mkdir(parents=True)
+    (tmp_path / stability.BENCH).write_text("title\n.include x.spice\n.end\n")
     with pytest.raises(MeasureError, match=".control"):
         stability.deck(tmp_path, ngspice.corners(root)["tt"], {})
 

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # stability.py    mu of the driver under changed bench assumptions
 # ------------------------------------------------------------------------------
-"""Runs benches/sparam.sp on the schematic at every corner, once as designed
+"""Runs benches/study/sparam_standin.sp on the schematic at every corner, once as designed
 and once for each variant below, and prints gain and the least two-port and
 common-mode mu of each mode.
 
@@ -19,7 +19,7 @@ from .. import design, ngspice
 from ..measure import sparam
 from ..measure.tables import MeasureError
 
-BENCH = Path("benches") / "sparam.sp"
+BENCH = Path("benches") / "study" / "sparam_standin.sp"
 SCHEMATIC = Path("schematics") / "pa_core.spice"
 
 
