@@ -26,7 +26,7 @@ define timed
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all venv build test unit signoff sizing characterise stability efficiency size-draw clean $(CONFIGS)
+.PHONY: all venv build layout-check test unit signoff sizing characterise stability efficiency size-draw clean $(CONFIGS)
 
 all: signoff
 
@@ -68,6 +68,15 @@ build/rtl/mode_ctl.so: rtl/mode_ctl.v
 	@test -f "$(VLNGGEN)" || { echo "make: vlnggen is not at $(VLNGGEN)" >&2; exit 1; }
 	@mkdir -p build/rtl
 	$(call timed,controller,cd build/rtl && ngspice -b "$(VLNGGEN)" ../../rtl/mode_ctl.v > vlnggen.log 2>&1 && test -s mode_ctl.so)
+
+# ------------------------------------------------------------------------------
+# Layout rule check
+# ------------------------------------------------------------------------------
+# Every cell that a configuration lists, whatever the last build made, so a
+# GDS that is missing fails the check.
+
+layout-check: build
+	$(call timed,layout-check,$(PYTHON) -m diorite.rules $$($(PYTHON) -c 'from diorite.library import listed_cells; print(*(f"build/gds/{name}.gds" for name in listed_cells(".")))'))
 
 # ------------------------------------------------------------------------------
 # Sizing
@@ -115,8 +124,9 @@ test: unit
 	$(MAKE) --no-print-directory signoff
 
 # Both configurations run even when the first fails, and the last line of
-# each is kept for the CI summary.
-signoff: build
+# each is kept for the CI summary. The layout rule check comes first and stops
+# the sign-off when it fails.
+signoff: layout-check
 	@status=0; for name in $(CONFIGS); do \
 	  $(MAKE) --no-print-directory $$name || status=1; \
 	done; exit $$status
