@@ -192,7 +192,7 @@ rppd_array_w1u_l2600n_n38_parallel_d1  19.42 ohm     19.53 ohm
 rppd_array_w1u_l2600n_n5_parallel_d1   147.60 ohm    148.39 ohm
 =====================================  ============  ============
 
-The area and wiring of the library's rppd_array sizes are given in section 8.
+The area and wiring of the library's rppd_array sizes are given in section 9.
 
 -------------
 5 mirror
@@ -445,8 +445,100 @@ and a total wiring capacitance of 1176.1 fF (``rc`` extraction by Magic), from
 ``signoff run signoff/pa_driver.toml`` at commit 144c3e4, where pa_bias passed
 DRC, LVS with device sizes and extraction. No bench measures it there yet.
 
+--------------------
+8 Layout rule check
+--------------------
+
+The library's own layout rule check (diorite/rules/) reads each built GDS
+with klayout.db and holds two rules that the kit's DRC does not: every
+device lies in a closed guard ring of its kind, and every row of a mirror or
+an rppd_array ends in its dummies. It is run as ``python3 -m diorite.rules``
+on GDS files or folders, prints one line per problem and a summary line, and
+exits 0 only when every cell passes. ``make layout-check`` runs it on every
+cell that a configuration in signoff/ lists, the blocks included, and ``make``
+and ``make test`` run that target before the sign-off, which does not start
+when it fails.
+
+8.1 Ring rule
+-------------
+
+The top cell is read with its subcells flattened. A ring is a merged piece of
+Activ with an opening, tied by a contact under Metal1 on each of its four
+sides, a side being the band between the opening's bounding box and the
+ring's. A ring cut by a gap has no opening and is no ring. A ptap ring lies
+wholly in pSD and outside NWell, an ntap ring wholly in NWell without pSD,
+and an Activ ring that is neither fails. The ring that each kind of device
+needs is given in the table below.
+
+=============  ====================================  =========
+Device         Recognised as                         Ring
+=============  ====================================  =========
+NMOS gate      GatPoly over Activ, outside NWell     ptap
+PMOS gate      GatPoly over Activ, inside NWell      ntap
+rppd body      PolyRes                               ptap
+MIM capacitor  MIM                                   none
+=============  ====================================  =========
+
+Every device must lie wholly inside the opening of at least one ring of its
+kind. Any such ring counts, so the outer ptap ring of a block holds for every
+NMOS gate and rppd body inside it, while the PMOS gates of pa_bias are held
+by their ntap ring. A gate that crosses the NWell edge fails. For a
+guard_ring cell the check also runs the drawn ring check of
+diorite/cells/guard_ring.py.
+
+8.2 Dummy rule
+--------------
+
+The rule applies to every cell in the file named ``mirror_*`` or
+``rppd_array_*``, including the library cells placed in pa_bias, and reads
+the count of dummies at each end from the name. A cell drawn with
+``dummies="0"`` is asked for none. The units of a mirror are its gates and
+those of an rppd_array its rppd bodies. The rppd segments of a degenerated
+mirror have no dummies and are not checked. Units that share one vertical
+span form a row, taken in order of x.
+
+A unit is a dummy when every terminal is connected to the cell's ring: for a
+gate its poly and the diffusion on both sides, for an rppd body both heads
+(GatPoly outside PolyRes). The ring's net is traced from every closed ring of
+the cell through diffusion, poly, Cont, Metal1 to Metal5 and their vias. A
+gate's channel and an rppd body break the net, so a unit whose source alone
+is tied to vss is not a dummy. A dummy must also have the width of the row's
+active units. The first and the last d units of every row must be dummies,
+where d is the named count.
+
+8.3 Inputs
+----------
+
+A missing GDS, a file that KLayout can't read, a file without a top cell of
+the file's name, a cell with no shapes and a shape on a layer that the check
+can't classify each fail with a message. The known layers are those of
+diorite/pdk.py with their pin and text datatypes, and the layers drawn only by
+the kit's PCells (SalBlock, EXTBlock, HeatTrans, HeatRes, TEXT, MIM, Vmim,
+TopVia1 and TopMetal1). A folder with no GDS fails as well.
+
+8.4 Results and faults
+----------------------
+
+``make layout-check`` at commit 6e1d3c0 checked the 20 listed cells, with
+582 gates, 246 rppd bodies, 24 closed rings and 10 rows of units, and every
+cell passed. The two faults are listed in signoff/primitives.toml, each
+remaking one library cell and running the check on it. The messages in the
+table below are those that ``signoff run signoff/primitives.toml --only
+faults`` found at the same commit, where both faults were caught.
+
+==================  ==================================  ==========================================================
+Fault               Patch                               Message
+==================  ==================================  ==========================================================
+guard_ring_removed  rf_nmos places no ring              rf_nmos_w2u_l130n_nf16: 16 of 16 NMOS gates lie in no
+                                                        closed ptap ring
+dummy_removed       mirror draws no dummy islands       mirror_w4u_l2u_ratio1x4_d1_rdeg0: the row of 5 gates at
+                                                        y 0 to 4 um has 0 of 1 dummies at its left end
+==================  ==================================  ==========================================================
+
+The dummy fault prints the same line for the right end.
+
 -------------------------
-8 Measured layout figures
+9 Measured layout figures
 -------------------------
 
 The figures below are signoff's area and total wiring capacitance (``rc``

@@ -21,8 +21,9 @@ Two commands are used. Both put the project's venv first on PATH.
 
 | Command     | What it does                                                                  |
 |-------------|-------------------------------------------------------------------------------|
-| `make`      | builds every layout and netlist from source and runs `signoff run` on each configuration |
+| `make`      | builds every layout and netlist from source, runs the layout rule check, then `signoff run` on each configuration |
 | `make test` | builds, runs the unit tests, then runs the same sign-off                      |
+| `make layout-check` | builds, then checks guard rings and end dummies of every listed cell (doc/primitives.rst, section 8) |
 | `make sizing` | measures the device data and writes the driver's sizes (committed files) |
 | `make characterise` | runs the long power sweep for the datasheet, outside CI         |
 | `make stability` | runs the small-signal bench under changed bench assumptions, outside CI |
@@ -68,7 +69,7 @@ SG13_dev library. No Debian package is needed beyond what the machine holds.
 
 | Folder      | Contents                                                  |
 |-------------|-----------------------------------------------------------|
-| diorite/    | package: pdk, params, cells, blocks, design, build        |
+| diorite/    | package: pdk, params, cells, blocks, rules, design, build |
 | design/     | driver sizes and device data, written by `make sizing`    |
 | schematics/ | SPICE schematics of the blocks, written apart from layout |
 | signoff/    | configurations, locked limits, pending list               |
