@@ -192,7 +192,7 @@ rppd_array_w1u_l2600n_n38_parallel_d1  19.42 ohm     19.53 ohm
 rppd_array_w1u_l2600n_n5_parallel_d1   147.60 ohm    148.39 ohm
 =====================================  ============  ============
 
-The area and wiring of the library's rppd_array sizes are given in section 9.
+The area and wiring of the library's rppd_array sizes are given in section 10.
 
 -------------
 5 cmim_array
@@ -271,7 +271,7 @@ smallest one. Of the main coupling size's 14.0 fF of wiring, 2.7 fF lies
 between the plates (TopMetal1 over the Metal5 gaps), 7.8 fF from the lower
 plate to the substrate and 3.5 fF from the upper plate, from the ``rc``
 extraction of ``signoff run signoff/primitives.toml`` at commit 3e71e90. The
-area and wiring of the library's cmim_array sizes are given in section 9.
+area and wiring of the library's cmim_array sizes are given in section 10.
 
 A draw of 16 random sizes (``python3 -m diorite.study.size_draw
 build/size_draw.toml 16 7``, then ``signoff run build/size_draw.toml`` at
@@ -364,7 +364,7 @@ device and each segment as an rppd of its drawn w and l. signoff's LVS merges
 the parallel fingers and drops the shorted dummies on both sides, so the
 sizes compare directly.
 
-5.1 Ratio testbench
+6.1 Ratio testbench
 -------------------
 
 The testbench benches/mirror.sp drives 50 uA from vdd into ``in`` of
@@ -531,7 +531,7 @@ and a total wiring capacitance of 1176.1 fF (``rc`` extraction by Magic), from
 DRC, LVS with device sizes and extraction. No bench measures it there yet.
 
 --------------------
-8 Layout rule check
+9 Layout rule check
 --------------------
 
 The library's own layout rule check (diorite/rules/) reads each built GDS
@@ -544,7 +544,7 @@ cell that a configuration in signoff/ lists, the blocks included, and ``make``
 and ``make test`` run that target before the sign-off, which does not start
 when it fails.
 
-8.1 Ring rule
+9.1 Ring rule
 -------------
 
 The top cell is read with its subcells flattened. A ring is a merged piece of
@@ -571,7 +571,7 @@ by their ntap ring. A gate that crosses the NWell edge fails. For a
 guard_ring cell the check also runs the drawn ring check of
 diorite/cells/guard_ring.py.
 
-8.2 Dummy rule
+9.2 Dummy rule
 --------------
 
 The rule applies to every cell in the file named ``mirror_*`` or
@@ -591,7 +591,7 @@ is tied to vss is not a dummy. A dummy must also have the width of the row's
 active units. The first and the last d units of every row must be dummies,
 where d is the named count.
 
-8.3 Inputs
+9.3 Inputs
 ----------
 
 A missing GDS, a file that KLayout can't read, a file without a top cell of
@@ -601,7 +601,7 @@ diorite/pdk.py with their pin and text datatypes, and the layers drawn only by
 the kit's PCells (SalBlock, EXTBlock, HeatTrans, HeatRes, TEXT, MIM, Vmim,
 TopVia1 and TopMetal1). A folder with no GDS fails as well.
 
-8.4 Results and faults
+9.4 Results and faults
 ----------------------
 
 ``make layout-check`` at commit 6e1d3c0 checked the 20 listed cells, with
@@ -623,7 +623,7 @@ dummy_removed       mirror draws no dummy islands       mirror_w4u_l2u_ratio1x4_
 The dummy fault prints the same line for the right end.
 
 -------------------------
-9 Measured layout figures
+10 Measured layout figures
 -------------------------
 
 The figures below are signoff's area and total wiring capacitance (``rc``
