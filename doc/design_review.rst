@@ -175,10 +175,10 @@ and the cover lands with it.
        --schematic`` and holds them to the limits itself. It fails on an
        unlisted miss, on a listed row that is now met and on a missing
        figure, and it runs from ``make test``.
-     - Unit tests of the pre-layout comparison (a case just past a limit, a
-       stale listed row, a missing figure), with the datasheet generator
-       (not built yet). Until then prelayout:spec:* stands in
-       signoff/pending.
+     - Unit tests of the pre-layout comparison in tests/test_datasheet.py
+       (a case just past each limit, a stale listed row, a missing figure,
+       a missing and a garbled values.csv). The generator is described in
+       doc/driver.rst, section 8.
    * - 9
      - Fault re-runs missing from the CI time budget
      - Each fault re-runs its whole check on a copy, on one core. A DRC or

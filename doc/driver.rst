@@ -228,6 +228,8 @@ The figures were measured at tt, ss and ff after RC extraction of pa_core by
 ``signoff run signoff/pa_driver.toml`` in the CI run of a fresh clone of
 commit c1508f4, and before layout by ``signoff sim signoff/pa_driver.toml
 BENCH --schematic`` at commit f6a616c, whose driver and benches are the same.
+The pre-layout figures of every row, as the datasheet generator checks them,
+are given in section 8.
 Both include the 16-finger replica's 2.84 mA in the supply current. The worst corner of every row was ss, but for the FFT comparisons
 and the stretch rows, whose worst corner was ff. The figures at the worst
 corner are listed in the table below.
@@ -311,3 +313,90 @@ even-harmonic current, which takes headroom. With the tap tied straight to
 vdd the halved driver reached 6.00 dBm at ss before layout, and the fault
 would not be caught. The catch therefore rests on the tap feed that the
 benches model.
+
+---------------------
+8 Pre-layout figures
+---------------------
+
+Every row of the specification must hold before layout as well as after
+extraction. ``make datasheet`` runs ``python3 -m diorite.datasheet
+signoff/pa_driver.toml``, and ``make test`` runs it after the sign-off. For
+each bench that a row names, the generator runs ``signoff sim
+signoff/pa_driver.toml BENCH --schematic`` at every corner with the rows' own
+samples, one bench after another, and reads the values.csv that the run
+leaves. The worst value of a row over corners and samples is held to the
+row's limit. It is the least value for a min row, the greatest for a max row,
+and the one nearer its limit for a row with both. A row with a statistic is
+read from the statistic values that signoff writes, and a statistic that
+signoff does not define is refused. The extracted figures are read from
+build/signoff/pa_driver/spec/values.csv of the last sign-off and are shown
+beside the pre-layout ones without being judged again. The table is written to
+build/datasheet/pa_driver.md, with a CSV beside it, and is not committed.
+
+``signoff sim`` exits with 1 whenever a binding row is unmet and does not read
+signoff/pending, so the generator judges the rows itself. It fails in the
+following cases:
+
+- a binding row missed before layout that signoff/pending does not list as
+  prelayout:spec:ROW, where ROW may hold a wildcard (*)
+- a listed prelayout:spec row under which no binding row misses, because the
+  list may only shrink
+- a binding row with no value at one of its corners or samples
+- a missing or garbled values.csv, or a ``signoff sim`` that exits with a code
+  other than 0 or 1 or ends without its closing line
+- an exit code that the rows do not explain, that is 1 with every binding row
+  met and every figure present, or 0 with a binding row missed
+
+Stretch rows are printed and gate nothing. A row whose bench is not in the
+configuration yet is skipped when signoff/pending lists it under its own row
+(pa_driver:spec:model_gain), and fails otherwise. The size row core_area has
+no pre-layout figure and is held by signoff after layout.
+
+The run of ``make test`` at commit 92a56af gave the figures listed in the
+table below. The extracted figures come from the sign-off of the same run,
+with pa_core and pa_bias extracted.
+
+=================  ==============  ==================  ==================  ================
+Row                Limit           Pre-layout          Extracted           Status
+=================  ==============  ==================  ==================  ================
+gain_lp            >= 10 dB        13.144 (ss)         12.124 (ss)         met
+gain_hp            >= 10 dB        13.672 (ss)         12.543 (ss)         met
+mu_lp              >= 1.001        1.0458 (ss)         1.0386 (ss)         met
+mu_hp              >= 1.001        1.0461 (ss)         1.0388 (ss)         met
+op1db_hp           >= 5 dBm        7.0913 (ss)         7.3504 (ss)         met
+pae_hp             >= 15 %         27.08 (ss)          28.459 (ss)         met
+iq_lp              <= 10 %         6.2185 (ff, 9)      4.8622 (ss, 13)     met
+iq_hp              <= 10 %         6.11 (ff, 9)        5.0107 (ss, 13)     met
+settle             <= 50 ns        44.558 (ss)         47.278 (ss)         met
+four_fft_pout      <= 0.05 dB      0.0012416 (tt)      0.0012429 (ff)      met
+four_fft_pae       <= 0.25 points  0.012799 (ff)       0.013484 (ff)       met
+model_gain         <= 1 dB         no bench            no bench            skipped, pending
+model_compression  <= 1 dB         no bench            no bench            skipped, pending
+bw_3db             >= 400 MHz      1176.3 (ff)         1021.4 (ff)         stretch, met
+core_area          <= 20000 um2    layout only         no layout           stretch
+vstress            <= 2.0 V        2.402 (ff)          2.3526 (ff)         stretch, missed
+off_current        <= 5 uA         0.31987 (ss)        0.31853 (ss)        stretch, met
+=================  ==============  ==================  ==================  ================
+
+The quiescent-current rows are the worst of 40 mismatch samples at each
+corner, and the sample number is given after the corner. No binding row is
+missed before layout, so signoff/pending holds no prelayout row. The stretch
+row vstress is missed at ff before and after layout, and needs no row because
+a stretch row gates nothing.
+
+The benches took the times listed in the table below, on 2 cores of the same
+machine (``taskset -c 0,1 make datasheet``) at the same commit.
+
+=========  ===========
+Bench      Time (s)
+=========  ===========
+sparam     5
+iq         40
+settle     13
+large      8
+total      66
+=========  ===========
+
+The large bench runs its short form here, as in CI. The hand-over datasheet
+(doc/datasheet.rst) is not generated from this table yet, and stays open in
+signoff/pending as unbuilt:view:datasheet.
