@@ -54,7 +54,7 @@ still in saturation, and its output resistance keeps the branch at 193.9 to
 197.8 uA over the corners and crossings. Because its gate is the rail, the
 cascode also opens the branch whenever the rail is pulled down.
 
-The comparator's two PMOS devices (240 um / 2 um, 100 uA each) take their
+The comparator's two PMOS devices (120 um / 1 um, 100 uA each) take their
 gate from a third, diode-connected one at the reference node, and its NMOS
 load (15 um / 6 um, one diode and one output) is sized so that the load diode
 sits below the main rail by only 0.12 V at tt. The two PMOS devices, and the
@@ -70,7 +70,11 @@ compensation. The loop's unity-gain frequency is set by the right-hand
 PMOS's gm against that load, scaled by the replica's gm times the sense
 resistance (0.34, fixed by the 59.5 mV drop), which is why the comparator
 runs at 100 uA a branch. The small NMOS load also recharges quickly after
-off mode, which keeps the rail from overshooting on power-up.
+off mode, which keeps the rail from overshooting on power-up. The PMOS
+devices were first 240 um / 2 um. Their gate node, which the mirror holds
+at vss in off mode, then took long enough to recover on power-up that the
+rail overshot by 3 % and came back with a time constant near 20 ns. At
+120 um / 1 um the schematic settled at ss in 36.6 ns instead of 45.6 ns.
 
 The loop cannot rest with the rail at vss. With the replica and the cascode
 off, the reference resistor still carries the two 100 uA comparator branches
@@ -136,12 +140,12 @@ Replica (4.16 um2) against one main    threshold 2.19 mV x 5.78 /V       1.27 %
 side (13.26 um2), threshold
 Same, length of each instance          0.52 x 2 nm / 130 nm x sqrt 2     1.13 %
 Same, mobility                         0.5 % / sqrt 4.16, and 13.26      0.28 %
-Comparator PMOS pair (480 um2 each)    0.14 mV at the input              0.24 %
+Comparator PMOS pair (120 um2 each)    0.28 mV at the input              0.47 %
 Comparator NMOS load (90 um2 each)     0.15 mV at the input              0.25 %
 Comparator source switches             2 nm of length on a 3.5 mV drop   0.13 %
 Reference mirror, 200 uA output        1.09 mV, halved by degeneration   0.37 %
 Resistor ratio, 38 and 5 units         1.4 % per unit                    0.68 %
-**Whole chain, root sum of squares**                                     **1.9 %**
+**Whole chain, root sum of squares**                                     **2.0 %**
 =====================================  ================================  ========
 
 The replica's own mismatch takes most of the budget. On the schematic its

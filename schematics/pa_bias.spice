@@ -33,9 +33,9 @@ XNcascode   reference  rail_main  sink_reference vss sg13_lv_nmos w=160u l=0.5u 
 XSgate      reference     en_main_b  source_gate    vdd sg13_lv_pmos w=80u l=0.13u ng=8
 XSleft      reference     en_main_b  source_left    vdd sg13_lv_pmos w=80u l=0.13u ng=8
 XSright     replica_drain en_main_b  source_right   vdd sg13_lv_pmos w=80u l=0.13u ng=8
-XMgate      sink_gate  sink_gate  source_gate  vdd sg13_lv_pmos w=240u l=2u ng=24
-XMleft      load       sink_gate  source_left  vdd sg13_lv_pmos w=240u l=2u ng=24
-XMright     rail_main  sink_gate  source_right vdd sg13_lv_pmos w=240u l=2u ng=24
+XMgate      sink_gate  sink_gate  source_gate  vdd sg13_lv_pmos w=120u l=1u ng=12
+XMleft      load       sink_gate  source_left  vdd sg13_lv_pmos w=120u l=1u ng=12
+XMright     rail_main  sink_gate  source_right vdd sg13_lv_pmos w=120u l=1u ng=12
 XNload      load       load       vss  vss sg13_lv_nmos w=15u  l=6u ng=1
 XNoutput    rail_main  load       vss  vss sg13_lv_nmos w=15u  l=6u ng=1
 

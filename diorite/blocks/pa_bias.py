@@ -67,9 +67,9 @@ def _nmos(name, w, l, ng, drain, gate, source):
 
 #                     name           w       l      ng  drain            gate          source
 COMPARATOR = [
-    _pmos("XMgate",       240000, 2000,  24, "sink_gate",      "sink_gate",  "source_gate"),
-    _pmos("XMleft",       240000, 2000,  24, "load",           "sink_gate",  "source_left"),
-    _pmos("XMright",      240000, 2000,  24, "rail_main",      "sink_gate",  "source_right"),
+    _pmos("XMgate",       120000, 1000,  12, "sink_gate",      "sink_gate",  "source_gate"),
+    _pmos("XMleft",       120000, 1000,  12, "load",           "sink_gate",  "source_left"),
+    _pmos("XMright",      120000, 1000,  12, "rail_main",      "sink_gate",  "source_right"),
 ]
 SWITCHES = [
     _pmos("XSgate",       80000,  130,   8,  "reference",      "en_main_b",  "source_gate"),
