@@ -4,5 +4,6 @@
 
 from .pa_bias import PaBias
 from .pa_core import PaCore
+from .pa_driver import PaDriver
 
-BLOCKS = {"pa_core": PaCore, "pa_bias": PaBias}
+BLOCKS = {"pa_core": PaCore, "pa_bias": PaBias, "pa_driver": PaDriver}
