@@ -80,6 +80,7 @@ AXIS_CLEARANCE = 1000         # auxiliary cap to the axis
 EN_STEP       = 800           # enable drops in the gap, from pa_bias
 JOG_STEP      = 640           # rail jogs in the gap, from the band
 VSS_PAD_GAP   = 240
+VSS_TOP_PAD   = 2800
 VSS_LEG       = 16000         # vss over pa_bias, centred on its vss point
 VSS_LEG_MARGIN = 2000
 REPLICA_WIDTH = 4000
@@ -354,11 +355,13 @@ class PaDriver:
         rail = rf_nmos.RAIL_WIDTH
         self.probe_points = {}
         side = self.sides["p"]
-        for port, role, reach, bottom in (("gate_main_p", "series_main", GATE_REACH, None),
-                                          ("gate_aux_p", "series_aux", AUX_REACH, self._aux_line_bottom())):
+        # Both reach under the lowest neutral level, so that each auxiliary route
+        # passes over both main plates.
+        bottom = self._neutral_levels()[3] - TV1_PAD // 2 - 100
+        for port, role, reach in (("gate_main_p", "series_main", GATE_REACH), ("gate_aux_p", "series_aux", AUX_REACH)):
             inner = self.loops[port].right
             b_bus = side[role].port(self.layout, "b")[0]
-            low = b_bus.bottom if bottom is None else min(bottom, b_bus.bottom)
+            low = min(bottom, b_bus.bottom)
             self._both("Metal5", inner - rail, wide_top, inner, row_high)
             self._both("Metal5", inner - reach, low, inner, wide_top)
             self._stack_down(b_bus, mirror=True)
@@ -369,10 +372,6 @@ class PaDriver:
         self.rail_main_low = self.sides["p"]["feed_main"].port(self.layout, "b")[0].bottom
         canvas.box("Metal5", replica.left, self.rail_main_low, replica.right, row_high)
         self.probe_points["rail_main"] = (0, (self.vss_bus.bottom + self.rail_main_low) // 2)
-
-    def _aux_line_bottom(self):
-        """The auxiliary lines reach down to the lowest neutral level."""
-        return self._neutral_levels()[3] - TV1_PAD // 2 - 100
 
     def _stack_down(self, box, mirror=False, top="Metal5"):
         """Metal2 bus up to the given metal, over the whole bus."""
@@ -513,7 +512,9 @@ class PaDriver:
         canvas = self.canvas
         main_land = self._landing("main")
         aux_land = self._landing("aux")
-        for side, sign, main_level, aux_level in (("p", 1, levels[0], levels[2]), ("n", -1, levels[1], levels[3])):
+        # The p side's auxiliary route takes the lowest level, so that the level
+        # next to a main route is always a route of that main route's side.
+        for side, sign, main_level, aux_level in (("p", 1, levels[0], levels[3]), ("n", -1, levels[1], levels[2])):
             parts = self.sides[side]
 
             # lower plates on the drain bus
@@ -653,7 +654,8 @@ class PaDriver:
         x2 = -AUX_LEG - TV1_PAD // 2 - VSS_PAD_GAP - 60
         x2 = min(x2, main_plate - VSS_PAD_GAP)
         y1, y2 = bus.bottom, bus.top
-        top_low = max(y1, self._neutral_levels()[2] + TM1_WIDTH // 2 + pdk.rule("TM1.b"))
+        # TopMetal1 only as high as TopVia2 needs, to keep it off the auxiliary route below
+        top_low = y2 - VSS_TOP_PAD
         for a, b in ((x1, x2), (-x2, -x1)):
             canvas.box("Metal5", a, y1, b, y2)
             canvas.vias("Via4", a, y1, b, y2, least=20)
