@@ -37,7 +37,7 @@ SERIES_AUX   = "rppd_array_w2u_l2045n_n1_parallel_d1"
 NEUTRAL_MAIN = "cmim_array_w4610n_l4610n_nx1_ny1"
 NEUTRAL_AUX  = "cmim_array_w2570n_l2570n_nx1_ny1"
 
-# Instance names of the schematic, by side; the n side is the mirror image.
+# Library cells by role; the schematic names each Xrole_p and Xrole_n.
 SIDE_CELLS = {
     "couple_main":  COUPLE_MAIN,
     "couple_aux":   COUPLE_AUX,
@@ -61,7 +61,6 @@ TM2_SPACE     = pdk.rule("TM2.b")
 TV1_PAD       = pdk.rule("TV1.a") + 2 * pdk.rule("TV1.c")     # Metal5 under one TopVia1
 TV2_PAD       = pdk.rule("TV2.a") + 2 * pdk.rule("TV2.c")     # TopMetal1 under one TopVia2
 TV2_LAND      = (pdk.rule("TM2.a") - pdk.rule("TV2.a")) // 2    # TopMetal2 round one TopVia2
-WIDE_SPACE    = pdk.rule("Mn.e")
 TRACK         = 400
 
 GATE_REACH    = 7700          # main gate plate, from the inner rail outwards
@@ -73,20 +72,20 @@ RAIL_AUX_Y    = 29660
 NEUTRAL_FIRST = 550           # main route below the lowest finger edge
 NEUTRAL_LEG   = 3280          # x of a neutral leg past its landing
 AUX_LEG       = 15000         # x of the auxiliary Metal5 legs
+AUX_CAP       = 3600          # auxiliary neutralising cap past its leg
 CAP_GAP       = 1000          # main cap to the auxiliary stack
 IN_BRIDGE     = 2000
 BIAS_GAP      = 4000          # band edge to pa_bias
 AXIS_CLEARANCE = 1000         # auxiliary cap to the axis
 EN_STEP       = 800           # enable drops in the gap, from pa_bias
 JOG_STEP      = 640           # rail jogs in the gap, from the band
-VSS_PAD_GAP   = 240
-VSS_TOP_PAD   = 2800
+VSS_PAD_GAP   = 300           # vss pads to the gate lines, on Metal5
+VSS_TOP_PAD   = 2800          # TopMetal1 of a vss pad, height
 VSS_LEG       = 16000         # vss over pa_bias, centred on its vss point
-VSS_LEG_MARGIN = 2000
+VSS_REACH     = 5000          # TopMetal1 under the vss plate, into the band
 REPLICA_WIDTH = 4000
 REPLICA_LEG   = 4000
-REPLICA_LOW   = 38800
-TOP_STUB      = 2000          # TopMetal1 pad of a stack, height
+REPLICA_PAD   = 8000          # TopMetal1 over the replica's drain bus
 
 
 @dataclasses.dataclass
@@ -161,13 +160,12 @@ class PaDriver:
         core_cell = core_block.draw(layout, cells)
         bias_cell = PaBias(self.root).draw(layout, cells)
         parts = {role: cells.get(layout, library.from_name(name)) for role, name in SIDE_CELLS.items()}
-        self.placed = []
 
         # pa_bias sets the height, pa_core hangs from the top edge on the axis
         top = bias_cell.bbox().height()
         axis = self._core_axis(core_cell)
         finger = core_block.core.finger_width
-        core = self._place(core_cell, db.Trans(db.Trans.R0, -axis, top - core_cell.bbox().top), "core")
+        core = self._place(core_cell, db.Trans(db.Trans.R0, -axis, top - core_cell.bbox().top))
         self.row = (core.trans.disp.y, core.trans.disp.y + finger)
         self._core_geometry(core, finger)
 
@@ -192,7 +190,7 @@ class PaDriver:
         band_right = sides["n"]["couple_main"].box.right
         junction = band_right + BIAS_GAP
         bias = self._place(bias_cell, db.Trans(db.Trans.M90, junction + bias_cell.bbox().right,
-                                               -bias_cell.bbox().bottom), "bias")
+                                               -bias_cell.bbox().bottom))
         self.junction = junction
         self._rail_trunks(bias)
         self._enables(bias)
@@ -201,21 +199,17 @@ class PaDriver:
         self._bias_ports(bias)
 
         # probes
-        canvas.label("Metal5", "gate_main_p", *self.probe_points["gate_main_p"])
-        canvas.label("Metal5", "gate_aux_p", *self.probe_points["gate_aux_p"])
-        canvas.label("Metal5", "rail_main", *self.probe_points["rail_main"])
-        canvas.label("Metal4", "rail_aux", *self.probe_points["rail_aux"])
+        for name, (metal, x, y) in self.probes.items():
+            canvas.label(metal, name, x, y)
         return cell
 
     # --------------------------------------------------------------------------
     # Placement
     # --------------------------------------------------------------------------
 
-    def _place(self, child, trans, role):
+    def _place(self, child, trans):
         self.canvas.cell.insert(self.db.CellInstArray(child.cell_index(), trans))
-        placed = Child(child, child.bbox().transformed(trans), trans)
-        self.placed.append((role, placed))
-        return placed
+        return Child(child, child.bbox().transformed(trans), trans)
 
     def _mirrored(self, trans, flip):
         return self.db.Trans(self.db.Trans.M90, 0, 0) * trans if flip else trans
@@ -259,7 +253,7 @@ class PaDriver:
         def put(role, x, y, turned=False):
             child = parts[role]
             trans = db.Trans(db.Trans.R180 if turned else db.Trans.R0, x, y)
-            placed[role] = self._place(child, self._mirrored(trans, flip), f"{role}_{'n' if flip else 'p'}")
+            placed[role] = self._place(child, self._mirrored(trans, flip))
 
         def bus_centre(role, port):
             box, _ = port_box(self.layout, parts[role], port)
@@ -292,14 +286,10 @@ class PaDriver:
 
         # neutralising capacitors on the drain bus, centred on their legs
         bus = self.drain_buses["p"]
-        self.main_leg = -(self._landing("main") + NEUTRAL_LEG)
-        box = parts["neutral_main"].bbox()
-        put("neutral_main", self.main_leg - pdk.snap_down((box.left + box.right) / 2),
-            bus.bottom + pdk.snap_down((bus.height() - box.height()) / 2) - box.bottom)
-        box = parts["neutral_aux"].bbox()
-        aux_cap = -(AUX_LEG + 3600)
-        put("neutral_aux", aux_cap - pdk.snap_down((box.left + box.right) / 2),
-            bus.bottom + pdk.snap_down((bus.height() - box.height()) / 2) - box.bottom)
+        for role, centre in (("neutral_main", -(self._landing("main") + NEUTRAL_LEG)), ("neutral_aux", -(AUX_LEG + AUX_CAP))):
+            box = parts[role].bbox()
+            put(role, centre - pdk.snap_down((box.left + box.right) / 2),
+                bus.bottom + pdk.snap_down((bus.height() - box.height()) / 2) - box.bottom)
         return placed
 
     def _landing(self, kind):
@@ -353,7 +343,7 @@ class PaDriver:
         row_low, row_high = self.row
         wide_top = row_low - 50
         rail = rf_nmos.RAIL_WIDTH
-        self.probe_points = {}
+        self.probes = {}
         side = self.sides["p"]
         # Both reach under the lowest neutral level, so that each auxiliary route
         # passes over both main plates.
@@ -365,13 +355,13 @@ class PaDriver:
             self._both("Metal5", inner - rail, wide_top, inner, row_high)
             self._both("Metal5", inner - reach, low, inner, wide_top)
             self._stack_down(b_bus, mirror=True)
-            self.probe_points[port] = (inner - reach // 2, (low + wide_top) // 2)
+            self.probes[port] = ("Metal5", inner - reach // 2, (low + wide_top) // 2)
 
         # replica gate, the main rail, on the axis
         replica = self.loops["replica_gate"]
         self.rail_main_low = self.sides["p"]["feed_main"].port(self.layout, "b")[0].bottom
         canvas.box("Metal5", replica.left, self.rail_main_low, replica.right, row_high)
-        self.probe_points["rail_main"] = (0, (self.vss_bus.bottom + self.rail_main_low) // 2)
+        self.probes["rail_main"] = ("Metal5", 0, (self.vss_bus.bottom + self.rail_main_low) // 2)
 
     def _stack_down(self, box, mirror=False, top="Metal5"):
         """Metal2 bus up to the given metal, over the whole bus."""
@@ -465,7 +455,6 @@ class PaDriver:
 
         # the main route passes over the auxiliary node, the auxiliary one drops to its cap
         lane = pads["p", "aux"][3] + TM2_SPACE
-        self.node_lane = lane
         for side, sign in (("p", 1), ("n", -1)):
             parts = self.sides[side]
             cap = parts["couple_main"]
@@ -573,31 +562,33 @@ class PaDriver:
         canvas.box("Metal4", feed_aux.left, feed_aux.bottom, -feed_aux.left, feed_aux.top)
         self._stack_down(feed_aux, mirror=True, top="Metal4")
         canvas.box("Metal4", -half, feed_aux.bottom, half, RAIL_AUX_Y + half)
-        self.probe_points["rail_aux"] = (0, (feed_aux.top + RAIL_AUX_Y) // 2)
+        self.probes["rail_aux"] = ("Metal4", 0, (feed_aux.top + RAIL_AUX_Y) // 2)
 
     def _rail_trunks(self, bias):
-        """Each rail from pa_bias's edge, jogged in the gap to its trunk under pa_core."""
+        """Each rail from pa_bias's edge, jogged in the gap to its trunk under pa_core.
+
+        rail_aux ends on its drop at the axis, rail_main on the replica plate
+        to the right of that drop.
+        """
         canvas = self.canvas
-        layout = self.layout
         half = TRACK // 2
         band = self.junction - BIAS_GAP
-        for index, (port, level, end) in enumerate((("rail_aux", RAIL_AUX_Y, 0), ("rail_main", RAIL_MAIN_Y, None))):
-            track, _ = bias.port(layout, port)
+        rail_main_end = self.loops["replica_gate"].right - 1200
+        for index, (port, level, end) in enumerate((("rail_aux", RAIL_AUX_Y, 0),
+                                                    ("rail_main", RAIL_MAIN_Y, rail_main_end))):
+            track, _ = bias.port(self.layout, port)
             y = (track.bottom + track.top) // 2
             jog = band + 500 + index * JOG_STEP
             canvas.box("Metal3", jog - half, y - half, track.left + 300, y + half)
             canvas.box("Metal4", jog - half, min(y, level) - half, jog + half, max(y, level) + half)
             canvas.vias("Via3", jog - half, y - half, jog + half, y + half)
             canvas.vias("Via3", jog - half, level - half, jog + half, level + half)
-            if end is None:
-                # rail_main ends on the replica plate, right of the rail_aux drop
-                end = self.loops["replica_gate"].right - 1200
-                canvas.box("Metal4", end - 500, level - half, end + 500, level + half)
-                canvas.vias("Via3", end - 500, level - half, end + 500, level + half)
-                canvas.vias("Via4", end - 500, level - half, end + 500, level + half)
-            else:
-                canvas.vias("Via3", -half, level - half, half, level + half)
-            canvas.box("Metal3", end - 500 if end else -half, level - half, jog + half, level + half)
+            foot = half if port == "rail_aux" else 500
+            canvas.box("Metal3", end - foot, level - half, jog + half, level + half)
+            canvas.vias("Via3", end - foot, level - half, end + foot, level + half)
+            if port == "rail_main":
+                canvas.box("Metal4", end - foot, level - half, end + foot, level + half)
+                canvas.vias("Via4", end - foot, level - half, end + foot, level + half)
 
     # --------------------------------------------------------------------------
     # RF ports
@@ -643,18 +634,14 @@ class PaDriver:
     def _vss(self, bias):
         """TopMetal2 over pa_core's vss bus, out along the band and down to pa_bias's vss point."""
         canvas = self.canvas
-        layout = self.layout
         bus = self.vss_bus
-        point = bias.trans * label_point(layout, bias.cell, "vss")
+        point = bias.trans * label_point(self.layout, bias.cell, "vss")
 
-        # pads between the gate lines, each Metal4 to TopMetal2
-        main_plate = self.loops["gate_main_p"].right - GATE_REACH
-        aux_line = self.loops["gate_aux_p"].right
-        x1 = aux_line + VSS_PAD_GAP + 25
-        x2 = -AUX_LEG - TV1_PAD // 2 - VSS_PAD_GAP - 60
-        x2 = min(x2, main_plate - VSS_PAD_GAP)
+        # pads between the gate lines, each Metal4 to TopMetal2. TopMetal1 is kept
+        # to the pad's upper part, off the auxiliary route under pa_core.
+        x1 = self.loops["gate_aux_p"].right + VSS_PAD_GAP
+        x2 = min(-AUX_LEG - TV1_PAD // 2, self.loops["gate_main_p"].right - GATE_REACH) - VSS_PAD_GAP
         y1, y2 = bus.bottom, bus.top
-        # TopMetal1 only as high as TopVia2 needs, to keep it off the auxiliary route below
         top_low = y2 - VSS_TOP_PAD
         for a, b in ((x1, x2), (-x2, -x1)):
             canvas.box("Metal5", a, y1, b, y2)
@@ -665,29 +652,26 @@ class PaDriver:
             inset = pdk.rule("TV2.c") + 100
             self._top_vias("TopVia2", a + inset, top_low + inset, b - inset, y2 - inset, least=4)
 
-        # plate over the whole bus, out over the band and pa_bias
-        leg_x1 = point.x - VSS_LEG // 2
-        leg_x2 = point.x + VSS_LEG // 2
+        # plate over the whole bus, out over the band and down over pa_bias,
+        # doubled on TopMetal1 past pa_core
+        leg_x1, leg_x2 = point.x - VSS_LEG // 2, point.x + VSS_LEG // 2
         canvas.box("TopMetal2", bus.left, y1, leg_x2, y2)
         canvas.box("TopMetal2", leg_x1, 0, leg_x2, y2)
         band = self.junction - BIAS_GAP
-        canvas.box("TopMetal1", band - VSS_LEG_MARGIN - 3000, y1, leg_x2, y2)
-        canvas.box("TopMetal1", leg_x1, 0, leg_x2, y2)
         inset = pdk.rule("TV2.c") + 100
-        self._top_vias("TopVia2", band + inset, y1 + inset, leg_x2 - inset, y2 - inset, least=4)
+        for box in ((band - VSS_REACH, y1, leg_x2, y2), (leg_x1, 0, leg_x2, y1)):
+            canvas.box("TopMetal1", *box)
+            self._top_vias("TopVia2", box[0] + inset, box[1] + inset, box[2] - inset, box[3] - inset, least=4)
 
         # down to pa_bias's vss bus at its point
-        low, high = 0 + 100, pdk.snap_down(point.y) + 900
-        canvas.box("Metal5", leg_x1, low, leg_x2, high)
-        canvas.box("Metal4", leg_x1, low, leg_x2, high)
-        canvas.box("Metal3", leg_x1, low, leg_x2, high)
+        low, high = 100, pdk.snap_down(point.y) + 900
+        for metal in ("Metal3", "Metal4", "Metal5"):
+            canvas.box(metal, leg_x1, low, leg_x2, high)
         for via in ("Via3", "Via4"):
             canvas.vias(via, leg_x1, low, leg_x2, high, least=30)
         inset = pdk.rule("TV1.d") + 50
         self._top_vias("TopVia1", leg_x1 + inset, low + pdk.rule("TV1.c"), leg_x2 - inset, high - pdk.rule("TV1.c"),
                        least=10)
-        inset = pdk.rule("TV2.c") + 100
-        self._top_vias("TopVia2", leg_x1 + inset, 0 + inset, leg_x2 - inset, high + 2000, least=4)
         canvas.label("Metal3", "vss", point.x, point.y)
 
     def _replica(self, bias):
@@ -697,25 +681,27 @@ class PaDriver:
         replica = self.replica_bus
         line, _ = bias.port(layout, "replica_drain")
 
-        # replica bus up to TopMetal1
+        # replica bus up to a TopMetal1 pad that reaches under the strap. The
+        # strap keeps TM2.bR from the vss plate, which runs beside it for over 50 um.
+        low = self.vss_bus.top + pdk.rule("TM2.bR")
+        high = low + REPLICA_WIDTH
+        if high > self.core_box.top:
+            raise DrawingError("pa_driver: the replica strap does not fit over the drain buses")
         m5 = (replica.left + 300, replica.bottom + 50, replica.right - 300, replica.top)
         canvas.box("Metal5", *m5)
         canvas.vias("Via4", *m5, least=4)
-        pad = (-2000, replica.bottom + 50, 2000, replica.bottom + 50 + TV2_PAD)
-        canvas.box("TopMetal1", *pad)
-        tv1 = pdk.rule("TV1.a")
-        self._top_vias("TopVia1", -1300 - tv1 // 2, pad[1] + 500, -1300 + tv1 // 2, pad[1] + 500 + tv1)
+        reach = REPLICA_PAD // 2
         tv2 = pdk.rule("TV2.a")
-        self._top_vias("TopVia2", 500, pad[1] + pdk.rule("TV2.c"), 500 + tv2, pad[1] + pdk.rule("TV2.c") + tv2)
+        tv2_low = low + TV2_LAND
+        pad = (-reach, m5[1], reach, tv2_low + tv2 + pdk.rule("TV2.c"))
+        canvas.box("TopMetal1", *pad)
+        enclosure = pdk.rule("TV1.d")
+        self._top_vias("TopVia1", -reach + enclosure, m5[1] + pdk.rule("TV1.c") + 100,
+                       reach - enclosure, m5[3] - pdk.rule("TV1.c"), least=4)
+        self._top_vias("TopVia2", -reach + pdk.rule("TV2.c"), tv2_low, reach - pdk.rule("TV2.c"), tv2_low + tv2,
+                       least=3)
 
-        # strap, leg over pa_bias and the landing on its Metal5 line. The strap keeps
-        # TM2.bR from the vss plate, which runs beside it for over 50 um.
-        low = self.vss_bus.top + pdk.rule("TM2.bR")
-        high = low + REPLICA_WIDTH
-        canvas.box("TopMetal2", 500 - TV2_LAND, pad[1] + pdk.rule("TV2.c") - TV2_LAND,
-                   500 + tv2 + TV2_LAND, low)
-        if high > self.core_box.top:
-            raise DrawingError("pa_driver: the replica strap does not fit over the drain buses")
+        # strap, leg over pa_bias and the landing on its Metal5 line
         point_x = self._vss_leg_right(bias) + TM2_SPACE + REPLICA_LEG // 2
         canvas.box("TopMetal2", self.drain_buses["p"].left, low, point_x + REPLICA_LEG // 2, high)
         line_y = (line.bottom + line.top) // 2
