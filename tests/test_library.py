@@ -13,7 +13,7 @@ from diorite.params import ParameterError
 ROOT = Path(__file__).resolve().parents[1]
 
 SIZES = tomllib.loads((ROOT / "tests" / "cases" / "primitive_sizes.toml").read_text())
-LISTED = {entry["name"] for entry in SIZES["signed"]} | {"pa_core", "pa_bias"}
+LISTED = {entry["name"] for entry in SIZES["signed"]} | {"pa_core", "pa_bias", "pa_driver"}
 
 
 def configure(folder, files):

@@ -1,11 +1,11 @@
 # ------------------------------------------------------------------------------
 # pa_driver.py    whole PA driver with its gate network and bias
 # ------------------------------------------------------------------------------
-"""The RF band on the left, mirrored about x = 0, and pa_bias on its right:
+"""The RF band lies on the left, mirrored about x = 0, and pa_bias on its right:
 
-    main cap p | aux stack p  main stack p | main stack n  aux stack n | main cap n | pa_bias
-               |            pa_core, drains at the top edge            |            |
-               |  aux cap p                |                aux cap n  |            |
+                  pa_core, drains up to the top edge
+    main cap p    aux stack p    main stack p | main stack n    aux stack n    main cap n    pa_bias
+                                 aux cap p    | aux cap n
 
 Each stack holds a series resistor over a feed resistor, turned so that their
 a buses meet on the gate node. Gates leave pa_core on Metal5 from the inner
@@ -19,9 +19,11 @@ import dataclasses
 from pathlib import Path
 
 from .. import cells as library
-from .. import pdk
+from .. import params, pdk
 from ..canvas import Canvas, DrawingError
 from ..cells import rf_nmos
+from ..cells.cmim_array import CmimArray
+from ..cells.rppd_array import RppdArray
 from .pa_bias import PaBias
 from .pa_core import PaCore
 
@@ -48,6 +50,31 @@ SIDE_CELLS = {
     "neutral_main": NEUTRAL_MAIN,
     "neutral_aux":  NEUTRAL_AUX,
 }
+
+# ------------------------------------------------------------------------------
+# Modelled values at tt
+# ------------------------------------------------------------------------------
+# resistors_mod.lib (res_typ): an rppd segment is 260 ohm/sq over l / (w + 6 nm),
+# with 35 ohm um / w at each head. capacitors_mod.lib: a cmim is 1.5 fF/um2 of
+# MIM area, its perimeter term left out.
+
+RPPD_SHEET_OHM     = 260.0
+RPPD_WIDTH_GAIN_UM = 0.006
+RPPD_HEAD_OHM_UM   = 35.0
+CMIM_F_PER_UM2     = 1.5e-15
+
+
+def modelled_value(name):
+    """Resistance in ohm of an rppd_array, or capacitance in F of a cmim_array, from its name."""
+    generator = library.from_name(name)
+    if isinstance(generator, RppdArray):
+        w_um, l_um = generator.w * pdk.DBU_UM, generator.l * pdk.DBU_UM
+        segment = RPPD_SHEET_OHM * l_um / (w_um + RPPD_WIDTH_GAIN_UM) + 2 * RPPD_HEAD_OHM_UM / w_um
+        return segment * generator.n if generator.connect == "series" else segment / generator.n
+    if isinstance(generator, CmimArray):
+        return CMIM_F_PER_UM2 * generator.w * pdk.DBU_UM * generator.l * pdk.DBU_UM * generator.units
+    raise params.ParameterError(f"{name} is neither an rppd_array nor a cmim_array")
+
 
 # ------------------------------------------------------------------------------
 # Geometry, nm
@@ -83,8 +110,8 @@ VSS_PAD_GAP   = 300           # vss pads to the gate lines, on Metal5
 VSS_TOP_PAD   = 2800          # TopMetal1 of a vss pad, height
 VSS_LEG       = 16000         # vss over pa_bias, centred on its vss point
 VSS_REACH     = 5000          # TopMetal1 under the vss plate, into the band
-REPLICA_WIDTH = 4000
-REPLICA_LEG   = 4000
+REPLICA_WIDTH = 4800          # strap over the drain buses, up to the top edge
+REPLICA_LEG   = 8000          # strap down over pa_bias, as wide as its line
 REPLICA_PAD   = 8000          # TopMetal1 over the replica's drain bus
 
 
