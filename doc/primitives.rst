@@ -192,7 +192,7 @@ rppd_array_w1u_l2600n_n38_parallel_d1  19.42 ohm     19.53 ohm
 rppd_array_w1u_l2600n_n5_parallel_d1   147.60 ohm    148.39 ohm
 =====================================  ============  ============
 
-The area and wiring of the library's rppd_array sizes are given in section 9.
+The area and wiring of the library's rppd_array sizes are given in section 10.
 
 -------------
 5 cmim_array
@@ -271,7 +271,7 @@ smallest one. Of the main coupling size's 14.0 fF of wiring, 2.7 fF lies
 between the plates (TopMetal1 over the Metal5 gaps), 7.8 fF from the lower
 plate to the substrate and 3.5 fF from the upper plate, from the ``rc``
 extraction of ``signoff run signoff/primitives.toml`` at commit 3e71e90. The
-area and wiring of the library's cmim_array sizes are given in section 9.
+area and wiring of the library's cmim_array sizes are given in section 10.
 
 A draw of 16 random sizes (``python3 -m diorite.study.size_draw
 build/size_draw.toml 16 7``, then ``signoff run build/size_draw.toml`` at
@@ -530,9 +530,116 @@ and a total wiring capacitance of 1176.1 fF (``rc`` extraction by Magic), from
 ``signoff run signoff/pa_driver.toml`` at commit 144c3e4, where pa_bias passed
 DRC, LVS with device sizes and extraction. No bench measures it there yet.
 
--------------------------
-9 Measured layout figures
--------------------------
+-------------
+9 pa_driver
+-------------
+
+pa_driver is the whole driver of schematics/pa_driver.spice. It places
+pa_core and pa_bias as instances of their block cells, and the sixteen
+capacitors and resistors of the gate network as library cells, eight on each
+side. The RF band is mirrored about pa_core's axis, and pa_bias lies to its
+right, mirrored so that its rail and replica_drain tracks face the band. Both
+share the block's lower edge, and pa_core hangs from the upper one.
+
+    upper    pa_core over the stacks, drains up to the upper edge                     pa_bias
+    middle   main cap p   aux stack p   main stack p | main stack n   aux stack n   main cap n
+    lower    main cap p                 aux cap p    | aux cap n                    main cap n
+
+Each stack holds the side's series resistor over its feed resistor, the feed
+turned by 180 degrees, so that the two a buses meet on the gate node under
+the series array. Each gate leaves pa_core on Metal5 from a column of vias
+inside the inner rail of its unit's gate loop and drops to the b bus of its
+series array. The replica's gate is tapped at both rails, and its Metal5
+plate runs down the axis to the bar that feeds both main feed resistors, so
+rail_main reaches them from one point on the axis. rail_aux drops down the
+axis on Metal4 to a bar over both auxiliary feeds. Each node reaches its
+coupling capacitor's upper plate on TopMetal2, and in_p and in_n join the two
+lower plates of their side along the lower edge.
+
+Each neutralising capacitor sits on its own side's drain bus near the axis,
+tied to it through Via4, and its upper plate crosses to the other side's gate
+on TopMetal1. The four routes cross at four levels 3.28 um apart, and each
+lands on its gate line at its own level, so no two routes meet on one layer.
+The auxiliary routes drop on Metal5 legs at 15 um from the axis and cross
+under pa_core. The p side's auxiliary route takes the lowest level, so that
+the route next to each main route carries a gate of the same half.
+
+vss is taken from pa_core's vss bus through stacked pads (Via4 to TopVia2)
+between the gate lines into a TopMetal2 plate over the bus. The plate runs out
+along the band and down over pa_bias to the point of its vss bus where XNaux's
+sources meet it, and the vss port is labelled there. The replica's drain bus is taken up to a
+TopMetal2 strap over both drain buses, which keeps TM2.bR (5 um) from the vss
+plate and lands on pa_bias's replica_drain line. The strap reaches over the
+p side's drain bus as well, so that both drains see it alike.
+
+The wiring of the p side is given in the table below. The n side is its
+mirror image except for the neutralising routes, whose levels differ.
+
+=============================  ==============  =========  =============
+Path                           Layer           Width      Length
+=============================  ==============  =========  =============
+in_p to couple_main_p          Metal5 plate    26.3 um    0 um
+in_p to couple_aux_p           Metal5          2 um       17.6 um
+couple_main_p to its node      TopMetal2       2 um       40.8 um
+couple_aux_p to its node       TopMetal2       2 um       24.9 um
+series_main_p to its gate      Metal5          7.7 um     8.2 um
+series_aux_p to its gate       Metal5          2.44 um    8.2 um
+drain bus to out_p             Metal3, 4       37.78 um   0.63 um
+neutral_main_p, _n             TopMetal1       1.64 um    22.0, 25.3 um
+neutral_aux_p, _n              TopMetal1, M5   1.64 um    67.7, 64.5 um
+replica_drain                  TopMetal2       4.8 um     139 um
+vss, from pa_core's n pad      TopMetal2       5.1 um     103 um
+=============================  ==============  =========  =============
+
+The gate lines' last 2 um are the 0.26 um rails of pa_core's gate loops. At
+the sheet resistance of Magic's default extraction style (11 mohm/sq on
+TopMetal2, 18 mohm/sq on TopMetal1), the replica_drain path adds about 0.3 ohm
+to the sense resistor's drop. The vss path from pa_core to pa_bias's vss point
+is about 0.14 ohm from the n half's pad and 0.24 ohm from the p half's.
+
+The ports are given in the table below, each labelled in the top cell on its
+metal at the block's edge, followed by the probe labels.
+
+=============  =======  ======  =============================================
+Label          Layer    Edge    Description
+=============  =======  ======  =============================================
+in_p, in_n     Metal5   lower   RF inputs, on the main coupling caps' plates
+out_p, out_n   Metal3   upper   drain buses, on Metal3 and Metal4
+iref           Metal3   right   pa_bias's iref track
+en_main        Metal4   lower   dropped from pa_bias's track in the gap
+en_aux         Metal4   lower   dropped from pa_bias's track in the gap
+vdd            Metal4   lower   pa_bias's vdd entry
+vss            Metal3   lower   pa_bias's vss bus at XNaux's sources
+gate_main_p    Metal5           main gate line of the p side
+gate_aux_p     Metal5           auxiliary gate line of the p side
+rail_main      Metal5           replica gate plate on the axis
+rail_aux       Metal4           rail_aux drop on the axis
+=============  =======  ======  =============================================
+
+The block is 383.62 um by 46.23 um. signoff gives it an area of 17733.1 um2
+and a total wiring capacitance of 1753.0 fF (``rc`` extraction by Magic), from
+``signoff run signoff/pa_driver.toml`` at commit 386f364, where pa_driver
+passed DRC, LVS with device sizes and extraction. The wiring capacitance of
+each half's RF nets, summed by ``python3 -m diorite.wiring`` from the same
+run's extracted netlist, is given in the table below.
+
+=================  ============  ============
+Net to vss         p side (fF)   n side (fF)
+=================  ============  ============
+in_p, in_n         12.12         12.03
+node_main_p, _n    8.73          8.60
+node_aux_p, _n     5.13          5.13
+gate_main_p, _n    22.61         22.09
+gate_aux_p, _n     16.50         15.27
+out_p, out_n       98.51         98.51
+=================  ============  ============
+
+gate_aux_p carries 1.2 fF more than gate_aux_n because its neutralising route
+runs at the level next to pa_core's vss bus.
+
+--------------------------
+10 Measured layout figures
+--------------------------
 
 The figures below are signoff's area and total wiring capacitance (``rc``
 extraction by Magic), from the fresh-clone CI run at commit 6aa3d30 (``signoff

@@ -3,9 +3,9 @@
 # ------------------------------------------------------------------------------
 """The RF band lies on the left, mirrored about x = 0, and pa_bias on its right:
 
-                  pa_core, drains up to the top edge
-    main cap p    aux stack p    main stack p | main stack n    aux stack n    main cap n    pa_bias
-                                 aux cap p    | aux cap n
+    upper    pa_core over the stacks, drains up to the upper edge                     pa_bias
+    middle   main cap p   aux stack p   main stack p | main stack n   aux stack n   main cap n
+    lower    main cap p                 aux cap p    | aux cap n                    main cap n
 
 Each stack holds a series resistor over a feed resistor, turned so that their
 a buses meet on the gate node. Gates leave pa_core on Metal5 from the inner
@@ -514,7 +514,7 @@ class PaDriver:
     # Each cap sits on its own side's drain bus. Its route drops to a level of
     # its own and crosses to the other side's gate line, so that no route
     # crosses another on TopMetal1. The main routes drop on TopMetal1 and land
-    # near the axis; the auxiliary routes drop on Metal5 legs past the main
+    # near the axis. The auxiliary routes drop on Metal5 legs past the main
     # caps and cross under pa_core to the auxiliary lines.
 
     def _neutral_levels(self):
