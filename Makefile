@@ -26,7 +26,7 @@ define timed
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all venv build test unit signoff sizing characterise stability efficiency size-draw clean $(CONFIGS)
+.PHONY: all venv build layout-check test unit signoff datasheet sizing characterise stability efficiency size-draw clean $(CONFIGS)
 
 all: signoff
 
@@ -70,6 +70,15 @@ build/rtl/mode_ctl.so: rtl/mode_ctl.v
 	$(call timed,controller,cd build/rtl && ngspice -b "$(VLNGGEN)" ../../rtl/mode_ctl.v > vlnggen.log 2>&1 && test -s mode_ctl.so)
 
 # ------------------------------------------------------------------------------
+# Layout rule check
+# ------------------------------------------------------------------------------
+# Every cell that a configuration lists, whatever the last build made, so a
+# GDS that is missing fails the check.
+
+layout-check: build
+	$(call timed,layout-check,$(PYTHON) -m diorite.rules $$($(PYTHON) -c 'from diorite.library import listed_cells; print(*(f"build/gds/{name}.gds" for name in listed_cells(".")))'))
+
+# ------------------------------------------------------------------------------
 # Sizing
 # ------------------------------------------------------------------------------
 # Both files are committed, and the unit tests hold them equal to a fresh run,
@@ -111,12 +120,16 @@ size-draw: venv
 unit: build
 	$(call timed,unit,$(PYTHON) -m pytest -q tests)
 
+# The datasheet runs even when the sign-off fails, and either failing fails
+# the target.
 test: unit
-	$(MAKE) --no-print-directory signoff
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory datasheet || status=1; exit $$status
 
 # Both configurations run even when the first fails, and the last line of
-# each is kept for the CI summary.
-signoff: build
+# each is kept for the CI summary. The layout rule check comes first and stops
+# the sign-off when it fails.
+signoff: layout-check
 	@status=0; for name in $(CONFIGS); do \
 	  $(MAKE) --no-print-directory $$name || status=1; \
 	done; exit $$status
@@ -124,6 +137,12 @@ signoff: build
 $(CONFIGS): build
 	@mkdir -p build/logs
 	$(call timed,$@,(signoff run signoff/$@.toml 2>&1 | tee build/logs/signoff-$@.txt; exit $${PIPESTATUS[0]}))
+
+# Pre-layout figures of every bench, one bench after another, beside the
+# extracted ones of the last sign-off.
+datasheet: build
+	@mkdir -p build/logs
+	$(call timed,datasheet,(python3 -m diorite.datasheet signoff/pa_driver.toml 2>&1 | tee build/logs/datasheet.txt; exit $${PIPESTATUS[0]}))
 
 clean:
 	rm -rf build
