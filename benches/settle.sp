@@ -23,9 +23,7 @@ Vdd      vdd       0  {vdd}
 
 * reference source, a PMOS mirror from its own supply
 Vref     ref_supply 0 {vdd}
-Ireference reference_in 0 50u
-XPref_in   reference_in reference_in ref_supply ref_supply sg13_lv_pmos w=128u l=4u ng=8
-XPref_out  iref         reference_in ref_supply ref_supply sg13_lv_pmos w=128u l=4u ng=8
+Xref     ref_supply iref reference_source
 
 * ------------------------------------------------------------------------------
 * Controller
@@ -63,9 +61,7 @@ Baux     en_aux    0  V = {use_dc} ? {aux_dc} * {vdd} : v(en_aux_ctl)
 * ------------------------------------------------------------------------------
 Rsource  source    0  50
 Xinput   source    in_p in_n input_network
-Xgates   in_p in_n gate_main_p gate_main_n gate_aux_p gate_aux_n out_p out_n rail_main rail_aux gate_network
-Xbias    iref en_main en_aux rail_main rail_aux replica_drain vdd 0 pa_bias
-Xdut     out_p out_n gate_main_p gate_main_n gate_aux_p gate_aux_n rail_main replica_drain 0 pa_core
+Xdut     in_p in_n out_p out_n iref en_main en_aux vdd 0 pa_driver
 Xoutput  out_p out_n vdd load output_network
 Rload    load      0  50
 
@@ -81,30 +77,30 @@ set wr_vecnames
 * final values of each mode
 op
 echo "vdd_current $&i(vdd)" > settle_final_off.txt
-echo "rail_main $&v(rail_main)" >> settle_final_off.txt
-echo "rail_aux $&v(rail_aux)" >> settle_final_off.txt
-echo "gate_main $&v(gate_main_p)" >> settle_final_off.txt
-echo "gate_aux $&v(gate_aux_p)" >> settle_final_off.txt
+echo "rail_main $&v(xdut.rail_main)" >> settle_final_off.txt
+echo "rail_aux $&v(xdut.rail_aux)" >> settle_final_off.txt
+echo "gate_main $&v(xdut.gate_main_p)" >> settle_final_off.txt
+echo "gate_aux $&v(xdut.gate_aux_p)" >> settle_final_off.txt
 echo "common_mode $&v(out_p)" >> settle_final_off.txt
 
 alterparam main_dc=1
 reset
 op
 echo "vdd_current $&i(vdd)" > settle_final_lp.txt
-echo "rail_main $&v(rail_main)" >> settle_final_lp.txt
-echo "rail_aux $&v(rail_aux)" >> settle_final_lp.txt
-echo "gate_main $&v(gate_main_p)" >> settle_final_lp.txt
-echo "gate_aux $&v(gate_aux_p)" >> settle_final_lp.txt
+echo "rail_main $&v(xdut.rail_main)" >> settle_final_lp.txt
+echo "rail_aux $&v(xdut.rail_aux)" >> settle_final_lp.txt
+echo "gate_main $&v(xdut.gate_main_p)" >> settle_final_lp.txt
+echo "gate_aux $&v(xdut.gate_aux_p)" >> settle_final_lp.txt
 echo "common_mode $&v(out_p)" >> settle_final_lp.txt
 
 alterparam aux_dc=1
 reset
 op
 echo "vdd_current $&i(vdd)" > settle_final_hp.txt
-echo "rail_main $&v(rail_main)" >> settle_final_hp.txt
-echo "rail_aux $&v(rail_aux)" >> settle_final_hp.txt
-echo "gate_main $&v(gate_main_p)" >> settle_final_hp.txt
-echo "gate_aux $&v(gate_aux_p)" >> settle_final_hp.txt
+echo "rail_main $&v(xdut.rail_main)" >> settle_final_hp.txt
+echo "rail_aux $&v(xdut.rail_aux)" >> settle_final_hp.txt
+echo "gate_main $&v(xdut.gate_main_p)" >> settle_final_hp.txt
+echo "gate_aux $&v(xdut.gate_aux_p)" >> settle_final_hp.txt
 echo "common_mode $&v(out_p)" >> settle_final_hp.txt
 
 * the sequence
@@ -115,7 +111,7 @@ alterparam use_dc=0
 reset
 let stop = first_request + 8 * window
 tran 0.2n $&stop 0 0.5n
-wrdata settle_wave.txt v(rail_main) v(rail_aux) v(gate_main_p) v(gate_aux_p) v(en_main) v(en_aux)
+wrdata settle_wave.txt v(xdut.rail_main) v(xdut.rail_aux) v(xdut.gate_main_p) v(xdut.gate_aux_p) v(en_main) v(en_aux)
 
 * common-mode kick in high-power mode
 alterparam use_dc=1

@@ -96,6 +96,7 @@ STACK_TOP     = 29000         # upper edge of every series array
 STACK_GAP     = 500           # between the series and the feed ring
 RAIL_MAIN_Y   = 30300         # rail trunks under pa_core
 RAIL_AUX_Y    = 29660
+TOP_LEAST     = 46230         # the rail trunks' levels assume pa_core this high
 NEUTRAL_FIRST = 550           # main route below the lowest finger edge
 NEUTRAL_LEG   = 3280          # x of a neutral leg past its landing
 AUX_LEG       = 15000         # x of the auxiliary Metal5 legs
@@ -188,8 +189,9 @@ class PaDriver:
         bias_cell = PaBias(self.root).draw(layout, cells)
         parts = {role: cells.get(layout, library.from_name(name)) for role, name in SIDE_CELLS.items()}
 
-        # pa_bias sets the height, pa_core hangs from the top edge on the axis
-        top = bias_cell.bbox().height()
+        # pa_bias sets the height, pa_core hangs from the top edge on the axis;
+        # a lower pa_bias would bring pa_core's vss bus down onto the rail trunks
+        top = max(bias_cell.bbox().height(), TOP_LEAST)
         axis = self._core_axis(core_cell)
         finger = core_block.core.finger_width
         core = self._place(core_cell, db.Trans(db.Trans.R0, -axis, top - core_cell.bbox().top))
@@ -612,7 +614,10 @@ class PaDriver:
             canvas.vias("Via3", jog - half, level - half, jog + half, level + half)
             foot = half if port == "rail_aux" else 500
             canvas.box("Metal3", end - foot, level - half, jog + half, level + half)
-            canvas.vias("Via3", end - foot, level - half, end + foot, level + half)
+
+            # A jog that lands on the end already joins Metal3 and Metal4 there.
+            if abs(end - jog) > foot + half + pdk.rule("Vn.b1"):
+                canvas.vias("Via3", end - foot, level - half, end + foot, level + half)
             if port == "rail_main":
                 canvas.box("Metal4", end - foot, level - half, end + foot, level + half)
                 canvas.vias("Via4", end - foot, level - half, end + foot, level + half)

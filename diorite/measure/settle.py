@@ -23,8 +23,8 @@ from .tables import MeasureError, check_log, figure, read, run_folder
 REQUESTS = ("off", "lp", "hp", "lp", "off", "hp", "off")
 MODES = ("off", "lp", "hp")
 NODES = ("rail_main", "rail_aux", "gate_main", "gate_aux")
-WAVE_COLUMNS = {"rail_main": "v(rail_main)", "rail_aux": "v(rail_aux)",
-                "gate_main": "v(gate_main_p)", "gate_aux": "v(gate_aux_p)"}
+WAVE_COLUMNS = {"rail_main": "v(xdut.rail_main)", "rail_aux": "v(xdut.rail_aux)",
+                "gate_main": "v(xdut.gate_main_p)", "gate_aux": "v(xdut.gate_aux_p)"}
 FINAL_NAMES = ("vdd_current",) + NODES + ("common_mode",)
 PLAN_NAMES = ("clock_period", "window", "first_request")
 

@@ -24,7 +24,7 @@ Two commands are used. Both put the project's venv first on PATH.
 | `make`      | builds every layout and netlist from source, runs the layout rule check, then `signoff run` on each configuration |
 | `make test` | builds, runs the unit tests, then runs the same sign-off and the datasheet |
 | `make datasheet` | holds the schematic figures of every bench to the specification and writes build/datasheet/pa_driver.md (doc/driver.rst, section 8) |
-| `make layout-check` | builds, then checks guard rings and end dummies of every listed cell (doc/primitives.rst, section 8) |
+| `make layout-check` | builds, then checks guard rings and end dummies of every listed cell (doc/primitives.rst, section 9) |
 | `make sizing` | measures the device data and writes the driver's sizes (committed files) |
 | `make characterise` | runs the long power sweep for the datasheet, outside CI         |
 | `make stability` | runs the small-signal bench under changed bench assumptions, outside CI |
