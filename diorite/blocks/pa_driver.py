@@ -226,8 +226,8 @@ class PaDriver:
         self._bias_ports(bias)
 
         # probes
-        for name, (metal, x, y) in self.probes.items():
-            canvas.label(metal, name, x, y)
+        for name in PROBES:
+            canvas.label(self.probes[name][0], name, *self.probes[name][1:])
         return cell
 
     # --------------------------------------------------------------------------
