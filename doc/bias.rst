@@ -170,50 +170,51 @@ diorite/measure/iq.py reports the larger of the two sides' distances from the
 target of 9.042 mA.
 
 The figures without mismatch are given in the table below, from ``signoff sim
-signoff/pa_driver.toml iq --schematic --samples 0`` at commit 08ad84b.
+signoff/pa_driver.toml iq --schematic --samples 0`` at commit 790814b.
 
 =============================  ========  ========  ========
 Figure                         tt        ss        ff
 =============================  ========  ========  ========
-main pair, low power (mA)      9.092     8.986     9.160
-main pair, high power (mA)     9.083     8.978     9.150
-replica drain offset (mV)      +2.45     -2.93     +7.69
+main pair, low power (mA)      9.033     8.913     9.104
+replica drain offset (mV)      +2.43     -2.91     +7.62
 auxiliary pair (mA)            0.197     0.181     0.207
 =============================  ========  ========  ========
 
 The replica drain offset is the replica's drain voltage less the pair's, in
 low-power mode. The same run with ``--at probe_devices=1`` also prints the
-main device's own current, which the schematic allows. The net reading
-matched it within 0.0003 % in low-power mode and within 0.08 % in high-power
-mode at every corner, where the auxiliary pair's current rises slightly once
-the main gates are cut.
+main device's own current, which the schematic allows. At commit 08ad84b the
+net reading matched it within 0.0003 % in low-power mode and within 0.08 %
+in high-power mode at every corner, where the auxiliary pair's current rises
+slightly once the main gates are cut.
 
 The spread over 40 mismatch samples at each corner is given in the table
 below. The extracted column comes from ``signoff run
-signoff/pa_driver.toml`` at commit 08ad84b, the schematic column from
+signoff/pa_driver.toml`` at commit 790814b, the schematic column from
 ``signoff sim signoff/pa_driver.toml iq --schematic`` at the same commit.
 Both hold MOS and resistor mismatch.
 
 ===========================================  ===========  ===========  ===========
 Figure                                       tt           ss           ff
 ===========================================  ===========  ===========  ===========
-sigma of the main current, extracted         1.33 %       1.16 %       1.48 %
-worst iq error, low / high power, extracted  2.99/2.81 %  3.50/3.66 %  3.93/3.75 %
-replica drain offset, extracted (mV)         -4.2..-1.3   -9.4..-6.8   +0.8..+4.2
-sigma of the main current, schematic         1.67 %       1.45 %       1.95 %
-worst iq error, low / high power, schematic  6.61/6.51 %  4.64/4.55 %  7.92/7.81 %
+mean main current, extracted (mA)            8.952        8.839        9.013
+sigma of the main current, extracted         1.30 %       1.14 %       1.46 %
+worst iq error, low / high power, extracted  5.95/6.13 %  6.55/6.71 %  5.87/6.05 %
+replica drain offset, extracted (mV)         -4.1..-1.2   -9.1..-6.7   +0.8..+4.1
+sigma of the main current, schematic         1.65 %       1.34 %       2.03 %
+worst iq error, low / high power, schematic  4.09/4.18 %  4.95/5.04 %  5.85/5.74 %
 ===========================================  ===========  ===========  ===========
 
 The extracted spread is smaller than the schematic's, because the extraction
 splits the multi-finger devices into instances that each draw their own
 length deviation. The schematic keeps one instance, and so one draw, for
 each device. The layout's sense wiring lowers the replica's drain by about
-5 mV against the schematic.
+5 mV against the schematic, and the extracted mean sits 1 to 2 % below the
+schematic's.
 
 The faults halved_main_iq (the sense array halved to 19 units) and
 mirror_two_to_one (the mirror's reference output halved) are planted by
-signoff in a copy. In the same run they gave iq errors of 49.0 to 53.2 % and
-19.9 to 28.3 % over all 120 samples.
+signoff in a copy. At commit 08ad84b they gave iq errors of 49.0 to 53.2 %
+and 19.9 to 28.3 % over all 120 samples.
 
 ---------------------------------
 5 Settling, off current and kick
@@ -221,33 +222,34 @@ signoff in a copy. In the same run they gave iq errors of 49.0 to 53.2 % and
 
 The settle bench (benches/settle.sp) runs the mode controller of
 doc/mode_controller.rst in d_cosim at its slowest allowed clock (20 MHz) and
-lets it drive en_main and en_aux of pa_bias, with pa_core, the gate network
-stand-in and the bench-side baluns. The requests are off, low-power,
-high-power, low-power, off, high-power and off, one every 300 ns. The
-reference source is the PMOS mirror from vdd, so the mirror's gate line and
-the iref pin are in the figure. Before the sequence, an .op of each mode
-with the enables held by the bench gives every node's final value. The post
-script diorite/measure/settle.py times the main and auxiliary rails and one
-main and one auxiliary gate (gate_main_p and gate_aux_p, behind their series
-resistors) from the clock edge that samples each request, with a band of
-1 % of the node's on-value. A node must stay in its band for 20 ns before
-the window ends. The figures are given in the table below, from ``signoff
-sim signoff/pa_driver.toml settle`` (extracted pa_bias and pa_core) and the
-same command with ``--schematic``, both at commit f6a616c.
+lets it drive en_main and en_aux of the whole driver, pa_driver. The
+requests are off, low-power, high-power, low-power, off, high-power and off,
+one every 300 ns. The reference source is the PMOS mirror from vdd, so the
+mirror's gate line and the iref pin are in the figure. Before the sequence,
+an .op of each mode with the enables held by the bench gives every node's
+final value. The post script diorite/measure/settle.py times the main and
+auxiliary rails and one main and one auxiliary gate (the probes gate_main_p
+and gate_aux_p of the top cell, behind the series resistors) from the clock
+edge that samples each request, with a band of 1 % of the node's on-value.
+A node must stay in its band for 20 ns before the window ends. The figures
+are given in the table below, from ``signoff run signoff/pa_driver.toml``
+(extracted pa_driver) and ``signoff sim signoff/pa_driver.toml settle
+--schematic``, both at commit 790814b.
 
 =================================  ========  ========  ========  ============
 Figure                             tt        ss        ff        Limit
 =================================  ========  ========  ========  ============
-settle_worst_ns, extracted         40.8      47.1      36.6      at most 50
-settle_worst_ns, schematic         38.0      44.1      34.3      at most 50
-off_current_ua, extracted          0.123     0.319     0.019     at most 5
-kick_decay_ns, extracted           7.6       7.2       7.8
+settle_worst_ns, extracted         35.1      33.7      32.5      at most 50
+settle_worst_ns, schematic         34.0      36.6      29.7      at most 50
+off_current_ua, extracted          0.123     0.315     0.019     at most 5
+kick_decay_ns, extracted           5.4       4.3       5.0
 =================================  ========  ========  ========  ============
 
-The slowest node at every corner is the main gate after the sixth request,
-off to high-power, when the comparator's gate node and the main rail start
-from vss together (doc/design_review.rst, findings 19 and 28). The ss figure
-leaves 2.9 ns of margin.
+The slowest node is the main gate after the sixth request, off to
+high-power, at tt and ff, and the auxiliary gate after low-power to
+high-power at ss. Before the comparator's PMOS devices were shrunk and the
+auxiliary rail decoupled, the bench on pa_bias and pa_core alone gave 40.8,
+47.1 and 36.6 ns (commit f6a616c).
 
 The off current is the current from vdd, which feeds pa_bias and both drains
 through the balun's primary, in an .op of off mode. The reference source has

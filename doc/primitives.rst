@@ -708,10 +708,13 @@ rail_main      Metal5           replica gate plate on the axis
 rail_aux       Metal4           rail_aux drop on the axis
 =============  =======  ======  =============================================
 
-The block is 383.62 um by 46.23 um. signoff gives it an area of 17733.1 um2
-and a total wiring capacitance of 1753.0 fF (``rc`` extraction by Magic), from
-``signoff run signoff/pa_driver.toml`` at commit 386f364, where pa_driver
-passed DRC, LVS with device sizes and extraction. The wiring capacitance of
+The block was 383.62 um by 46.23 um at commit 386f364. With the smaller
+comparator of commit a52f07b, pa_bias is narrower and the top cell keeps its
+height of 46.23 um (TOP_LEAST in diorite/blocks/pa_driver.py). signoff gives
+it an area of 17176.8 um2 and a total wiring capacitance of 1485.9 fF (``rc``
+extraction by Magic) in ``signoff run signoff/pa_driver.toml`` at commit
+790814b, where pa_driver passed DRC, LVS with device sizes and extraction.
+The per-net figures below come from the run at commit 386f364. The wiring capacitance of
 each half's RF nets, summed by ``python3 -m diorite.wiring`` from the same
 run's extracted netlist, is given in the table below.
 
@@ -734,47 +737,43 @@ runs at the level next to pa_core's vss bus.
 --------------------------
 
 The figures below are signoff's area and total wiring capacitance (``rc``
-extraction by Magic), from the fresh-clone CI run at commit 6aa3d30 (``signoff
-run signoff/primitives.toml`` and ``signoff run signoff/pa_driver.toml`` on the
-51 + 17 finger core). The reason for each library size is given in
-tests/cases/primitive_sizes.toml. The mirror rows come from ``signoff run
-signoff/primitives.toml`` at commit dd74c7c. The cmim_array rows of the library
-sizes come from the same command at commit 3e71e90, and those of the other
-three driver sizes from a configuration in build/ that listed the four driver
-sizes alone, at that commit, where each passed DRC, LVS and extraction.
+extraction by Magic), from ``signoff run signoff/primitives.toml`` and
+``signoff run signoff/pa_driver.toml`` at commit 790814b. The reason for
+each library size is given in tests/cases/primitive_sizes.toml. The three
+cmim_array sizes that only the driver uses are signed off there as part of
+pa_driver.
 
 ============================================  ==========  ============
 Cell                                          Area (um2)  Wiring (fF)
 ============================================  ==========  ============
 rf_nmos_w2u_l130n_nf51                        386.3       94.1
-rf_nmos_w2u_l130n_nf17                        76.0        32.1
-rf_nmos_w2u_l130n_nf8                         34.7        16.9
+rf_nmos_w2u_l130n_nf16                        70.4        30.2
 rf_nmos_w500n_l130n_nf1                       11.9        2.5
 rf_nmos_w3u_l1u_nf64                          2130.2      137.1
 rf_nmos_w3u_l130n_nf64                        830.7       162.9
-rf_nmos_w500n_l1u_nf1                         14.9        2.9
-rf_nmos_w3u_l260n_nf6                         40.9        14.3
 guard_ring_ptap_w10u_h5u_width600n            70.5        0.0
-guard_ring_ntap_w8u_h4u_width1u               67.9        1.8
 guard_ring_ptap_w1u_h1u_width300n             2.8         0.0
 guard_ring_ntap_w1100n_h1100n_width300n       4.8         0.3
-guard_ring_ntap_w2u_h2u_width500n             12.1        0.5
 guard_ring_ptap_w500u_h500u_width5u           260161.2    0.0
 guard_ring_ntap_w500u_h1100n_width5u          5911.4      46.4
-mirror_w4u_l2u_ratio2x8x4x2_d1_rdeg4k       1206.1      162.3
+rppd_array_w1u_l2600n_n38_parallel_d1         588.6       49.9
+rppd_array_w1u_l2600n_n5_parallel_d1          82.1        7.3
+rppd_array_w500n_l500n_n1_parallel_d0         10.4        0.7
+rppd_array_w6500n_l50u_n64_series_d2          26591.7     2455.2
+mirror_w4u_l2u_ratio2x8x4x2_d1_rdeg4k         1137.2      143.1
 mirror_w4u_l2u_ratio1x4_d1_rdeg0              174.2       21.6
 mirror_w1u_l500n_ratio1x2_d1_rdeg500          76.2        7.4
 mirror_w10u_l5u_ratio16x8x8x8x8_d2_rdeg10k    12388.4     1165.9
 cmim_array_w12250n_l12250n_nx2_ny2            691.7       14.0
-cmim_array_w10u_l10u_nx2_ny1                  244.2       7.3
-cmim_array_w4610n_l4610n_nx1_ny1              33.8        1.7
-cmim_array_w2570n_l2570n_nx1_ny1              14.2        1.1
 cmim_array_w1145n_l1145n_nx1_ny1              5.5         0.7
 cmim_array_w25u_l25u_nx8_ny8                  42189.2     436.8
-pa_core                                       1260.6      267.2
+pa_core                                       1322.0      281.4
+pa_bias                                       10676.0     963.8
+pa_driver                                     17176.8     1485.9
 ============================================  ==========  ============
 
-In pa_core the wiring capacitance is 97.4 fF from each drain to vss, mostly
+In pa_core the wiring capacitance is 97.5 fF from each drain to vss, mostly
 the drain bus, 5.4 fF from each main gate and 2.1 fF from each auxiliary gate
-to its drain, summed by ``python3 -m diorite.wiring`` from the same run's
-extracted netlist. The two sides extract to equal values.
+to its drain, summed by ``python3 -m diorite.wiring`` from the netlist of
+``signoff extract signoff/pa_driver.toml pa_core`` at commit 790814b. The
+two sides extract to equal values.
