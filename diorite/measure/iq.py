@@ -10,13 +10,12 @@ taken away. The error of each mode is the larger of the two sides' distances
 from the target that design/pa_driver.toml states.
 """
 
-import math
 import sys
 import tomllib
 from pathlib import Path
 
 from ..params import spice_value
-from .tables import MeasureError, check_log, figure, run_folder
+from .tables import MeasureError, check_log, figure, read_pairs, run_folder
 
 VALUES = "iq_values.txt"
 DESIGN = Path("design") / "pa_driver.toml"
@@ -32,34 +31,7 @@ AUX_FRACTION_MOST = 0.25
 
 def read_values(path):
     """The name and value pairs written by the bench, each exactly once."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise MeasureError(f"{path.name} is missing") from None
-    found = {}
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2:
-            raise MeasureError(f"{path.name} line {number}: {line!r} is not a name and a value")
-        name, text = words
-        if name not in NEEDED + OPTIONAL:
-            raise MeasureError(f"{path.name} line {number}: unknown name {name}")
-        if name in found:
-            raise MeasureError(f"{path.name}: {name} is written twice")
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasureError(f"{path.name} line {number}: {text!r} is not a number") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"{path.name} line {number}: {text!r} is not finite")
-        found[name] = value
-    missing = [name for name in NEEDED if name not in found]
-    if missing:
-        raise MeasureError(f"{path.name} lacks {', '.join(missing)}")
-    return found
+    return read_pairs(path, NEEDED, OPTIONAL)
 
 
 def target_current(design=DESIGN):

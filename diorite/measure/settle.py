@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .tables import MeasureError, check_log, figure, read, run_folder
+from .tables import MeasureError, check_log, figure, read, read_pairs, run_folder
 
 REQUESTS = ("off", "lp", "hp", "lp", "off", "hp", "off")
 MODES = ("off", "lp", "hp")
@@ -40,35 +40,6 @@ KICK_BAND = 0.01
 # settled, so that one that only passes through the band late is caught.
 HOLD = 20e-9
 KICK_LEAST_V = 1e-6
-
-
-def read_pairs(path, names):
-    """Name and value lines, each name exactly once and all of names present."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise MeasureError(f"{path.name} is missing") from None
-    found = {}
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2 or words[0] not in names:
-            raise MeasureError(f"{path.name} line {number}: {line!r} is not a known name and a value")
-        if words[0] in found:
-            raise MeasureError(f"{path.name}: {words[0]} is written twice")
-        try:
-            value = float(words[1])
-        except ValueError:
-            raise MeasureError(f"{path.name} line {number}: {words[1]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"{path.name} line {number}: {words[1]!r} is not finite")
-        found[words[0]] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasureError(f"{path.name} lacks {', '.join(missing)}")
-    return found
 
 
 def sampling_edges(plan):

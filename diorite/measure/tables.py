@@ -94,3 +94,34 @@ def check_log(folder):
         if "is not positive definite" in line:
             system = " ".join(part.strip() for part in lines[max(0, index - 2):index])
             raise MeasureError(f"ngspice reports an inductive system that is not positive definite ({system})")
+
+
+def read_pairs(path, needed, optional=()):
+    """Name and value lines that a bench echoes into a file: each name known,
+    written once, a finite number, and every needed name present."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{path.name} is missing") from None
+    known = tuple(needed) + tuple(optional)
+    found = {}
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 or words[0] not in known:
+            raise MeasureError(f"{path.name} line {number}: {line!r} is not a known name and a value")
+        if words[0] in found:
+            raise MeasureError(f"{path.name}: {words[0]} is written twice")
+        try:
+            value = float(words[1])
+        except ValueError:
+            raise MeasureError(f"{path.name} line {number}: {words[1]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path.name} line {number}: {words[1]!r} is not finite")
+        found[words[0]] = value
+    missing = [name for name in needed if name not in found]
+    if missing:
+        raise MeasureError(f"{path.name} lacks {', '.join(missing)}")
+    return found
