@@ -21,20 +21,20 @@ coherent large-signal power sweep of the driver in high-power mode
 .csparam long_form={long_form}
 
 Vdd      vdd     0  {vdd}
+Vref     ref_supply 0 {vdd}
+Ven_main en_main 0  {vdd}
+Ven_aux  en_aux  0  {vdd}
 Vsource  drive   0  dc 0 sin(0 {source_amplitude} {f0})
 Rsource  drive   source 50
 Xinput   source  in_p in_n  input_network
-Xgates   in_p in_n gate_main_p gate_main_n gate_aux_p gate_aux_n out_p out_n rail_main rail_aux gate_network
-Xbias    vdd rail_main rail_aux replica_gate replica_drain bias_standin enable_aux=1
-Xdut     out_p out_n gate_main_p gate_main_n gate_aux_p gate_aux_n replica_gate replica_drain 0 pa_core
+Xref     ref_supply iref reference_source
+Xdut     in_p in_n out_p out_n iref en_main en_aux vdd 0 pa_driver
 Xoutput  out_p out_n vdd load  output_network
 Rload    load    0  50
 
-* common-mode kick, 4 mA into the drains and 1 mA into the gates at 0.2 ns
+* common-mode kick, 4 mA into the drains at 0.2 ns
 Ikick_dp 0 out_p       pulse(0 {4m * kick} 0.2n 20p 20p 100p 1)
 Ikick_dn 0 out_n       pulse(0 {4m * kick} 0.2n 20p 20p 100p 1)
-Ikick_gp 0 gate_main_p pulse(0 {1m * kick} 0.2n 20p 20p 100p 1)
-Ikick_gn 0 gate_main_n pulse(0 {1m * kick} 0.2n 20p 20p 100p 1)
 
 .control
 set wr_singlescale
@@ -76,8 +76,8 @@ foreach power $powers
   reset
   tran $&step $&stop $&start $&step
   fourier $&f0 v(load) i(Vdd) > four_{$power}.txt
-  linearize v(load) i(Vdd) v(out_p) v(out_n) v(gate_main_p) v(gate_main_n) v(gate_aux_p) v(gate_aux_n) v(replica_gate) v(replica_drain)
-  wrdata wave_{$power}.txt v(load) i(Vdd) v(out_p) v(out_n) v(gate_main_p) v(gate_main_n) v(gate_aux_p) v(gate_aux_n) v(replica_gate) v(replica_drain)
+  linearize v(load) i(Vdd) v(out_p) v(out_n) v(xdut.gate_main_p) v(xdut.gate_aux_p) v(xdut.rail_main) v(xdut.replica_drain)
+  wrdata wave_{$power}.txt v(load) i(Vdd) v(out_p) v(out_n) v(xdut.gate_main_p) v(xdut.gate_aux_p) v(xdut.rail_main) v(xdut.replica_drain)
 end
 .endc
 .end

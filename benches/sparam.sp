@@ -13,15 +13,17 @@ small-signal S-parameters of the driver in both modes
 .param enable_aux=1
 
 Vdd      vdd     0  {vdd}
+Vref     ref_supply 0 {vdd}
+Ven_main en_main 0  {vdd}
+Ven_aux  en_aux  0  {vdd * enable_aux}
 
 * ------------------------------------------------------------------------------
 * Two-port through the baluns
 * ------------------------------------------------------------------------------
 Vport1   source  0  dc 0 ac 1 portnum 1 z0 50
 Xinput   source  in_p in_n  input_network
-Xgates   in_p in_n gate_main_p gate_main_n gate_aux_p gate_aux_n out_p out_n rail_main rail_aux gate_network
-Xbias    vdd rail_main rail_aux replica_gate replica_drain bias_standin enable_aux={enable_aux}
-Xdut     out_p out_n gate_main_p gate_main_n gate_aux_p gate_aux_n replica_gate replica_drain 0 pa_core
+Xref     ref_supply iref reference_source
+Xdut     in_p in_n out_p out_n iref en_main en_aux vdd 0 pa_driver
 Xoutput  out_p out_n vdd load  output_network
 Vport2   load    0  dc 0 ac 1 portnum 2 z0 50
 
@@ -30,11 +32,8 @@ Vport2   load    0  dc 0 ac 1 portnum 2 z0 50
 * ------------------------------------------------------------------------------
 Rsource  pin_source 0 50
 Xpins_in pin_source pin_in_p pin_in_n input_network
-Xpins_g  pin_in_p pin_in_n pin_gate_main_p pin_gate_main_n pin_gate_aux_p pin_gate_aux_n pin_out_p pin_out_n
-+        pin_rail_main pin_rail_aux gate_network
-Xpins_b  vdd pin_rail_main pin_rail_aux pin_replica_gate pin_replica_drain bias_standin enable_aux={enable_aux}
-Xpins    pin_out_p pin_out_n pin_gate_main_p pin_gate_main_n pin_gate_aux_p pin_gate_aux_n
-+        pin_replica_gate pin_replica_drain 0 pa_core
+Xpins_r  ref_supply pin_iref reference_source
+Xpins    pin_in_p pin_in_n pin_out_p pin_out_n pin_iref en_main en_aux vdd 0 pa_driver
 Xpins_o  pin_out_p pin_out_n vdd pin_load output_network
 Rload    pin_load 0 50
 Cblock3  pin_in_p  port3 1n

@@ -226,12 +226,10 @@ def write_point(folder, source, gain, supply_a=0.02 / 1.2, swing=None):
         "i(Vdd)": -supply_a + 0.002 * np.sin(2 * phase),
         "v(out_p)": 1.1 + swing * np.sin(phase),
         "v(out_n)": 1.1 - swing * np.sin(phase),
-        "v(gate_main_p)": np.full_like(time, 0.8),
-        "v(gate_main_n)": np.full_like(time, 0.8),
-        "v(gate_aux_p)": np.full_like(time, 0.5),
-        "v(gate_aux_n)": np.full_like(time, 0.5),
-        "v(replica_gate)": np.full_like(time, 0.8),
-        "v(replica_drain)": np.full_like(time, 1.1),
+        "v(xdut.gate_main_p)": np.full_like(time, 0.8),
+        "v(xdut.gate_aux_p)": np.full_like(time, 0.5),
+        "v(xdut.rail_main)": np.full_like(time, 0.8),
+        "v(xdut.replica_drain)": np.full_like(time, 1.1),
     }
     names = ["time"] + list(columns)
     rows = np.column_stack([time] + list(columns.values()))
@@ -382,3 +380,35 @@ def test_kick_file_shorter_than_six_periods_fails(tmp_path):
     write_kick(tmp_path, lambda time: 0.0 * time, periods=5)
     with pytest.raises(MeasureError, match="six periods"):
         large.kick_decay(tmp_path, F0)
+
+
+def test_stress_takes_the_n_side_gates_half_a_period_back():
+    """Only the shifted p-side gate gives the n side's drain-gate voltage; the
+    unshifted one would read 1.8 V here instead of 1.5 V."""
+    time = two_periods()
+    phase = 2 * np.pi * F0 * time
+    wave = {"scale": time,
+            "v(out_p)": np.full_like(time, 1.0),
+            "v(out_n)": 1.0 - 0.5 * np.sin(phase),
+            "v(xdut.gate_main_p)": 0.3 + 0.6 * np.sin(phase),
+            "v(xdut.gate_aux_p)": np.full_like(time, 0.3),
+            "v(xdut.rail_main)": np.full_like(time, 0.6),
+            "v(xdut.replica_drain)": np.full_like(time, 1.1)}
+    assert large.stress(wave, F0) == pytest.approx(1.5, abs=1e-3)
+
+
+def test_stress_needs_one_and_a_half_periods():
+    time = two_periods()[: int(len(two_periods()) * 0.6)]
+    wave = {"scale": time, "v(out_p)": np.ones_like(time), "v(out_n)": np.ones_like(time),
+            "v(xdut.gate_main_p)": np.ones_like(time), "v(xdut.gate_aux_p)": np.ones_like(time),
+            "v(xdut.rail_main)": np.ones_like(time), "v(xdut.replica_drain)": np.ones_like(time)}
+    with pytest.raises(MeasureError, match="half periods"):
+        large.stress(wave, F0)
+
+
+def test_stress_counts_the_replica_drain_against_its_gate():
+    time = two_periods()
+    wave = {"scale": time, "v(out_p)": np.ones_like(time), "v(out_n)": np.ones_like(time),
+            "v(xdut.gate_main_p)": np.full_like(time, 0.5), "v(xdut.gate_aux_p)": np.full_like(time, 0.5),
+            "v(xdut.rail_main)": np.full_like(time, -0.6), "v(xdut.replica_drain)": np.full_like(time, 1.1)}
+    assert large.stress(wave, F0) == pytest.approx(1.7, abs=1e-9)

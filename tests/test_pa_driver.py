@@ -43,7 +43,7 @@ def region(layout, cell, name):
 def labels(layout, cell):
     """(text, metal) for every text on a metal's text layer in the top cell."""
     found = []
-    for metal in pdk.METALS:
+    for metal in pdk.METALS + ("TopMetal1", "TopMetal2"):
         texts = db.Texts(cell.shapes(layout.layer(*pdk.text_layer(metal))))
         found += [(text, metal) for text in texts.each()]
     return found

@@ -28,7 +28,7 @@ from .pa_bias import PaBias
 from .pa_core import PaCore
 
 PORTS = ["in_p", "in_n", "out_p", "out_n", "iref", "en_main", "en_aux", "vdd", "vss"]
-PROBES = ["gate_main_p", "gate_aux_p", "rail_main", "rail_aux"]
+PROBES = ["gate_main_p", "gate_aux_p", "rail_main", "rail_aux", "replica_drain"]
 
 COUPLE_MAIN  = "cmim_array_w12250n_l12250n_nx2_ny2"
 COUPLE_AUX   = "cmim_array_w10u_l10u_nx2_ny1"
@@ -131,7 +131,7 @@ class Child:
 # Library cell geometry
 # ------------------------------------------------------------------------------
 
-LABEL_METALS = pdk.METALS + ("TopMetal1",)
+LABEL_METALS = pdk.METALS + ("TopMetal1", "TopMetal2")
 
 
 def labels(layout, cell):
@@ -738,6 +738,7 @@ class PaDriver:
         canvas.box("TopMetal2", self.drain_buses["p"].left, low, point_x + REPLICA_LEG // 2, high)
         line_y = (line.bottom + line.top) // 2
         canvas.box("TopMetal2", point_x - REPLICA_LEG // 2, line_y - REPLICA_LEG // 2, point_x + REPLICA_LEG // 2, high)
+        self.probes["replica_drain"] = ("TopMetal2", point_x, (line_y + high) // 2)
         canvas.box("TopMetal1", point_x - REPLICA_LEG // 2, line_y - REPLICA_LEG // 2,
                    point_x + REPLICA_LEG // 2, line_y + REPLICA_LEG // 2)
         inset = pdk.rule("TV2.c") + 100

@@ -5,8 +5,12 @@
 
 The bench reads each side's drain current through a zero-volt source in the
 drain feed. In high-power mode the auxiliary pair shares that feed, so its
-current, read in a third .op with the main gates cut from their rail, is
-taken away. The error of each mode is the larger of the two sides' distances
+current, read in a third .op with en_main low and en_aux high, is taken
+away. The main pair is off there, so the drains sit one tank drop higher,
+which raises the auxiliary current a little by drain-induced barrier
+lowering. A trial that held the drains at their high-power level in that
+.op moved the auxiliary reading by 3 %, which is 0.07 % of the main current
+(extracted pa_driver, ss, sample 1). The error of each mode is the larger of the two sides' distances
 from the target that design/pa_driver.toml states.
 """
 
@@ -25,7 +29,7 @@ OPTIONAL = ("device_p_lp", "device_p_hp")
 SIDES = ("p", "n")
 
 # An auxiliary pair near threshold carries a small fraction of the main
-# current. A larger reading means the cut .op did not cut the main gates.
+# current. A larger reading means the main rail was not pulled down.
 AUX_FRACTION_MOST = 0.25
 
 

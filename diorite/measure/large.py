@@ -25,8 +25,11 @@ KICK_FLOOR_V = 2e-5
 KICK_DECAY = 0.5
 BELOW_COMPRESSION_DB = 20.0
 PAST_COMPRESSION_DB = 3.0
-WAVES = ("v(load)", "i(vdd)", "v(out_p)", "v(out_n)", "v(gate_main_p)", "v(gate_main_n)",
-         "v(gate_aux_p)", "v(gate_aux_n)", "v(replica_gate)", "v(replica_drain)")
+# Inside the driver only the nets labelled in its top cell can be read after
+# extraction: the p side's main and auxiliary gates, the main rail (the
+# replica's gate) and the replica's drain.
+WAVES = ("v(load)", "i(vdd)", "v(out_p)", "v(out_n)", "v(xdut.gate_main_p)", "v(xdut.gate_aux_p)",
+         "v(xdut.rail_main)", "v(xdut.replica_drain)")
 
 _FOUR_TITLE = re.compile(r"^Fourier analysis for (\S+):")
 _FOUR_ROW = re.compile(r"^\s*(\d+)\s+(\S+)\s+(\S+)\s+(\S+)")
@@ -117,13 +120,25 @@ def fft_components(time, samples, f0):
     return float(spectrum[0].real), float(2 * np.abs(spectrum[1]))
 
 
-def stress(wave):
-    """Largest drain-source or drain-gate voltage of any lv device; sources sit at vss."""
-    pairs = [("v(out_p)", None), ("v(out_n)", None), ("v(replica_drain)", None),
-             ("v(out_p)", "v(gate_main_p)"), ("v(out_p)", "v(gate_aux_p)"),
-             ("v(out_n)", "v(gate_main_n)"), ("v(out_n)", "v(gate_aux_n)"),
-             ("v(replica_drain)", "v(replica_gate)")]
-    return max(float(np.max(wave[drain] - (wave[other] if other else 0.0))) for drain, other in pairs)
+def stress(wave, f0):
+    """Largest drain-source or drain-gate voltage of any lv device over the
+    last period; sources sit at vss. The n side's gates are the p side's half
+    a period earlier, since the halves are mirror images driven in antiphase.
+    The replica's gate is the main rail."""
+    time = wave["scale"]
+    count = int(round(1 / f0 / np.mean(np.diff(time))))
+    half = count // 2
+    if len(time) < count + half + 1:
+        raise MeasureError("a wave holds less than one and a half periods")
+    last = slice(len(time) - count - 1, len(time) - 1)
+    earlier = slice(len(time) - count - 1 - half, len(time) - 1 - half)
+    out_p, out_n = wave["v(out_p)"][last], wave["v(out_n)"][last]
+    gates_p = [wave["v(xdut.gate_main_p)"][last], wave["v(xdut.gate_aux_p)"][last]]
+    gates_n = [wave["v(xdut.gate_main_p)"][earlier], wave["v(xdut.gate_aux_p)"][earlier]]
+    replica = wave["v(xdut.replica_drain)"][last]
+    values = [out_p, out_n] + [out_p - gate for gate in gates_p] + [out_n - gate for gate in gates_n]
+    values += [replica, replica - wave["v(xdut.rail_main)"][last]]
+    return max(float(np.max(value)) for value in values)
 
 
 def read_points(folder, f0, vdd):
@@ -149,7 +164,7 @@ def read_points(folder, f0, vdd):
             four_pdc_w=-vdd * four["i(vdd)"][0],
             fft_pout_w=load_amplitude ** 2 / (2 * LOAD_OHM),
             fft_pdc_w=-vdd * supply_dc,
-            stress_v=stress(wave),
+            stress_v=stress(wave, f0),
         ))
     for point in points:
         if not point.four_pdc_w > 0 or not point.fft_pdc_w > 0:

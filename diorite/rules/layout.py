@@ -44,7 +44,7 @@ KIT_LAYERS = {
 }
 
 PIN_LAYERS = ("GatPoly",) + pdk.METALS + ("TopMetal1",)
-TEXT_LAYERS = ("Substrate",) + pdk.METALS + ("TopMetal1",)
+TEXT_LAYERS = ("Substrate",) + pdk.METALS + ("TopMetal1", "TopMetal2")
 
 
 def known_layers():
