@@ -153,68 +153,76 @@ length term does not shrink with the replica's size, because each device is
 one instance there and the kit draws one length deviation for each instance,
 so a replica of 16 fingers instead of 8 lowers the whole chain only from
 2.2 % to 1.9 % at tt. The extracted netlist holds one instance for each
-finger, and its spread is smaller (section 4). At ff the gm/I of the cold device is
+finger, so there the length term of a multi-finger device averages over its
+fingers. Section 4 gives both spreads. At ff the gm/I of the cold device is
 higher, and the runs in section 4 give a larger spread there than at tt.
 
 --------------------
 4 Measured figures
 --------------------
 
-The iq bench (benches/iq.sp) runs an .op of each mode with the bias network,
-pa_core, the gate network stand-in and the bench-side baluns, fed by a PMOS
-mirror from vdd that carries a bench current of 50 uA. Each side's current is
-read through a zero-volt source in its drain feed. In high-power mode a third
-.op cuts the main gates from their rail, and the auxiliary pair's current read
-there is taken from the high-power reading. The post script
-diorite/measure/iq.py reports the larger of the two sides' distances from the
-target of 9.042 mA.
+The iq bench (benches/iq.sp) runs an .op of each mode on the whole driver,
+pa_driver, with the bench-side baluns, fed by a PMOS mirror from vdd that
+carries a bench current of 50 uA. Each side's current is read through a
+zero-volt source in its drain feed. In high-power mode a third .op drives
+en_main low and keeps en_aux high, which pulls the main rail to vss and keeps
+the auxiliary rail, and the auxiliary pair's current read there is taken from
+the high-power reading. The post script diorite/measure/iq.py reports the
+larger of the two sides' distances from the target of 9.042 mA.
 
 The figures without mismatch are given in the table below, from ``signoff sim
-signoff/pa_driver.toml iq --schematic --samples 0`` at commit 790814b.
+signoff/pa_driver.toml iq --schematic --samples 0 --at probe_devices=1`` at
+commit 97b1059.
 
 =============================  ========  ========  ========
 Figure                         tt        ss        ff
 =============================  ========  ========  ========
 main pair, low power (mA)      9.033     8.913     9.104
 replica drain offset (mV)      +2.43     -2.91     +7.62
-auxiliary pair (mA)            0.197     0.181     0.207
+auxiliary pair (mA)            0.197     0.181     0.206
 =============================  ========  ========  ========
 
 The replica drain offset is the replica's drain voltage less the pair's, in
-low-power mode. The same run with ``--at probe_devices=1`` also prints the
-main device's own current, which the schematic allows. At commit 08ad84b the
-net reading matched it within 0.0003 % in low-power mode and within 0.08 %
-in high-power mode at every corner, where the auxiliary pair's current rises
-slightly once the main gates are cut.
+low-power mode. With probe_devices=1 the same run also prints the main
+device's own current, which the schematic allows. The net reading matched it
+within 0.0003 % in low-power mode and within 0.072 % in high-power mode at
+every corner. In the third .op the main pair is off, so the drains sit one
+tank drop higher and the auxiliary pair draws a little more than its share
+in high-power mode, which makes the net reading low.
 
 The spread over 40 mismatch samples at each corner is given in the table
-below. The extracted column comes from ``signoff run
-signoff/pa_driver.toml`` at commit 790814b, the schematic column from
-``signoff sim signoff/pa_driver.toml iq --schematic`` at the same commit.
-Both hold MOS and resistor mismatch.
+below. The extracted figures come from ``signoff run signoff/pa_driver.toml``
+on the extracted pa_driver, the schematic ones from ``signoff sim
+signoff/pa_driver.toml iq --schematic``, both at commit 97b1059. Both hold
+MOS and resistor mismatch.
 
 ===========================================  ===========  ===========  ===========
 Figure                                       tt           ss           ff
 ===========================================  ===========  ===========  ===========
-mean main current, extracted (mA)            8.952        8.839        9.013
-sigma of the main current, extracted         1.30 %       1.14 %       1.46 %
-worst iq error, low / high power, extracted  5.95/6.13 %  6.55/6.71 %  5.87/6.05 %
-replica drain offset, extracted (mV)         -4.1..-1.2   -9.1..-6.7   +0.8..+4.1
-sigma of the main current, schematic         1.65 %       1.34 %       2.03 %
-worst iq error, low / high power, schematic  4.09/4.18 %  4.95/5.04 %  5.85/5.74 %
+mean main current, extracted (mA)            8.971        8.837        9.040
+sigma of the main current, extracted         1.68 %       1.46 %       1.87 %
+worst iq error, low / high power, extracted  4.04/4.50 %  5.12/5.51 %  5.24/4.70 %
+replica drain offset, extracted (mV)         -3.0..+0.4   -8.2..-5.1   +2.2..+5.8
+mean main current, schematic (mA)            9.027        8.904        9.101
+sigma of the main current, schematic         1.80 %       1.37 %       2.34 %
+worst iq error, low / high power, schematic  4.36/4.46 %  4.95/5.05 %  5.95/5.85 %
 ===========================================  ===========  ===========  ===========
 
-The extracted spread is smaller than the schematic's, because the extraction
-splits the multi-finger devices into instances that each draw their own
-length deviation. The schematic keeps one instance, and so one draw, for
-each device. The layout's sense wiring lowers the replica's drain by about
-5 mV against the schematic, and the extracted mean sits 1 to 2 % below the
-schematic's.
+Forty samples give sigma to about 11 % of its value (one standard error), and
+the extracted and schematic spreads differ by less than twice that. The
+schematic's sigma at ff lies above the 2.0 % budget of section 3. The
+earlier bench, which held pa_bias and pa_core extracted apart with the gate
+network stand-in, gave 1.30, 1.14 and 1.46 % at commit 790814b. The two
+netlists list their devices in a different order, so the same seed gives
+them different draws. The layout's sense wiring lowers the replica's drain
+by about 4 mV against the schematic, and the extracted mean sits 0.6 to
+0.8 % below the schematic's.
 
 The faults halved_main_iq (the sense array halved to 19 units) and
 mirror_two_to_one (the mirror's reference output halved) are planted by
-signoff in a copy. At commit 08ad84b they gave iq errors of 49.0 to 53.2 %
-and 19.9 to 28.3 % over all 120 samples.
+signoff in a copy. Each rebuilds pa_driver, which draws pa_bias inside it.
+At commit 97b1059 they gave iq errors of 49.1 to 53.7 % and 22.4 to 28.3 %
+over all 120 samples.
 
 ---------------------------------
 5 Settling, off current and kick

@@ -548,9 +548,9 @@ device-level copies without extraction.
        to vss in pa_bias. The same run then gave a common-mode mu of 1.153
        at ff, and the settle bench 45.6 ns at ss on the schematic. A 1.6 pF
        capacitor gave 1.16 but slowed the aux rail to 57.4 ns.
-     - The settle row on the whole driver after extraction. The sparam
-       bench still runs on pa_core with the stand-ins in CI, so mu_hp on the
-       extracted whole driver is open with issue 10.
+     - The settle and mu_hp rows on the extracted whole driver in CI.
+       ``signoff run signoff/pa_driver.toml`` at commit 97b1059 gave a
+       common-mode mu of at least 1.294 at every corner, least at 0.1 GHz.
 
 Both reviews also ran cases that showed no fault: headroom of every device
 at ss, the loop's stability with the gate load at every corner and crossing,

@@ -29,11 +29,11 @@ gain, and series resistors between each gate node and its device gate damp
 the common mode, so the stage stays stable into any passive termination from
 0.1 to 10 GHz (section 5).
 
-This landing draws the core (pa_core: both pairs and the replica in one ring)
-and signs it off after extraction. The coupling capacitors, feed, series and
-neutralising elements and the bias are bench-side stand-ins in
-benches/lib/driver.lib until the top cell and the bias network are drawn, and
-they are ideal there.
+The whole driver is drawn as one cell, pa_driver, which holds the core
+(pa_core: both pairs and the replica in one ring), the bias network
+(pa_bias, doc/bias.rst) and the coupling, feed, series and neutralising
+elements (doc/primitives.rst, section 10). Every bench drives pa_driver, and
+signoff measures every row on its extracted netlist.
 
 -----------
 2 Sizing
@@ -132,18 +132,21 @@ Model            Contents
 balun            coupled windings with a centre tap, whole-winding values
 output_network   balun primary fed from vdd through 1 nH, tuning, 1.649 pF load
 input_network    the same balun from the 50 ohm source, tap grounded by 1 nH
+reference_source PMOS mirror from vdd that feeds iref
 gate_network     coupling, feed, series and neutralising elements (ideal)
 bias_standin     replica loop for the main rail, auxiliary rail offset
 ===============  ============================================================
 
-The neutralising capacitors land on the device gates, behind the series
-resistors.
+The benches sparam, large, iq and settle drive pa_driver and nothing of the
+block outside it. gate_network and bias_standin serve only the stability
+study of section 5, which varies the gate network by hand on pa_core. In
+gate_network the neutralising capacitors land on the device gates, behind the
+series resistors.
 
 The bias stand-in forces the replica's share of the quiescent current into it
 with its drain held at the pair's quiescent drain voltage, through a loop
 clamped to 0.2 to 1.1 V and filtered by 1 kohm and 5 pF. The clamp keeps the
-operating point off a solution with the gates far below vss. The replica
-current is drawn from vdd, so the PAE counts it.
+operating point off a solution with the gates far below vss.
 
 tests/test_bench_models.py checks the models in ``make test``:
 
@@ -179,12 +182,24 @@ A sweep that does not span that range, a gain curve with no plateau or no
 compression, and a missing or garbled file give no figure.
 
 Before the sweep, the lowest point runs for 30 periods with a common-mode kick
-of 4 mA into both drains and 1 mA into both main gates at 0.2 ns. The change
+of 4 mA into both drains at 0.2 ns. The gates lie inside pa_driver, where
+the extracted netlist can't be reached, so the kick no longer enters them. The change
 of the drains' common mode from one period to the next is taken over the 14th
 and the 30th period, and the bench gives no figure unless the late change is
 under 20 uV or under half the early one. Both post scripts also refuse a run
 whose ngspice log reports an inductive system that is not positive
 definite.
+
+Device stress is read from the probes labelled in pa_driver's top cell: the
+p side's main and auxiliary gates, the main rail and the replica's drain. The
+n side's gates are taken as the p side's half a period earlier, because the
+halves are mirror images driven in antiphase.
+
+Every bench is solved with ngspice's KLU solver (``options = "klu"`` in
+signoff/pa_driver.toml), which gave the same iq values to the last printed
+digit as Sparse 1.3 on the extracted driver (ss, sample 1). It cut that run,
+three .op each after a reset, from 6.4 s to 3.0 s of one core. The iq bench
+now switches modes with alter instead of reset, which brings it to 1.8 s.
 
 -------------------
 5 Stability study
@@ -224,29 +239,30 @@ period, and the bench gave no figure.
 6 Measured figures
 ------------------
 
-The figures were measured at tt, ss and ff after RC extraction of pa_core by
-``signoff run signoff/pa_driver.toml`` in the CI run of a fresh clone of
-commit c1508f4, and before layout by ``signoff sim signoff/pa_driver.toml
-BENCH --schematic`` at commit f6a616c, whose driver and benches are the same.
-The pre-layout figures of every row, as the datasheet generator checks them,
-are given in section 8.
-Both include the 16-finger replica's 2.84 mA in the supply current. The worst corner of every row was ss, but for the FFT comparisons
-and the stretch rows, whose worst corner was ff. The figures at the worst
-corner are listed in the table below.
+The figures were measured at tt, ss and ff after RC extraction of the whole
+driver, pa_driver, by ``signoff run signoff/pa_driver.toml`` at commit
+97b1059, on 2 cores (``taskset -c 2,3``). The pre-layout figures come from
+``python3 -m diorite.datasheet signoff/pa_driver.toml`` at the same commit,
+which runs ``signoff sim signoff/pa_driver.toml BENCH --schematic``, and
+section 8 gives them for every row. Both include the 16-finger replica's
+2.84 mA and the bias network's own current in the supply current. The worst
+corner of every row was ss, but for the FFT comparisons and the stretch rows,
+whose worst corner was ff. The figures at the worst corner are listed in the
+table below.
 
 ==============  ==============  ============  ===========  =============
 Row             Limit           Pre-layout    Extracted    Margin
 ==============  ==============  ============  ===========  =============
-gain_lp         >= 10 dB        13.14 (ss)    12.13 (ss)   2.13 dB
-gain_hp         >= 10 dB        13.67 (ss)    12.55 (ss)   2.55 dB
-mu_lp           > 1.001         1.0458 (ss)   1.0386 (ss)  0.038
-mu_hp           > 1.001         1.0461 (ss)   1.0388 (ss)  0.038
-op1db_hp        >= 5 dBm        7.09 (ss)     7.35 (ss)    2.35 dB
-pae_hp          >= 15 %         27.1 (ss)     28.5 (ss)    13.5 points
+gain_lp         >= 10 dB        13.37 (ss)    11.39 (ss)   1.39 dB
+gain_hp         >= 10 dB        13.80 (ss)    11.66 (ss)   1.66 dB
+mu_lp           > 1.001         1.0446 (ss)   1.0377 (ss)  0.037
+mu_hp           > 1.001         1.0449 (ss)   1.0379 (ss)  0.037
+op1db_hp        >= 5 dBm        6.99 (ss)     7.11 (ss)    2.11 dB
+pae_hp          >= 15 %         26.4 (ss)     26.6 (ss)    11.6 points
 four_fft_pout   <= 0.05 dB      0.0012 (ff)   0.0012 (ff)  0.049 dB
-four_fft_pae    <= 0.25 points  0.013 (ff)    0.013 (ff)   0.24 points
-bw_3db          >= 400 MHz      1176 (ff)     1021 (ff)    stretch, met
-vstress         <= 2.0 V        2.40 (ff)     2.35 (ff)    stretch, missed
+four_fft_pae    <= 0.25 points  0.012 (ff)    0.013 (ff)   0.24 points
+bw_3db          >= 400 MHz      1170 (ff)     1016 (ff)    stretch, met
+vstress         <= 2.0 V        2.39 (ff)     2.33 (ff)    stretch, missed
 ==============  ==============  ============  ===========  =============
 
 The extracted figures at every corner are listed in the table below.
@@ -254,29 +270,34 @@ The extracted figures at every corner are listed in the table below.
 ==========================  =========  =========  =========
 Figure                      tt         ss         ff
 ==========================  =========  =========  =========
-gain_lp_db                  13.03      12.13      13.67
-gain_hp_db                  13.32      12.55      13.89
-mu_min_lp                   1.0389     1.0386     1.0392
-mu_min_hp                   1.0391     1.0388     1.0393
-op1db_hp_dbm                7.81       7.35       8.35
-pae_peak_hp_pct             29.7       28.5       31.2
+gain_lp_db                  12.09      11.39      12.49
+gain_hp_db                  12.33      11.66      12.71
+mu_min_lp                   1.0388     1.0378     1.0395
+mu_min_hp                   1.0389     1.0379     1.0396
+op1db_hp_dbm                7.68       7.11       8.31
+pae_peak_hp_pct             27.9       26.6       29.5
+psat_hp_dbm                 9.41       8.85       9.99
 pout_four_fft_delta_db      0.00124    0.00124    0.00124
-pae_four_fft_delta_pct      0.0133     0.0130     0.0135
-bw_3db_hp_mhz               1042       1057       1021
-vstress_lv_v                2.22       2.11       2.35
+pae_four_fft_delta_pct      0.0125     0.0123     0.0127
+bw_3db_hp_mhz               1050       1068       1016
+vstress_lv_v                2.20       2.07       2.33
 ==========================  =========  =========  =========
 
-The mu rows are set by the output balun at 10 GHz. The common-mode mu at the
-pins was at least 1.30 at every corner after extraction, and the kick on the
-large bench died away from about 0.7 to 1 mV a period to under 2 uV. The
-small-signal gain of the large bench's lowest point agrees with the sparam
-gain at f0 within 0.01 dB at every corner (13.32, 12.54 and 13.88 dB against
-13.32, 12.55 and 13.89 dB), which checks the transducer gain by a second
-simulation.
+The whole driver has 0.7 to 1.0 dB less gain than the earlier benches, which
+drove the extracted pa_core through the ideal gate network and bias
+stand-in (13.03, 12.13 and 13.67 dB in low-power mode at commit 790814b).
+The drawn coupling capacitors add their bottom plates' capacitance to the
+input, and the drawn gate wiring loads the gates. The mu rows are set by the
+output balun at 10 GHz. The common-mode mu at the pins was at least 1.294 at
+every corner, least at 0.1 GHz, and the kick on the large bench died away
+from 106 to 447 uV a period to under 0.4 uV. The small-signal gain of the
+large bench's lowest point agrees with the sparam gain at f0 within 0.005 dB
+at every corner (12.323, 11.658 and 12.701 dB against 12.328, 11.662 and
+12.706 dB), which checks the transducer gain by a second simulation.
 
 The peak drain voltage exceeds the 2.0 V stretch limit, the lv NMOS's least
 drain breakdown in the SG13G2 Process Specification, section 2, at every
-corner, by up to 0.35 V at ff. With the taps tied straight to vdd and ground
+corner, by up to 0.33 V at ff. With the taps tied straight to vdd and ground
 it was 2.36 V at ff before layout, against 2.40 V with the 1 nH feeds. The
 rating is stated here, and the choice of a cascode is left open, as the plan
 says.
@@ -287,22 +308,31 @@ says.
 
 The fault halved_main_fingers draws and netlists the main pair with 25 of its
 51 fingers, while the replica current, the rails and the output network keep
-their sized values. The halved pair carries about half the quiescent current
-and its gain falls by about 3.2 dB. The results are listed in the table
-below.
+their sized values. Each halved unit sits at the inner end of the span of a
+51-finger unit, and pa_core keeps its sized drain and vss buses, so the top
+cell is wired exactly as before. The top cell can't be drawn round a narrower
+pa_core, because its vss pads between the gate lines would then hold 8
+TopVia1 each where 20 are needed. The halved pair carries about half the
+quiescent current. The results are listed in the table below.
 
-========  =================  ================  ================
-Corner    OP1dB pre-layout   OP1dB extracted   Gain extracted
-========  =================  ================  ================
-tt        3.72 dBm           4.28 dBm          10.24 dB
-ss        3.48 dBm           4.03 dBm          9.34 dB
-ff        4.26 dBm           4.76 dBm          10.92 dB
-========  =================  ================  ================
+========  =================  ================  ==================  ================
+Corner    OP1dB pre-layout   OP1dB extracted   Gain hp pre-layout  Gain hp extracted
+========  =================  ================  ==================  ================
+tt        4.19 dBm           4.31 dBm          10.14 dB            9.88 dB
+ss        3.87 dBm           3.93 dBm          9.19 dB             8.96 dB
+ff        no figure          4.84 dBm          10.78 dB            10.47 dB
+========  =================  ================  ==================  ================
 
-The pre-layout figures come from ``signoff sim`` on a copy with the patch
-applied, and the extracted ones from the fault runs of the CI run of commit
-19870aa. The output P1dB row fails at every corner, so the fault is caught,
-and the entry halved_main_gain fails gain_hp on the same patch at ss.
+The extracted figures come from the fault runs of ``signoff run
+signoff/pa_driver.toml`` at commit 97b1059, and the pre-layout ones from
+``signoff sim signoff/pa_driver.toml BENCH --schematic`` on a copy with the
+patch applied. The output P1dB row fails at every corner, so the fault is
+caught, and the entry halved_main_gain fails gain_hp at tt and ss on the same
+patch. Before layout at ff the large bench gives no figure, because the
+common-mode kick grows. The neutralising capacitors are sized for 51 fingers
+and over-neutralise a halved pair. Before layout the sparam bench gives a
+least mu of 0.983, 0.985 and 0.928 at tt, ss and ff. The extracted wiring
+damps the common mode enough for the large bench to finish at ff.
 
 Before the tap feed was modelled, the halved pair kept an OP1dB of 6.98 dBm
 at ss on the schematic (42 main fingers halved to 21, 50 ohm series
@@ -352,30 +382,31 @@ configuration yet is skipped when signoff/pending lists it under its own row
 (pa_driver:spec:model_gain), and fails otherwise. The size row core_area has
 no pre-layout figure and is held by signoff after layout.
 
-The run of ``make test`` at commit 92a56af gave the figures listed in the
-table below. The extracted figures come from the sign-off of the same run,
-with pa_core and pa_bias extracted.
+The run of ``python3 -m diorite.datasheet signoff/pa_driver.toml`` at commit
+97b1059, with only documents changed in the working tree, gave the figures
+listed in the table below. The extracted figures come from ``signoff run
+signoff/pa_driver.toml`` at the same commit, on the extracted pa_driver.
 
 =================  ==============  ==================  ==================  ================
 Row                Limit           Pre-layout          Extracted           Status
 =================  ==============  ==================  ==================  ================
-gain_lp            >= 10 dB        13.144 (ss)         12.124 (ss)         met
-gain_hp            >= 10 dB        13.672 (ss)         12.543 (ss)         met
-mu_lp              >= 1.001        1.0458 (ss)         1.0386 (ss)         met
-mu_hp              >= 1.001        1.0461 (ss)         1.0388 (ss)         met
-op1db_hp           >= 5 dBm        7.0913 (ss)         7.3504 (ss)         met
-pae_hp             >= 15 %         27.08 (ss)          28.459 (ss)         met
-iq_lp              <= 10 %         6.2185 (ff, 9)      4.8622 (ss, 13)     met
-iq_hp              <= 10 %         6.11 (ff, 9)        5.0107 (ss, 13)     met
-settle             <= 50 ns        44.558 (ss)         47.278 (ss)         met
-four_fft_pout      <= 0.05 dB      0.0012416 (tt)      0.0012429 (ff)      met
-four_fft_pae       <= 0.25 points  0.012799 (ff)       0.013484 (ff)       met
+gain_lp            >= 10 dB        13.368 (ss)         11.393 (ss)         met
+gain_hp            >= 10 dB        13.8 (ss)           11.662 (ss)         met
+mu_lp              >= 1.001        1.0446 (ss)         1.0377 (ss)         met
+mu_hp              >= 1.001        1.0449 (ss)         1.0379 (ss)         met
+op1db_hp           >= 5 dBm        6.9935 (ss)         7.1078 (ss)         met
+pae_hp             >= 15 %         26.429 (ss)         26.552 (ss)         met
+iq_lp              <= 10 %         5.947 (ff, 9)       5.2357 (ff, 34)     met
+iq_hp              <= 10 %         5.8479 (ff, 9)      5.513 (ss, 40)      met
+settle             <= 50 ns        36.558 (ss)         35.058 (tt)         met
+four_fft_pout      <= 0.05 dB      0.0012415 (ff)      0.0012437 (ff)      met
+four_fft_pae       <= 0.25 points  0.012485 (ff)       0.012658 (ff)       met
 model_gain         <= 1 dB         no bench            no bench            skipped, pending
 model_compression  <= 1 dB         no bench            no bench            skipped, pending
-bw_3db             >= 400 MHz      1176.3 (ff)         1021.4 (ff)         stretch, met
-core_area          <= 20000 um2    layout only         no layout           stretch
-vstress            <= 2.0 V        2.402 (ff)          2.3526 (ff)         stretch, missed
-off_current        <= 5 uA         0.31987 (ss)        0.31853 (ss)        stretch, met
+bw_3db             >= 400 MHz      1170.2 (ff)         1015.6 (ff)         stretch, met
+core_area          <= 20000 um2    layout only         17177               stretch, met
+vstress            <= 2.0 V        2.3864 (ff)         2.3345 (ff)         stretch, missed
+off_current        <= 5 uA         0.31616 (ss)        0.31477 (ss)        stretch, met
 =================  ==============  ==================  ==================  ================
 
 The quiescent-current rows are the worst of 40 mismatch samples at each
@@ -385,16 +416,16 @@ row vstress is missed at ff before and after layout, and needs no row because
 a stretch row gates nothing.
 
 The benches took the times listed in the table below, on 2 cores of the same
-machine (``taskset -c 0,1 make datasheet``) at the same commit.
+machine (``taskset -c 2,3``) in the same run.
 
 =========  ===========
 Bench      Time (s)
 =========  ===========
-sparam     5
-iq         40
-settle     13
-large      8
-total      66
+sparam     6
+iq         41
+settle     18
+large      44
+total      110
 =========  ===========
 
 The large bench runs its short form here, as in CI. The hand-over datasheet

@@ -432,8 +432,8 @@ replica         16         32 um
 Where a unit's drain bus is narrower than the widest, its source strips can
 end on Metal2 just above the ring tie, closer than Mn.e allows. A Metal2
 plate then joins those strip ends to the tie. The committed sizes leave no
-such gap, and the main pair halved to 25 fingers (the fault
-halved_main_fingers) draws one under each auxiliary device.
+such gap, and neither does the fault halved_main_fingers, whose halved main
+units keep the sized units' vss bus.
 
 The ports are given in the table below.
 
@@ -692,21 +692,22 @@ is about 0.14 ohm from the n half's pad and 0.24 ohm from the p half's.
 The ports are given in the table below, each labelled in the top cell on its
 metal at the block's edge, followed by the probe labels.
 
-=============  =======  ======  =============================================
-Label          Layer    Edge    Description
-=============  =======  ======  =============================================
-in_p, in_n     Metal5   lower   RF inputs, on the main coupling caps' plates
-out_p, out_n   Metal3   upper   drain buses, on Metal3 and Metal4
-iref           Metal3   right   pa_bias's iref track
-en_main        Metal4   lower   dropped from pa_bias's track in the gap
-en_aux         Metal4   lower   dropped from pa_bias's track in the gap
-vdd            Metal4   lower   pa_bias's vdd entry
-vss            Metal3   lower   pa_bias's vss bus at XNaux's sources
-gate_main_p    Metal5           main gate line of the p side
-gate_aux_p     Metal5           auxiliary gate line of the p side
-rail_main      Metal5           replica gate plate on the axis
-rail_aux       Metal4           rail_aux drop on the axis
-=============  =======  ======  =============================================
+=============  =========  ======  =============================================
+Label          Layer      Edge    Description
+=============  =========  ======  =============================================
+in_p, in_n     Metal5     lower   RF inputs, on the main coupling caps' plates
+out_p, out_n   Metal3     upper   drain buses, on Metal3 and Metal4
+iref           Metal3     right   pa_bias's iref track
+en_main        Metal4     lower   dropped from pa_bias's track in the gap
+en_aux         Metal4     lower   dropped from pa_bias's track in the gap
+vdd            Metal4     lower   pa_bias's vdd entry
+vss            Metal3     lower   pa_bias's vss bus at XNaux's sources
+gate_main_p    Metal5             main gate line of the p side
+gate_aux_p     Metal5             auxiliary gate line of the p side
+rail_main      Metal5             replica gate plate on the axis
+rail_aux       Metal4             rail_aux drop on the axis
+replica_drain  TopMetal2          replica strap's leg over pa_bias
+=============  =========  ======  =============================================
 
 The block was 383.62 um by 46.23 um at commit 386f364. With the smaller
 comparator of commit a52f07b, pa_bias is narrower and the top cell keeps its
