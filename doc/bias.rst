@@ -218,11 +218,15 @@ them different draws. The layout's sense wiring lowers the replica's drain
 by about 4 mV against the schematic, and the extracted mean sits 0.6 to
 0.8 % below the schematic's.
 
-The faults halved_main_iq (the sense array halved to 19 units) and
+The faults halved_sense (the sense array halved to 19 units) and
 mirror_two_to_one (the mirror's reference output halved) are planted by
 signoff in a copy. Each rebuilds pa_driver, which draws pa_bias inside it.
 At commit 97b1059 they gave iq errors of 49.1 to 53.7 % and 22.4 to 28.3 %
-over all 120 samples.
+over all 120 samples, under the names halved_main_iq and mirror_two_to_one.
+The entry halved_main_iq now plants the halved main pair of doc/driver.rst,
+section 7, against iq_hp, as the plan's fault table asks. The replica loop
+keeps the current density, so the halved pair draws about half the target
+current.
 
 ---------------------------------
 5 Settling, off current and kick

@@ -59,11 +59,12 @@ and the cover lands with it.
        fault entry stays, and if it is not caught it is listed as a miss with
        this analysis. The design is never weakened to catch it. A second
        entry with the same patch must fail iq_hp.
-     - Fault halved_main_fingers in the pa_driver sign-off, which is not
-       caught and stands in signoff/pending as a listed miss, and fault
-       halved_main_gain, which fails gain_hp on the same patch. The schematic
-       runs of the patched driver at three corners are in doc/driver.rst,
-       section 7. halved_main_iq comes with the iq bench (not built yet).
+     - Faults halved_main_fingers, halved_main_gain and halved_main_iq in
+       the pa_driver sign-off, one patch against op1db_hp, gain_hp and iq_hp.
+       With the tap feed modelled, the halved driver misses op1db_hp at
+       every corner after extraction, so the first entry is caught. The
+       schematic runs of the patched driver at three corners are in
+       doc/driver.rst, section 7.
    * - 2
      - Output network loss left out of the load line
      - At ss (1.14 V, 85 C) with 250 ohm differential and 8 mA per side, the

@@ -328,7 +328,8 @@ signoff/pa_driver.toml`` at commit 97b1059, and the pre-layout ones from
 ``signoff sim signoff/pa_driver.toml BENCH --schematic`` on a copy with the
 patch applied. The output P1dB row fails at every corner, so the fault is
 caught, and the entry halved_main_gain fails gain_hp at tt and ss on the same
-patch. Before layout at ff the large bench gives no figure, because the
+patch. The entry halved_main_iq runs the patch against iq_hp, where the
+halved pair draws about half the target current (doc/bias.rst, section 4). Before layout at ff the large bench gives no figure, because the
 common-mode kick grows. The neutralising capacitors are sized for 51 fingers
 and over-neutralise a halved pair. Before layout the sparam bench gives a
 least mu of 0.983, 0.985 and 0.928 at tt, ss and ff. The extracted wiring
