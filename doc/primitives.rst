@@ -709,6 +709,10 @@ rail_aux       Metal4             rail_aux drop on the axis
 replica_drain  TopMetal2          replica strap's leg over pa_bias
 =============  =========  ======  =============================================
 
+The routing is laid out round pa_core as sized, 87.87 um by 15.045 um. A
+[core] size in design/pa_driver.toml that changes that footprint is refused
+before any routing is drawn, with an error naming the core's sizes.
+
 The block was 383.62 um by 46.23 um at commit 386f364. With the smaller
 comparator of commit a52f07b, pa_bias is narrower and the top cell keeps its
 height of 46.23 um (TOP_LEAST in diorite/blocks/pa_driver.py). signoff gives

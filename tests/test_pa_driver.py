@@ -174,6 +174,23 @@ def test_halves_are_mirror_images():
         assert placed[image].is_mirror() != trans.is_mirror(), f"{name} at {box} is not mirrored"
 
 
+def sized_core():
+    return design.load(ROOT / design.DESIGN)
+
+
+def test_built_core_has_the_footprint_the_top_cell_takes():
+    layout, _ = block()
+    box = layout.cell("pa_core").bbox()
+    assert (box.width(), box.height()) == pa_driver.CORE_FOOTPRINT
+    pa_driver.check_core(sized_core(), box.width(), box.height())
+
+
+@pytest.mark.parametrize("width, height", [(87870 + 510, 15045), (87870 - 510, 15045), (87870, 15045 + 5)])
+def test_other_core_footprint_is_refused_naming_the_core_sizes(width, height):
+    with pytest.raises(ParameterError, match=r"\[core\] main_fingers 51, aux_fingers 17, replica_fingers 16"):
+        pa_driver.check_core(sized_core(), width, height)
+
+
 def test_each_half_holds_one_of_each_cell():
     _, cell = block()
     axis2 = axis_doubled(cell)

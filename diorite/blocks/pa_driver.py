@@ -111,6 +111,7 @@ VSS_PAD_GAP   = 300           # vss pads to the gate lines, on Metal5
 VSS_TOP_PAD   = 2800          # TopMetal1 of a vss pad, height
 VSS_LEG       = 16000         # vss over pa_bias, centred on its vss point
 VSS_REACH     = 5000          # TopMetal1 under the vss plate, into the band
+CORE_FOOTPRINT = (87870, 15045)  # pa_core as sized, which the routing is laid out round
 REPLICA_WIDTH = 4800          # strap over the drain buses, up to the top edge
 REPLICA_LEG   = 8000          # strap down over pa_bias, as wide as its line
 REPLICA_PAD   = 8000          # TopMetal1 over the replica's drain bus
@@ -168,6 +169,20 @@ def label_point(layout, cell, port):
     return spots[0].bbox().center()
 
 
+def check_core(core, width, height):
+    """Refuse a pa_core whose footprint the top cell is not laid out round."""
+    if (width, height) == CORE_FOOTPRINT:
+        return
+    sizes = ", ".join([f"main_fingers {core.main_fingers}", f"aux_fingers {core.aux_fingers}",
+                       f"replica_fingers {core.replica_fingers}",
+                       f"finger_width {params.name_length(core.finger_width)}",
+                       f"length {params.name_length(core.length)}"])
+    um = pdk.DBU_UM
+    raise params.ParameterError(
+        f"pa_driver: [core] {sizes} give a pa_core of {width * um:g} by {height * um:g} um, and the top cell "
+        f"is laid out round {CORE_FOOTPRINT[0] * um:g} by {CORE_FOOTPRINT[1] * um:g} um")
+
+
 # ------------------------------------------------------------------------------
 # Block
 # ------------------------------------------------------------------------------
@@ -186,6 +201,7 @@ class PaDriver:
         self.canvas = canvas = Canvas(layout, cell)
         core_block = PaCore(self.root)
         core_cell = core_block.draw(layout, cells)
+        check_core(core_block.core, core_cell.bbox().width(), core_cell.bbox().height())
         bias_cell = PaBias(self.root).draw(layout, cells)
         parts = {role: cells.get(layout, library.from_name(name)) for role, name in SIDE_CELLS.items()}
 
