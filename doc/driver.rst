@@ -200,6 +200,10 @@ signoff/pa_driver.toml), which gave the same iq values to the last printed
 digit as Sparse 1.3 on the extracted driver (ss, sample 1). It cut that run,
 three .op each after a reset, from 6.4 s to 3.0 s of one core. The iq bench
 now switches modes with alter instead of reset, which brings it to 1.8 s.
+With KLU, ngspice warns of a singular matrix on the first iteration of some
+operating points and then completes them by gmin stepping, as Sparse 1.3
+did without the warning. The rppd model's warnings that a terminal lies
+above its vmax appear in the settle bench's log with either solver.
 
 -------------------
 5 Stability study
