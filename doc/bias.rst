@@ -226,7 +226,9 @@ over all 120 samples, under the names halved_main_iq and mirror_two_to_one.
 The entry halved_main_iq now plants the halved main pair of doc/driver.rst,
 section 7, against iq_hp, as the plan's fault table asks. The replica loop
 keeps the current density, so the halved pair draws about half the target
-current.
+current. In the fresh-clone CI run of commit 315a41e it gave iq_hp errors of
+49.3 to 53.5 % over all 120 samples, and the other two gave the figures
+above again.
 
 ---------------------------------
 5 Settling, off current and kick
