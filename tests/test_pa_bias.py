@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import collections
-import functools
 import re
 from pathlib import Path
 
@@ -14,35 +13,16 @@ from diorite import params, pdk
 from diorite.blocks import pa_bias
 from diorite.canvas import DrawingError
 from diorite.cells.guard_ring import GuardRing, ring_problems
+from tests.layouts import built_block, gates, gds, region
 
 ROOT = Path(__file__).resolve().parents[1]
-GDS = ROOT / "build" / "gds" / "pa_bias.gds"
+GDS = gds("pa_bias")
 SCHEMATIC = ROOT / "schematics" / "pa_bias.spice"
 PCELL = re.compile(r"^(nmos|pmos)(\$\d+)?$")
 
 
-@functools.cache
-def read_block():
-    layout = db.Layout()
-    layout.read(str(GDS))
-    return layout, layout.cell("pa_bias")
-
-
 def block():
-    assert GDS.is_file(), "build/gds/pa_bias.gds is missing; run make build first"
-    layout, cell = read_block()
-    assert cell is not None, "build/gds/pa_bias.gds holds no cell pa_bias"
-    return layout, cell
-
-
-def region(layout, cell, name):
-    found = db.Region(cell.begin_shapes_rec(layout.layer(*pdk.layer(name))))
-    found.merge()
-    return found
-
-
-def gates(layout, cell):
-    return region(layout, cell, "GatPoly") & region(layout, cell, "Activ")
+    return built_block("pa_bias")
 
 
 # ------------------------------------------------------------------------------

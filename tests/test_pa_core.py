@@ -2,7 +2,6 @@
 # test_pa_core.py    drawn driver core against its schematic
 # ------------------------------------------------------------------------------
 
-import functools
 from pathlib import Path
 
 import klayout.db as db
@@ -11,33 +10,13 @@ import pytest
 from diorite import design, pdk
 from diorite.blocks.pa_core import UNIT_GAP
 from diorite.cells.guard_ring import GuardRing
+from tests.layouts import built_block, gates, region
 
 ROOT = Path(__file__).resolve().parents[1]
-GDS = ROOT / "build" / "gds" / "pa_core.gds"
-
-
-@functools.cache
-def read_core():
-    layout = db.Layout()
-    layout.read(str(GDS))
-    return layout, layout.cell("pa_core")
 
 
 def core():
-    assert GDS.is_file(), "build/gds/pa_core.gds is missing; run make build first"
-    layout, cell = read_core()
-    assert cell is not None, "build/gds/pa_core.gds holds no cell pa_core"
-    return layout, cell
-
-
-def region(layout, cell, name):
-    found = db.Region(cell.begin_shapes_rec(layout.layer(*pdk.layer(name))))
-    found.merge()
-    return found
-
-
-def gates(layout, cell):
-    return region(layout, cell, "GatPoly") & region(layout, cell, "Activ")
+    return built_block("pa_core")
 
 
 def axis_doubled(layout, cell):

@@ -12,32 +12,16 @@ import pytest
 from diorite import design, pdk
 from diorite.blocks import pa_driver
 from diorite.params import ParameterError
+from tests.layouts import built_block, region
 
 ROOT = Path(__file__).resolve().parents[1]
-GDS = ROOT / "build" / "gds" / "pa_driver.gds"
 SCHEMATIC = ROOT / "schematics" / "pa_driver.spice"
 EDGE_REACH = 1000
 PASSIVES = ("cmim_array_", "rppd_array_")
 
 
-@functools.cache
-def read_block():
-    layout = db.Layout()
-    layout.read(str(GDS))
-    return layout, layout.cell("pa_driver")
-
-
 def block():
-    assert GDS.is_file(), "build/gds/pa_driver.gds is missing; run make build first"
-    layout, cell = read_block()
-    assert cell is not None, "build/gds/pa_driver.gds holds no cell pa_driver"
-    return layout, cell
-
-
-def region(layout, cell, name):
-    found = db.Region(cell.begin_shapes_rec(layout.layer(*pdk.layer(name))))
-    found.merge()
-    return found
+    return built_block("pa_driver")
 
 
 def labels(layout, cell):
