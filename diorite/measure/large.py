@@ -104,9 +104,8 @@ def read_fourier(path):
     return found
 
 
-def fft_components(time, samples, f0):
-    """(dc, fundamental amplitude) of the last period of uniform samples, the
-    period that fourier reads."""
+def period_samples(time, f0):
+    """Samples in one period of a uniform grid that holds at least one whole period."""
     period = 1 / f0
     if len(time) < 17:
         raise MeasureError("a wave holds fewer than 17 samples")
@@ -116,6 +115,13 @@ def fft_components(time, samples, f0):
     count = int(round(period / spacing.mean()))
     if abs(count * spacing.mean() - period) > 1e-6 * period or len(time) < count + 1:
         raise MeasureError("a wave does not hold a whole period on its grid")
+    return count
+
+
+def fft_components(time, samples, f0):
+    """(dc, fundamental amplitude) of the last period of uniform samples, the
+    period that fourier reads."""
+    count = period_samples(time, f0)
     spectrum = np.fft.rfft(samples[-count - 1:-1]) / count
     return float(spectrum[0].real), float(2 * np.abs(spectrum[1]))
 
@@ -126,7 +132,7 @@ def stress(wave, f0):
     a period earlier, since the halves are mirror images driven in antiphase.
     The replica's gate is the main rail."""
     time = wave["scale"]
-    count = int(round(1 / f0 / np.mean(np.diff(time))))
+    count = period_samples(time, f0)
     half = count // 2
     if len(time) < count + half + 1:
         raise MeasureError("a wave holds less than one and a half periods")
