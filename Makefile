@@ -11,6 +11,7 @@ PACKAGES     := numpy scipy sympy scikit-rf matplotlib pytest klayout
 VLNGGEN      ?= $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
 DRAW_COUNT   ?= 24
 DRAW_SEED    ?= 1
+STUDY_SAMPLES ?= 200
 CONFIGS      := primitives pa_driver
 CELLS        ?=
 
@@ -26,7 +27,7 @@ define timed
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all venv build layout-check test unit signoff datasheet sizing characterise stability efficiency size-draw clean $(CONFIGS)
+.PHONY: all venv build layout-check test unit signoff datasheet sizing crossings iq-study characterise stability efficiency size-draw clean $(CONFIGS)
 
 all: signoff
 
@@ -91,6 +92,27 @@ sizing: venv
 # ------------------------------------------------------------------------------
 # Long benches for the datasheet, outside CI
 # ------------------------------------------------------------------------------
+
+# Corner crossings: tt and the four crossings of the specification's ranges,
+# with the locked rows (doc/crossings.rst).
+crossings: build
+	$(PYTHON) -m diorite.study.crossings build/crossings
+	@mkdir -p build/logs
+	@status=0; for name in $(CONFIGS); do \
+	  signoff run build/crossings/$$name-crossings.toml 2>&1 | tee build/logs/crossings-$$name.txt; \
+	  test $${PIPESTATUS[0]} -eq 0 || status=1; \
+	  $(PYTHON) -m diorite.study.crossings report build/crossings/$$name-crossings.toml \
+	    build/signoff/$$name-crossings/spec/values.csv || status=1; \
+	done; exit $$status
+
+# Quiescent current over 200 mismatch samples (doc/bias.rst, section 4)
+iq-study: build
+	$(PYTHON) -m diorite.study.crossings build/crossings iq $(STUDY_SAMPLES)
+	@mkdir -p build/logs
+	signoff run build/crossings/pa_driver-iq-study.toml 2>&1 | tee build/logs/iq-study.txt; \
+	status=$${PIPESTATUS[0]}; \
+	$(PYTHON) -m diorite.study.iq_mismatch build/signoff/pa_driver-iq-study/spec/values.csv $(STUDY_SAMPLES) \
+	  || status=1; exit $$status
 
 characterise: build
 	signoff sim signoff/pa_driver.toml large --at long_form=1

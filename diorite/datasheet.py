@@ -175,8 +175,9 @@ def covers(key, name, check, item):
 # values.csv
 # ------------------------------------------------------------------------------
 
-def read_values(path, rows, netlists=("schematic",)):
-    """{row: [(value, where, netlist)]} of a values.csv that signoff wrote."""
+def read_values(path, rows, netlists=("schematic",), others=False):
+    """{row: [(value, where, netlist)]} of a values.csv that signoff wrote.
+    Lines of rows not given fail, unless others is set, which passes them by."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -193,6 +194,8 @@ def read_values(path, rows, netlists=("schematic",)):
         if len(line) != len(HEADER):
             raise DatasheetError(f"{path} line {number} has {len(line)} fields, not {len(HEADER)}")
         name, where, text, unit, netlist = line
+        if name not in known and others:
+            continue
         if name not in known:
             raise DatasheetError(f"{path} line {number}: there is no row {name!r}")
         try:

@@ -484,3 +484,12 @@ def test_command_fails_on_a_garbled_values_file(stand_in, capsys):
     (datasheet.Path("prepared") / "dc.csv").write_text("row,where,value,unit,netlist\noffset,tt,one,mV,schematic\n")
     assert datasheet.main(["signoff/amp.toml"]) == 1
     assert "FAIL bench dc:" in capsys.readouterr().out
+
+
+def test_other_rows_pass_by_only_when_asked(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ngain,tt,12,dB,layout\nnoise,tt,3,dB,layout\n")
+    rows = [datasheet.Row("gain", "ac.gain_db", min=10.0, unit="dB")]
+    assert datasheet.read_values(path, rows, netlists=("layout",), others=True) == {"gain": [(12.0, "tt", "layout")]}
+    with pytest.raises(datasheet.DatasheetError, match="there is no row 'noise'"):
+        datasheet.read_values(path, rows, netlists=("layout",))

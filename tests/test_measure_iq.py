@@ -38,6 +38,8 @@ def test_case_figures(values):
     # high power: 9.3 - 0.2 and 9.35 - 0.3 mA, the p side is further
     assert found["iq_error_hp_pct"] == pytest.approx((9.1 / 9.042 - 1) * 100, rel=1e-5)
     assert found["iq_main_hp_ma"] == pytest.approx(9.1, rel=1e-6)
+    assert found["iq_main_lp_n_ma"] == pytest.approx(9.5, rel=1e-6)
+    assert found["iq_main_hp_n_ma"] == pytest.approx(9.05, rel=1e-6)
     assert found["replica_drain_offset_lp_mv"] == pytest.approx(0.5, rel=1e-4)
     assert found["replica_drain_offset_hp_mv"] == pytest.approx(-1.0, rel=1e-4)
     assert found["aux_current_hp_ma"] == pytest.approx(0.2)

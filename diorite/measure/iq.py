@@ -79,6 +79,7 @@ def measure(values, target):
         errors = [error_pct(currents[(mode, side)], target) for side in SIDES]
         lines.append(figure(f"iq_error_{mode}_pct", max(abs(error) for error in errors)))
         lines.append(figure(f"iq_main_{mode}_ma", currents[(mode, "p")] * 1e3))
+        lines.append(figure(f"iq_main_{mode}_n_ma", currents[(mode, "n")] * 1e3))
         offset = (values[f"replica_drain_{mode}"] - values[f"pair_drain_{mode}"]) * 1e3
         lines.append(figure(f"replica_drain_offset_{mode}_mv", offset))
     lines.append(figure("aux_current_hp_ma", values["drain_p_aux"] * 1e3))
