@@ -6,7 +6,9 @@ mode sequence of the driver with its controller in d_cosim
 * its slowest allowed clock and drives en_main and en_aux. Each mode's final
 * values come from an .op of that mode first, with the enables held by the
 * bench. A short transient in high-power mode then kicks the drains' common
-* mode. diorite/measure/settle.py reads the files written here.
+* mode. The p side's drain current is read through a zero-volt source for the
+* overshoot after each enable. diorite/measure/settle.py reads the files
+* written here.
 
 .include build/design/pa_driver.spice
 .include benches/lib/driver.lib
@@ -61,7 +63,8 @@ Baux     en_aux    0  V = {use_dc} ? {aux_dc} * {vdd} : v(en_aux_ctl)
 * ------------------------------------------------------------------------------
 Rsource  source    0  50
 Xinput   source    in_p in_n input_network
-Xdut     in_p in_n out_p out_n iref en_main en_aux vdd 0 pa_driver
+Xdut     in_p in_n dut_out_p out_n iref en_main en_aux vdd 0 pa_driver
+Vdrain_p out_p     dut_out_p 0
 Xoutput  out_p out_n vdd load output_network
 Rload    load      0  50
 
@@ -82,6 +85,7 @@ echo "rail_aux $&v(xdut.rail_aux)" >> settle_final_off.txt
 echo "gate_main $&v(xdut.gate_main_p)" >> settle_final_off.txt
 echo "gate_aux $&v(xdut.gate_aux_p)" >> settle_final_off.txt
 echo "common_mode $&v(out_p)" >> settle_final_off.txt
+echo "drain_p $&i(vdrain_p)" >> settle_final_off.txt
 
 alterparam main_dc=1
 reset
@@ -92,6 +96,7 @@ echo "rail_aux $&v(xdut.rail_aux)" >> settle_final_lp.txt
 echo "gate_main $&v(xdut.gate_main_p)" >> settle_final_lp.txt
 echo "gate_aux $&v(xdut.gate_aux_p)" >> settle_final_lp.txt
 echo "common_mode $&v(out_p)" >> settle_final_lp.txt
+echo "drain_p $&i(vdrain_p)" >> settle_final_lp.txt
 
 alterparam aux_dc=1
 reset
@@ -102,6 +107,7 @@ echo "rail_aux $&v(xdut.rail_aux)" >> settle_final_hp.txt
 echo "gate_main $&v(xdut.gate_main_p)" >> settle_final_hp.txt
 echo "gate_aux $&v(xdut.gate_aux_p)" >> settle_final_hp.txt
 echo "common_mode $&v(out_p)" >> settle_final_hp.txt
+echo "drain_p $&i(vdrain_p)" >> settle_final_hp.txt
 
 * the sequence
 echo "clock_period $&clock_period" > settle_plan.txt
@@ -111,7 +117,7 @@ alterparam use_dc=0
 reset
 let stop = first_request + 8 * window
 tran 0.2n $&stop 0 0.5n
-wrdata settle_wave.txt v(xdut.rail_main) v(xdut.rail_aux) v(xdut.gate_main_p) v(xdut.gate_aux_p) v(en_main) v(en_aux)
+wrdata settle_wave.txt v(xdut.rail_main) v(xdut.rail_aux) v(xdut.gate_main_p) v(xdut.gate_aux_p) v(en_main) v(en_aux) i(vdrain_p)
 
 * common-mode kick in high-power mode
 alterparam use_dc=1

@@ -77,6 +77,11 @@ def test_written_configurations_read_back(root, tmp_path):
         config = datasheet.read_config(path, root)
         assert config.corners == ["tt", "slow_cold", "fast_hot", "slow_bcs", "fast_wcs"]
         assert all(row.bench in config.benches or row.quantity in datasheet.SIZES for row in config.rows)
+        recorded = {row.name: row.samples for row in config.rows if row.name.startswith("main_")}
+        if path.stem.startswith("pa_driver"):
+            assert recorded == dict.fromkeys(["main_lp_p", "main_lp_n", "main_hp_p", "main_hp_n"], 40)
+        else:
+            assert recorded == {}
 
 
 def test_study_asks_for_its_samples(root, tmp_path):

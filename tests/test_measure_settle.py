@@ -16,12 +16,13 @@ from conftest import CASES
 PERIOD, WINDOW, FIRST = 50e-9, 400e-9, 100e-9
 FINALS = {
     "off": {"vdd_current": -1.2e-7, "rail_main": 0.0, "rail_aux": 0.0, "gate_main": 0.0, "gate_aux": 0.0,
-            "common_mode": 1.2},
+            "common_mode": 1.2, "drain_p": 1e-9},
     "lp":  {"vdd_current": -9.3e-3, "rail_main": 0.76, "rail_aux": 0.0, "gate_main": 0.76, "gate_aux": 0.0,
-            "common_mode": 1.14},
+            "common_mode": 1.14, "drain_p": 9.0e-3},
     "hp":  {"vdd_current": -9.7e-3, "rail_main": 0.76, "rail_aux": 0.46, "gate_main": 0.76, "gate_aux": 0.46,
-            "common_mode": 1.1395},
+            "common_mode": 1.1395, "drain_p": 9.2e-3},
 }
+FINAL_OF = {node: node for node in ("rail_main", "rail_aux", "gate_main", "gate_aux")} | {"drain": "drain_p"}
 EDGES = [FIRST + index * WINDOW + PERIOD / 2 for index in range(len(settle.REQUESTS))]
 FAST = 1e-9
 
@@ -31,17 +32,17 @@ def waveform(taus, finals=FINALS, step=0.1e-9, stop=FIRST + 8 * WINDOW):
     edge, as a first-order step with that node's time constant."""
     time = np.arange(0, stop, step)
     columns = {}
-    for node in settle.NODES:
+    for node, name in FINAL_OF.items():
         values = np.zeros_like(time)
-        level = finals["off"][node]
+        level = finals["off"][name]
         for index, edge in enumerate(EDGES):
-            target = finals[settle.REQUESTS[index]][node]
+            target = finals[settle.REQUESTS[index]][name]
             until = EDGES[index + 1] if index + 1 < len(EDGES) else stop
             span = (time >= edge) & (time < until)
             values[span] = target + (level - target) * np.exp(-(time[span] - edge) / taus.get(node, FAST))
             if span.any():
                 level = values[span][-1]
-        values[time < EDGES[0]] = finals["off"][node]
+        values[time < EDGES[0]] = finals["off"][name]
         columns[node] = values
     return time, columns
 
@@ -51,8 +52,8 @@ def write_run(folder, taus=None, finals=FINALS, wave=None, kick_tau=3e-9, kick_p
         (folder / f"settle_final_{mode}.txt").write_text("".join(f"{name} {value}\n" for name, value in values.items()))
     (folder / "settle_plan.txt").write_text(f"clock_period {PERIOD}\nwindow {WINDOW}\nfirst_request {FIRST}\n")
     time, columns = wave if wave is not None else waveform(taus or {})
-    header = "time " + " ".join(settle.WAVE_COLUMNS[node] for node in settle.NODES)
-    rows = np.column_stack([time] + [columns[node] for node in settle.NODES])
+    header = "time " + " ".join(settle.WAVE_COLUMNS[node] for node in FINAL_OF)
+    rows = np.column_stack([time] + [columns[node] for node in FINAL_OF])
     np.savetxt(folder / "settle_wave.txt", rows, header=header, comments="")
     kick_time = np.arange(0, 40e-9, 10e-12)
     common = finals["hp"]["common_mode"] + np.where(
@@ -162,6 +163,59 @@ def test_kick_just_past_its_least_size_fails(tmp_path):
 
 def test_kick_just_inside_its_least_size_passes(tmp_path):
     settle.measure(write_run(tmp_path, kick_peak=1.2 * settle.KICK_LEAST_V))
+
+
+# ------------------------------------------------------------------------------
+# Drain current overshoot
+# ------------------------------------------------------------------------------
+
+def bumped(peaks):
+    """The case's waveform with a 5 ns triangle on the drain current after
+    the given requests, peaking at the given fraction over the new mode's
+    final current."""
+    time, columns = waveform({})
+    for index, fraction in peaks.items():
+        final = FINALS[settle.REQUESTS[index]]["drain_p"]
+        shape = np.clip(1 - np.abs(time - EDGES[index] - 10e-9) / 5e-9, 0, None)
+        columns["drain"] = columns["drain"] + fraction * final * shape
+    return time, columns
+
+
+def test_overshoot_against_hand_calculation(tmp_path):
+    # request 3 goes to high power, where the drain carries 9.2 mA
+    found = figures(settle.measure(write_run(tmp_path, wave=bumped({2: 0.5}))))
+    assert found["enable_overshoot_pct"] == pytest.approx(50, abs=0.05)
+
+
+@pytest.mark.parametrize("peaks, where", [({1: 0.3, 5: 0.45}, "request 6, off to hp"),
+                                          ({1: 0.45, 5: 0.3}, "request 2, off to lp")])
+def test_largest_overshoot_in_either_order(tmp_path, peaks, where):
+    lines = settle.measure(write_run(tmp_path, wave=bumped(peaks)))
+    assert figures(lines)["enable_overshoot_pct"] == pytest.approx(45, abs=0.05)
+    assert f"note: the largest drain current overshoot was after {where}" in lines
+
+
+def test_overshoot_after_off_is_not_counted(tmp_path):
+    # request 5 goes to off mode, so its bump is no enable overshoot
+    found = figures(settle.measure(write_run(tmp_path, wave=bumped({4: 5.0, 1: 0.1}))))
+    assert found["enable_overshoot_pct"] == pytest.approx(10, abs=0.05)
+
+
+def test_drain_current_that_is_not_positive_fails(tmp_path):
+    finals = {mode: dict(values) for mode, values in FINALS.items()}
+    finals["lp"]["drain_p"] = -1e-6
+    with pytest.raises(MeasureError, match="drain current of the lp .op"):
+        settle.measure(write_run(tmp_path, finals=finals))
+
+
+def test_missing_drain_column_fails(tmp_path):
+    write_run(tmp_path)
+    path = tmp_path / "settle_wave.txt"
+    rows = np.loadtxt(path, skiprows=1)[:, :-1]
+    header = "time " + " ".join(settle.WAVE_COLUMNS[node] for node in settle.NODES)
+    np.savetxt(path, rows, header=header, comments="")
+    with pytest.raises(MeasureError, match="i\\(vdrain_p\\)"):
+        settle.measure(tmp_path)
 
 
 # ------------------------------------------------------------------------------

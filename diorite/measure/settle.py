@@ -10,6 +10,11 @@ end of the window. A node that goes to vss takes its on-value from the mode
 it leaves, and a node that is off in both modes from the high-power mode. A
 node still outside its band, or back in it for less than 20 ns, at the end
 of the window gives no figure.
+
+The main pair's overshoot after a request is the peak of the p side's drain
+current in its window against that current in an .op of the new mode. It is
+printed for every request into low-power or high-power mode and gates
+nothing.
 """
 
 import math
@@ -24,8 +29,10 @@ REQUESTS = ("off", "lp", "hp", "lp", "off", "hp", "off")
 MODES = ("off", "lp", "hp")
 NODES = ("rail_main", "rail_aux", "gate_main", "gate_aux")
 WAVE_COLUMNS = {"rail_main": "v(xdut.rail_main)", "rail_aux": "v(xdut.rail_aux)",
-                "gate_main": "v(xdut.gate_main_p)", "gate_aux": "v(xdut.gate_aux_p)"}
-FINAL_NAMES = ("vdd_current",) + NODES + ("common_mode",)
+                "gate_main": "v(xdut.gate_main_p)", "gate_aux": "v(xdut.gate_aux_p)",
+                "drain": "i(vdrain_p)"}
+FINAL_NAMES = ("vdd_current",) + NODES + ("common_mode", "drain_p")
+ON_MODES = ("lp", "hp")
 PLAN_NAMES = ("clock_period", "window", "first_request")
 
 BAND = 0.01
@@ -36,9 +43,6 @@ HOLD = 20e-9
 ON_FRACTION = 0.1
 KICK_START = 2e-9
 KICK_BAND = 0.01
-# A node must stay in its band this long before the window ends to count as
-# settled, so that one that only passes through the band late is caught.
-HOLD = 20e-9
 KICK_LEAST_V = 1e-6
 
 
@@ -106,6 +110,29 @@ def settling(wave, finals, plan):
     return worst
 
 
+def overshoot(wave, finals, plan):
+    """Largest peak of the drain current over its new mode's .op value, in
+    percent, after any request into an on mode, with where it was."""
+    edges, window = sampling_edges(plan)
+    time, drain = wave["scale"], wave["drain"]
+    worst = (None, None)
+    for index, after in enumerate(REQUESTS):
+        if after not in ON_MODES:
+            continue
+        final = finals[after]["drain_p"]
+        if final <= 0:
+            raise MeasureError(f"the drain current of the {after} .op is not positive ({final:.3g} A)")
+        start = edges[index]
+        inside = (time >= start) & (time <= start + window - plan["clock_period"])
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError(f"the waveform holds no samples after request {index + 1}")
+        peak = (drain[inside].max() / final - 1) * 100
+        if worst[0] is None or peak > worst[0]:
+            before = REQUESTS[index - 1] if index else "off"
+            worst = (peak, f"request {index + 1}, {before} to {after}")
+    return worst
+
+
 def kick_decay(kick, final):
     """Time from the kick until the common mode stays within 1 % of its peak
     deviation from the high-power .op."""
@@ -131,7 +158,9 @@ def measure(folder):
     folder = Path(folder)
     finals = {mode: read_pairs(folder / f"settle_final_{mode}.txt", FINAL_NAMES) for mode in MODES}
     plan = read_pairs(folder / "settle_plan.txt", PLAN_NAMES)
-    taken, node, where = settling(read_wave(folder / "settle_wave.txt"), finals, plan)
+    wave = read_wave(folder / "settle_wave.txt")
+    taken, node, where = settling(wave, finals, plan)
+    peak, peak_where = overshoot(wave, finals, plan)
     kick = read(folder / "settle_kick.txt", real_names=("common",))
 
     off_current = -finals["off"]["vdd_current"]
@@ -140,7 +169,9 @@ def measure(folder):
     return [figure("settle_worst_ns", taken * 1e9),
             figure("off_current_ua", off_current * 1e6),
             figure("kick_decay_ns", kick_decay(kick, finals["hp"]["common_mode"]) * 1e9),
-            f"note: slowest was {node} after {where}"]
+            figure("enable_overshoot_pct", peak),
+            f"note: slowest was {node} after {where}",
+            f"note: the largest drain current overshoot was after {peak_where}"]
 
 
 def main():

@@ -9,9 +9,10 @@ specification's ranges, for runs outside CI.
 
 Each configuration is the project's own with its faults left out, and
 includes a copy of the locked limits in which only the corners differ. A row
-that names its corners is held at every corner of the copy. The iq study
-keeps the iq bench alone, with the locked corners and the slow and cold
-crossing, and asks the iq rows for more samples.
+that names its corners is held at every corner of the copy, and stretch rows
+record the signed main-pair current of every sample. The iq study keeps the
+iq bench alone, with the locked corners and the slow and cold crossing, and
+asks the iq rows for more samples.
 """
 
 import dataclasses
@@ -49,6 +50,9 @@ CROSSING_BENCHES = {"pa_driver": ("sparam", "large", "iq", "settle"), "primitive
 PRIMITIVE_CELLS = ("mirror_w4u_l2u_ratio2x8x4x2_d1_rdeg4k",)
 
 STUDY_CROSSINGS = ("slow_cold",)
+
+# mismatch samples of the quiescent-current rows, which a crossings run keeps
+CROSSING_SAMPLES = 40
 
 # signed main-pair currents that the iq study records for every sample
 STUDY_ROWS = (
@@ -181,6 +185,8 @@ def crossing_configurations(root, folder):
     for name in CONFIGURATIONS:
         project = load(root / SIGNOFF / f"{name}.toml")
         limits = limits_at(load(root / project["include"]), CROSSINGS)
+        if name == "pa_driver":
+            limits["spec"] += current_rows(limits, CROSSING_SAMPLES)
         cells = PRIMITIVE_CELLS if name == "primitives" else None
         written.append(write(folder, name, project, limits, "crossings", CROSSING_BENCHES[name], cells))
     return written
@@ -197,11 +203,17 @@ def study_configuration(root, folder, samples):
     crossings = [crossing for crossing in CROSSINGS if crossing.name in STUDY_CROSSINGS]
     limits = limits_at(locked, crossings, keep=("tt", "ss", "ff"))
     limits["spec"] = [dict(row, samples=samples) if "samples" in row else row for row in limits["spec"]]
-    names = [corner["name"] for corner in limits["corner"]]
-    limits["spec"] += [{"name": name, "figure": f"iq.{figure}", "min": 0, "unit": "mA", "samples": samples,
-                        "corners": names, "stretch": True, "about": f"Main-pair current, {mode} mode, {side} side"}
-                       for name, figure, mode, side in STUDY_ROWS]
+    limits["spec"] += current_rows(limits, samples)
     return write(folder, "pa_driver", project, limits, "iq-study", ("iq",))
+
+
+def current_rows(limits, samples):
+    """Stretch rows that record the signed main-pair current of every sample
+    at every corner, for the iq study's mean and spread."""
+    names = [corner["name"] for corner in limits["corner"]]
+    return [{"name": name, "figure": f"iq.{figure}", "min": 0, "unit": "mA", "samples": samples, "corners": names,
+             "stretch": True, "about": f"Main-pair current, {mode} mode, {side} side"}
+            for name, figure, mode, side in STUDY_ROWS]
 
 
 # ------------------------------------------------------------------------------
