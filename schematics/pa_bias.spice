@@ -1,13 +1,16 @@
 * ------------------------------------------------------------------------------
 * pa_bias.spice    replica-loop bias network with rail switches
 * ------------------------------------------------------------------------------
-* The reference mirror and the two resistor arrays are library cells, netlisted
-* by their generators into build/spice/. The replica itself is the 16-finger
-* device inside pa_core; its drain comes in at replica_drain.
+* The reference mirror, the resistor arrays and the compensation capacitor are
+* library cells, netlisted by their generators into build/spice/. The replica
+* itself is the 16-finger device inside pa_core; its drain comes in at
+* replica_drain.
 
 .include ../build/spice/mirror_w4u_l2u_ratio2x8x4x2_d1_rdeg4k.spice
-.include ../build/spice/rppd_array_w1u_l2600n_n38_parallel_d1.spice
+.include ../build/spice/rppd_array_w1u_l2600n_n40_parallel_d1.spice
 .include ../build/spice/rppd_array_w1u_l2600n_n5_parallel_d1.spice
+.include ../build/spice/rppd_array_w1u_l7u_n1_parallel_d1.spice
+.include ../build/spice/cmim_array_w12250n_l12250n_nx6_ny1.spice
 
 .subckt pa_bias iref en_main en_aux rail_main rail_aux replica_drain vdd vss
 
@@ -23,21 +26,33 @@ Xmirror     iref sink_reference sink_gate sink_aux vss mirror_w4u_l2u_ratio2x8x4
 XNdecouple  vss iref vss vss sg13_lv_nmos w=20u l=10u ng=2
 
 * sense and reference resistors, one rppd unit
-Xsense      vdd replica_drain vss rppd_array_w1u_l2600n_n38_parallel_d1
+Xsense      vdd replica_drain vss rppd_array_w1u_l2600n_n40_parallel_d1
 Xreference  vdd reference     vss rppd_array_w1u_l2600n_n5_parallel_d1
 
 * reference branch, cascoded from the rail, so it is open while the rail is low
 XNcascode   reference  rail_main  sink_reference vss sg13_lv_nmos w=160u l=0.5u ng=16
 
-* common-gate comparator, sources switched
+* common-gate first stage, sources switched; the replica side drives the
+* diode load, the reference side the first stage's output
 XSgate      reference     en_main_b  source_gate    vdd sg13_lv_pmos w=80u l=0.13u ng=8
 XSleft      reference     en_main_b  source_left    vdd sg13_lv_pmos w=80u l=0.13u ng=8
 XSright     replica_drain en_main_b  source_right   vdd sg13_lv_pmos w=80u l=0.13u ng=8
 XMgate      sink_gate  sink_gate  source_gate  vdd sg13_lv_pmos w=120u l=1u ng=12
-XMleft      load       sink_gate  source_left  vdd sg13_lv_pmos w=120u l=1u ng=12
-XMright     rail_main  sink_gate  source_right vdd sg13_lv_pmos w=120u l=1u ng=12
+XMleft      first      sink_gate  source_left  vdd sg13_lv_pmos w=120u l=1u ng=12
+XMright     load       sink_gate  source_right vdd sg13_lv_pmos w=120u l=1u ng=12
 XNload      load       load       vss  vss sg13_lv_nmos w=15u  l=6u ng=1
-XNoutput    rail_main  load       vss  vss sg13_lv_nmos w=15u  l=6u ng=1
+XNoutput    first      load       vss  vss sg13_lv_nmos w=15u  l=6u ng=1
+XNfirst_off first      en_main_b  vss  vss sg13_lv_nmos w=2u   l=0.13u ng=1
+
+* common-source second stage; its common-gate source on replica_drain draws
+* through the sense array too, so the sense array's current sets the rail
+XSsecond    replica_drain en_main_b  source_second  vdd sg13_lv_pmos w=80u l=0.13u ng=8
+XMsecond    rail_main  sink_gate  source_second vdd sg13_lv_pmos w=280u l=1u ng=28
+XNsecond    rail_main  first      vss  vss sg13_lv_nmos w=35u  l=6u ng=2
+
+* Miller compensation with a zero-cancelling resistor
+Xcompensate compensate rail_main cmim_array_w12250n_l12250n_nx6_ny1
+Xzero       compensate first      vss rppd_array_w1u_l7u_n1_parallel_d1
 
 * main rail pull-down
 XNmain_off  rail_main  en_main_b  vss  vss sg13_lv_nmos w=2u   l=0.13u ng=1

@@ -272,3 +272,63 @@ def test_current_just_past_the_rating_is_refused():
     pa_bias._check_current("track", ("Metal3",), 1000, rating)
     with pytest.raises(DrawingError, match="over its"):
         pa_bias._check_current("track", ("Metal3",), 1000, rating * 1.001)
+
+
+# ------------------------------------------------------------------------------
+# Compensation capacitor
+# ------------------------------------------------------------------------------
+
+def placed_box(cell, name):
+    boxes = [instance.bbox() for instance in cell.each_inst() if instance.cell.name == name]
+    assert len(boxes) == 1, f"{name} is placed {len(boxes)} times"
+    return boxes[0]
+
+
+def test_capacitor_lies_clear_of_the_comparator():
+    layout, cell = block()
+    mim = db.Region(placed_box(cell, pa_bias.COMPENSATE))
+    first_stage = db.Region()
+    for instance in cell.each_inst():
+        if PCELL.match(instance.cell.name) and drawn_devices_of(layout, instance.cell) in {
+                (device.w, device.l, device.ng) for device in pa_bias.COMPARATOR + pa_bias.SWITCHES}:
+            first_stage.insert(instance.bbox())
+    assert not first_stage.is_empty()
+    assert (mim & first_stage).is_empty()
+
+
+def test_capacitor_lies_inside_the_ring():
+    layout, cell = block()
+    inside = opening(rings(cell, "ptap")[0])
+    assert inside.contains(placed_box(cell, pa_bias.COMPENSATE).p1)
+    assert inside.contains(placed_box(cell, pa_bias.COMPENSATE).p2)
+
+
+def bias_with_drops(*drops):
+    bias = pa_bias.PaBias(ROOT)
+    bias.tracks = {}
+    for index, drop in enumerate(drops):
+        bias._drop(f"net{index}", drop)
+    return bias
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_clear_place_skips_rising_metal_in_either_order(order):
+    gap = pdk.rule("Mn.e")
+    drops = [pa_bias.Drop(1000, 290, "below"), pa_bias.Drop(2000, 290, "below")][::order]
+    bias = bias_with_drops(*drops)
+    x = bias._clear_x(1000, 400)
+    assert x - 200 >= 2000 + 145 + gap
+    assert x - 200 < 2000 + 145 + gap + pdk.GRID
+
+
+def test_clear_place_ignores_drops_that_land_on_metal2():
+    bias = bias_with_drops(pa_bias.Drop(1000, 290, "above"))
+    assert bias._clear_x(1000, 400) == 1000
+
+
+def test_clear_place_just_past_a_drop_is_kept():
+    gap = pdk.rule("Mn.e")
+    bias = bias_with_drops(pa_bias.Drop(1000, 290, "below"))
+    past = 1000 + 145 + gap + 200
+    assert bias._clear_x(past, 400) == past
+    assert bias._clear_x(past - pdk.GRID, 400) == past

@@ -3,9 +3,10 @@
 # ------------------------------------------------------------------------------
 """Two rows in one ptap ring, with a routing channel between them:
 
-    PMOS row, ntap ring   XMgate XMleft XSgate XSleft | XSright XMright  aux
+    upper row             Miller cap      PMOS row in an ntap ring:
+                                          XSsecond XMsecond XMgate XMleft XSgate XSleft | XSright XMright  aux
     channel               one Metal3 track per net
-    lower row             XNdecouple mirror XNload XNoutput XNcascode  reference | sense  pull-downs
+    lower row             zero XNdecouple mirror loads XNfirst_off XNsecond XNcascode  reference | sense  pull-downs
 
 The switch pair XSleft and XSright is centred on x = 0, and the comparator
 pair and the two resistor arrays lie mirror-wise about that axis, so the sense
@@ -13,6 +14,10 @@ wire from each array to its switch has the same length, width and vias. PMOS
 terminals drop to the channel on Metal2, everything in the lower row rises on
 Metal4, and a via is placed only where a drop meets its own track. vdd enters
 at the bottom edge on the axis and splits there into one feed per array.
+
+The Miller capacitor lies on Metal5 and TopMetal1 left of the PMOS row, away
+from the comparator pair, and both its plates come down to the channel on
+Metal5.
 """
 
 import dataclasses
@@ -26,12 +31,16 @@ from ..cells.guard_ring import GuardRing
 PORTS = ["iref", "en_main", "en_aux", "rail_main", "rail_aux", "replica_drain", "vdd", "vss"]
 
 MIRROR    = "mirror_w4u_l2u_ratio2x8x4x2_d1_rdeg4k"
-SENSE     = "rppd_array_w1u_l2600n_n38_parallel_d1"
+SENSE     = "rppd_array_w1u_l2600n_n40_parallel_d1"
 REFERENCE = "rppd_array_w1u_l2600n_n5_parallel_d1"
+ZERO      = "rppd_array_w1u_l7u_n1_parallel_d1"
+COMPENSATE = "cmim_array_w12250n_l12250n_nx6_ny1"
 
 # Mirror ports and the nets they meet, in the schematic's order
 MIRROR_NETS = {"in": "iref", "out1": "sink_reference", "out2": "sink_gate", "out3": "sink_aux"}
 ARRAY_PORTS = ["a", "b", "vss"]
+ZERO_NETS = {"a": "compensate", "b": "first"}
+CAP_NETS = {"top": "compensate", "bottom": "rail_main"}
 
 # Edge where each port's track ends
 PORT_EDGES = {"iref": "left", "en_main": "right", "en_aux": "right", "rail_main": "right", "rail_aux": "right"}
@@ -68,13 +77,17 @@ def _nmos(name, w, l, ng, drain, gate, source):
 #                     name           w       l      ng  drain            gate          source
 COMPARATOR = [
     _pmos("XMgate",       120000, 1000,  12, "sink_gate",      "sink_gate",  "source_gate"),
-    _pmos("XMleft",       120000, 1000,  12, "load",           "sink_gate",  "source_left"),
-    _pmos("XMright",      120000, 1000,  12, "rail_main",      "sink_gate",  "source_right"),
+    _pmos("XMleft",       120000, 1000,  12, "first",          "sink_gate",  "source_left"),
+    _pmos("XMright",      120000, 1000,  12, "load",           "sink_gate",  "source_right"),
 ]
 SWITCHES = [
     _pmos("XSgate",       80000,  130,   8,  "reference",      "en_main_b",  "source_gate"),
     _pmos("XSleft",       80000,  130,   8,  "reference",      "en_main_b",  "source_left"),
     _pmos("XSright",      80000,  130,   8,  "replica_drain",  "en_main_b",  "source_right"),
+]
+SECOND_STAGE = [
+    _pmos("XSsecond",     80000,  130,   8,  "replica_drain",  "en_main_b",  "source_second"),
+    _pmos("XMsecond",     280000, 1000,  28, "rail_main",      "sink_gate",  "source_second"),
 ]
 AUXILIARY = [
     _pmos("XSaux",        16000,  130,   2,  "aux_supply",     "en_aux_b",   "vdd"),
@@ -89,7 +102,13 @@ DECOUPLING = [
 ]
 LOADS = [
     _nmos("XNload",       15000,  6000,  1,  "load",           "load",       "vss"),
-    _nmos("XNoutput",     15000,  6000,  1,  "rail_main",      "load",       "vss"),
+    _nmos("XNoutput",     15000,  6000,  1,  "first",          "load",       "vss"),
+]
+FIRST_OFF = [
+    _nmos("XNfirst_off",  2000,   130,   1,  "first",          "en_main_b",  "vss"),
+]
+SECOND_SINK = [
+    _nmos("XNsecond",     35000,  6000,  2,  "rail_main",      "first",      "vss"),
 ]
 CASCODE = [
     _nmos("XNcascode",    160000, 500,   16, "reference",      "rail_main",  "sink_reference"),
@@ -101,25 +120,28 @@ PULL_DOWNS = [
     _nmos("XNinv_main",   1000,   130,   1,  "en_main_b",     "en_main",    "vss"),
     _nmos("XNinv_aux",    1000,   130,   1,  "en_aux_b",      "en_aux",     "vss"),
 ]
-TRANSISTORS = COMPARATOR + SWITCHES + AUXILIARY + DECOUPLING + LOADS + CASCODE + PULL_DOWNS
+TRANSISTORS = (COMPARATOR + SWITCHES + SECOND_STAGE + AUXILIARY + DECOUPLING + LOADS + FIRST_OFF
+               + SECOND_SINK + CASCODE + PULL_DOWNS)
 
 # ------------------------------------------------------------------------------
 # Currents, mA
 # ------------------------------------------------------------------------------
-# The sense array carries the replica's 2.84 mA and one comparator branch,
-# the reference array the mirror's 200 uA and two branches. Every other wire
-# carries a comparator branch of 100 uA or less.
+# The sense array carries the replica's 2.84 mA, one comparator branch and
+# the second stage's 233 uA, the reference array the mirror's 200 uA and two
+# branches. Every other wire carries a comparator branch of 100 uA or less,
+# or the second stage's current.
 
-SENSE_MA     = 3.0
+SENSE_MA     = 3.2
 REFERENCE_MA = 0.4
 BRANCH_MA    = 0.1
+SECOND_MA    = 0.25
 SUPPLY_MA    = SENSE_MA + REFERENCE_MA + BRANCH_MA
-GROUND_MA    = 7 * BRANCH_MA
+GROUND_MA    = 7 * BRANCH_MA + SECOND_MA
 
 # Each vdd feed is drawn with a width in proportion to its array's current,
 # so both feeds add the same fraction to their array's drop and the ratio
 # that the comparator sees is kept.
-SENSE_UNITS     = 38
+SENSE_UNITS     = 40
 REFERENCE_UNITS = 5
 
 # ------------------------------------------------------------------------------
@@ -168,6 +190,15 @@ OUTLET_OFFSET    = 2500
 REFERENCE_OUTLET = 800
 REPLICA_OUTLET   = 3000
 REPLICA_WIDTH    = 8000
+SECOND_OUTLET    = 800
+
+CAP_INSET        = 1000                   # TopVia1 pad from the ring's inner left edge
+CAP_GAP          = 1000                   # Metal5 from the pad to the lower plate
+CAP_DROP         = 400                    # Metal5 drop from a plate to its track
+CAP_LEG          = 2100                   # TopMetal1 leg from the upper plate to the pad
+TV1_WIDTH        = pdk.rule("TV1.a")
+TV1_COLUMN       = 3 * pdk.rule("TV1.a")  # two TopVia1 one above the other
+ZERO_SPLIT       = 250                    # drop offset from the zero resistor's bus centre
 
 
 # ------------------------------------------------------------------------------
@@ -178,7 +209,7 @@ REPLICA_WIDTH    = 8000
 class Drop:
     x: int
     width: int
-    side: str           # "above" lands on Metal2, "below" on Metal4
+    side: str           # "above" lands on Metal2 or Metal5, "below" on Metal4 or Metal5
     start: int = 0      # y where the drop leaves its device
     metal: str = ""
     foot: tuple = ()    # (via, y1, y2) joining the drop to the port it leaves
@@ -256,8 +287,10 @@ class PaBias:
         mirror = cells.get(layout, library.from_name(MIRROR))
         sense = cells.get(layout, library.from_name(SENSE))
         reference = cells.get(layout, library.from_name(REFERENCE))
+        zero = cells.get(layout, library.from_name(ZERO))
+        cap = cells.get(layout, library.from_name(COMPENSATE))
         for child, ports in ((mirror, list(MIRROR_NETS) + ["vss"]), (sense, ARRAY_PORTS),
-                             (reference, ARRAY_PORTS)):
+                             (reference, ARRAY_PORTS), (zero, ARRAY_PORTS), (cap, list(CAP_NETS))):
             found = {text.string for text, _ in _labels(layout, child)}
             missing = [port for port in ports if port not in found]
             if missing:
@@ -268,8 +301,8 @@ class PaBias:
         for item in upper:
             self._upper_drops(item, cores)
         arrays = self._place_arrays(sense, reference)
-        left_group = self._place_lower(cores, DECOUPLING + [mirror] + LOADS + CASCODE,
-                                       arrays["reference"]["left"] - CELL_GAP, -1)
+        left_group = self._place_lower(cores, [zero] + DECOUPLING + [mirror] + LOADS + FIRST_OFF + SECOND_SINK
+                                       + CASCODE, arrays["reference"]["left"] - CELL_GAP, -1)
         right_group = self._place_lower(cores, PULL_DOWNS, arrays["sense"]["right"] + CELL_GAP, 1)
 
         # outline
@@ -306,6 +339,9 @@ class PaBias:
         self._drop("vdd", tie)
         channel_bottom = max(tops) + CHANNEL_GAP
         self._supply_branch()
+        compensation = self._place_cap(cap, left)
+        for name in ("rail_main", "source_second", "replica_feed"):
+            self.tracks[name].current_ma = SECOND_MA
         for name, edge in PORT_EDGES.items():
             self.tracks[name].edge = edge
         low = channel_bottom
@@ -314,6 +350,9 @@ class PaBias:
                 self.tracks[name].low = low
             low += max(self.tracks[name].width for name in row) + TRACK_GAP
         channel_top = low - TRACK_GAP
+
+        # compensation capacitor over the second stage
+        plate_top = self._draw_cap(compensation, channel_top + CHANNEL_GAP)
 
         # PMOS row in its ntap ring and NWell
         ntap_outer = channel_top + CHANNEL_GAP + pdk.rule("NW.e")
@@ -335,8 +374,9 @@ class PaBias:
         self._draw_channel(edge_left, edge_right)
 
         # ptap ring
+        ptap_top = max(ntap_top + well, plate_top) + WELL_GAP
         ptap = GuardRing.parse({
-            "w": params.name_length(right - left), "h": params.name_length(ntap_top + well + WELL_GAP),
+            "w": params.name_length(right - left), "h": params.name_length(ptap_top),
             "kind": "ptap", "width": params.name_length(RING_WIDTH)})
         canvas.place(cells.get(layout, ptap), left, 0)
 
@@ -419,6 +459,11 @@ class PaBias:
         outer = item(by_name["XMgate"], 0)["right"]
         placed.insert(0, item(by_name["XMgate"], placed[0]["left"] - DEVICE_GAP - outer))
 
+        # second stage to the left
+        for device in reversed(SECOND_STAGE):
+            outer = item(device, 0)["right"]
+            placed.insert(0, item(device, placed[0]["left"] - DEVICE_GAP - outer))
+
         # auxiliary devices to the right
         for device in AUXILIARY:
             placed.append(item(device, placed[-1]["right"] + DEVICE_GAP))
@@ -464,7 +509,7 @@ class PaBias:
     def _draw_lower(self, item, cores):
         """Draws one lower item and returns its top edge."""
         if "cell" in item:
-            return self._draw_mirror(item)
+            return self._draw_zero(item) if item["cell"].name == ZERO else self._draw_mirror(item)
 
         canvas = self.canvas
         device, core = item["device"], cores[item["device"].name]
@@ -516,6 +561,26 @@ class PaBias:
         if _port_metal(self.layout, child, "vss") != "Metal3":
             raise DrawingError(f"{self.name}: {child.name} labels vss off Metal3")
         canvas.box("Metal3", item["x"] + bar.left, 0, item["x"] + bar.right, y + bar.top)
+        return y + child.bbox().top
+
+    def _draw_zero(self, item):
+        """The zero resistor: a drop from each bus, side by side, and its ring tied to the block's."""
+        canvas, child, half = self.canvas, item["cell"], STRIP // 2
+        item["y"] = y = CELL_BASE - child.bbox().bottom
+        canvas.place(child, item["x"], y)
+        self._tie_ring(item)
+        for side, (port, net) in zip((-1, 1), ZERO_NETS.items()):
+            box = _port_box(self.layout, child, port)
+            if _port_metal(self.layout, child, port) != "Metal2":
+                raise DrawingError(f"{self.name}: {child.name} labels {port} off Metal2")
+            x = item["x"] + (box.left + box.right) // 2 + side * ZERO_SPLIT
+            if not item["x"] + box.left <= x - half and x + half <= item["x"] + box.right:
+                raise DrawingError(f"{self.name}: the {port} bus of {child.name} is too narrow for two drops")
+            y1, y2 = y + box.bottom, y + box.top
+            canvas.box("Metal3", x - half, y1, x + half, y2)
+            canvas.vias("Via2", x - half, y1, x + half, y2)
+            canvas.vias("Via3", x - half, y1, x + half, y2)
+            self._drop(net, Drop(x, STRIP, "below", y1))
         return y + child.bbox().top
 
     def _load_rail(self, items, cores):
@@ -613,6 +678,10 @@ class PaBias:
         self._drop("reference_feed", Drop(reference - OUTLET_OFFSET, REFERENCE_OUTLET, "below", start))
         self.tracks["reference_feed"].current_ma = REFERENCE_MA
 
+        second = arrays["sense"]["x"] + arrays["sense"]["centre"] + OUTLET_OFFSET
+        _check_current("second stage outlet", ("Metal4",), SECOND_OUTLET, SECOND_MA)
+        self._drop("replica_feed", Drop(second, SECOND_OUTLET, "below", start))
+
         outlet = arrays["sense"]["x"] + arrays["sense"]["centre"] + OUTLET_OFFSET
         _check_current("replica_drain line", ("Metal5",), REPLICA_WIDTH, SENSE_MA)
         canvas.box("Metal5", outlet - REPLICA_OUTLET // 2, strap_top - REPLICA_WIDTH, edge_right, strap_top)
@@ -626,6 +695,69 @@ class PaBias:
         half = BRANCH_WIDTH // 2
         self.canvas.vias("Via4", -half, -RING_WIDTH, half, 0)
         self._drop("vdd", Drop(0, BRANCH_WIDTH, "below", -RING_WIDTH, metal="Metal5"))
+
+    # --------------------------------------------------------------------------
+    # Compensation capacitor
+    # --------------------------------------------------------------------------
+    # The upper plate leaves on a TopMetal1 leg to a Metal5 pad left of the
+    # lower plate. Each plate's drop is placed where no Metal4 rises through
+    # the channel, because the drop lands through a Metal4 patch.
+
+    def _place_cap(self, cap, left):
+        """Registers both plate drops and returns the capacitor's x and drops."""
+        pad = TV1_COLUMN + 2 * pdk.rule("TV1.c")
+        pad_x = self._clear_x(left + CAP_INSET + pad // 2, CAP_DROP)
+        plate_left = pad_x + pad // 2 + CAP_GAP
+        x = plate_left - cap.bbox().left
+        plate_right = x + cap.bbox().right
+        bottom_x = self._clear_x(plate_left + CAP_DROP, CAP_DROP)
+        if bottom_x + CAP_DROP // 2 > plate_right:
+            raise DrawingError(f"{self.name}: no clear place for the lower plate's drop")
+        drops = {}
+        for port, drop_x in (("top", pad_x), ("bottom", bottom_x)):
+            drops[port] = Drop(drop_x, CAP_DROP, "above", metal="Metal5")
+            self._drop(CAP_NETS[port], drops[port])
+        return {"cell": cap, "x": x, "pad": pad, "drops": drops}
+
+    def _draw_cap(self, item, bottom):
+        """Places the capacitor from bottom up, joins both plates to their drops and returns its top."""
+        canvas, cap = self.canvas, item["cell"]
+        y = bottom - cap.bbox().bottom
+        canvas.place(cap, item["x"], y)
+        plate = cap.bbox().moved(item["x"], y)
+        sheet = _port_box(self.layout, cap, "top").moved(item["x"], y)
+        if _port_metal(self.layout, cap, "bottom") != "Metal5":
+            raise DrawingError(f"{self.name}: {cap.name} labels bottom off Metal5")
+
+        # lower plate
+        item["drops"]["bottom"].start = plate.bottom + CAP_DROP
+
+        # upper plate, TopMetal1 leg to the pad
+        pad_x, half, middle = item["drops"]["top"].x, item["pad"] // 2, pdk.snap_down(sheet.center().y)
+        via_low, via_high = middle - TV1_COLUMN // 2, middle + TV1_COLUMN // 2
+        enclosure = pdk.rule("TV1.d")
+        canvas.box("TopMetal1", pad_x - TV1_WIDTH // 2 - enclosure, middle - CAP_LEG // 2,
+                   sheet.left + CAP_LEG, middle + CAP_LEG // 2)
+        pad_low, pad_high = via_low - pdk.rule("TV1.c"), via_high + pdk.rule("TV1.c")
+        canvas.box("Metal5", pad_x - half, pad_low, pad_x + half, pad_high)
+        placed = canvas.cuts("TopVia1", pad_x - TV1_WIDTH // 2, via_low, pad_x + TV1_WIDTH // 2, via_high,
+                             pdk.rule("TV1.a"), pdk.rule("TV1.b"), pdk.rule("TV1.b"), 10 ** 6)
+        if placed < 2:
+            raise DrawingError(f"{self.name}: {placed} TopVia1 on the upper plate's pad")
+        item["drops"]["top"].start = pad_high
+        return plate.top
+
+    def _clear_x(self, low, width):
+        """The least x from low where a drop of this width meets no rising Metal4 or Metal5."""
+        gap = pdk.rule("Mn.e")
+        blocked = sorted((drop.x - drop.width // 2 - gap, drop.x + drop.width // 2 + gap)
+                         for track in self.tracks.values() for drop in track.drops
+                         if drop.side == "below" or drop.metal == "Metal5")
+        x = pdk.snap_up(low)
+        for x1, x2 in blocked:
+            if x - width // 2 < x2 and x1 < x + width // 2:
+                x = pdk.snap_up(x2 + width // 2)
+        return x
 
     # --------------------------------------------------------------------------
     # PMOS row
@@ -679,7 +811,12 @@ class PaBias:
                     if drop.start <= track.high:
                         raise DrawingError(f"{self.name}: a drop of {name} starts below its track")
                     canvas.box(drop.metal, d1, track.low, d2, drop.start)
-                    canvas.vias("Via2", d1, track.low, d2, track.high)
+                    if drop.metal == "Metal5":
+                        canvas.box("Metal4", d1, track.low, d2, track.high)
+                        canvas.vias("Via4", d1, track.low, d2, track.high)
+                        canvas.vias("Via3", d1, track.low, d2, track.high)
+                    else:
+                        canvas.vias("Via2", d1, track.low, d2, track.high)
                     continue
                 if drop.start >= track.low:
                     raise DrawingError(f"{self.name}: a drop of {name} starts above its track")
@@ -698,7 +835,7 @@ def _sense_track(device, net):
     if net == "reference":
         return "reference_sense" if device.name == "XSleft" else "reference_feed"
     if net == "replica_drain":
-        return "replica_sense"
+        return "replica_feed" if device.name == "XSsecond" else "replica_sense"
     return net
 
 
@@ -706,12 +843,15 @@ def _sense_track(device, net):
 # Library cell geometry
 # ------------------------------------------------------------------------------
 
+LABEL_METALS = pdk.METALS + ("TopMetal1",)
+
+
 def _labels(layout, cell):
     """(text, metal) for every text on a metal's text layer in the cell itself."""
     import klayout.db as db
 
     found = []
-    for metal in pdk.METALS:
+    for metal in LABEL_METALS:
         texts = db.Texts(cell.shapes(layout.layer(*pdk.text_layer(metal))))
         found += [(text, metal) for text in texts.each()]
     return found
