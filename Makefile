@@ -27,7 +27,7 @@ define timed
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all venv build layout-check test unit signoff datasheet sizing crossings iq-study characterise stability efficiency size-draw clean $(CONFIGS)
+.PHONY: all venv build layout-check test unit signoff datasheet sizing crossings iq-study characterise stability bias-terms efficiency size-draw clean $(CONFIGS)
 
 all: signoff
 
@@ -120,6 +120,11 @@ characterise: build
 
 stability: build
 	$(PYTHON) -m diorite.study.stability
+
+# Main-pair current error of the schematic, term by term, at tt, ss, ff and
+# the crossings. BIAS_SCHEMATICS may name a folder holding another pa_bias.
+bias-terms: build
+	$(PYTHON) -m diorite.study.bias_terms $(BIAS_SCHEMATICS)
 
 # The figure is committed with doc/efficiency.rst and remade only here.
 efficiency: venv
