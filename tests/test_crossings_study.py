@@ -56,6 +56,7 @@ def test_configuration_leaves_out_faults_and_other_benches(root):
     table = crossings.configuration(project, "build/x.limits.toml", "pa_driver-x", ("iq",))
     assert (table["include"], table["name"]) == ("build/x.limits.toml", "pa_driver-x")
     assert "fault" not in table
+    assert "corner" not in table and "spec" not in table
     assert [bench["name"] for bench in table["bench"]] == ["iq"]
     assert table["library"] == project["library"]
     with pytest.raises(crossings.ConfigurationError, match="no bench nokit"):

@@ -7,10 +7,10 @@ specification's ranges, for runs outside CI.
     python3 -m diorite.study.crossings FOLDER                 (make crossings)
     python3 -m diorite.study.crossings FOLDER iq SAMPLES      (make iq-study)
 
-Each configuration is the project's own with its faults left out, and
-includes a copy of the locked limits in which only the corners differ. A row
-that names its corners is held at every corner of the copy, and stretch rows
-record the signed main-pair current of every sample. The iq study keeps the
+Each configuration is the project's own with its faults, corners and rows
+left out, and includes a copy of the locked limits in which only the corners
+differ. A row that names its corners is held at every corner of the copy,
+and stretch rows record the signed main-pair current of every sample. The iq study keeps the
 iq bench alone, with the locked corners and the slow and cold crossing, and
 asks the iq rows for more samples.
 """
@@ -143,13 +143,16 @@ def limits_at(limits, crossings, keep=("tt",)):
 
 
 def configuration(project, limits_path, name, benches, cells=None):
-    """The project's configuration with its faults left out, the given
-    limits included and only the named benches kept."""
+    """The project's configuration with its faults, its own corners and
+    rows left out, the given limits included and only the named benches kept.
+    The limits hold every corner of the run, so a corner of the project's
+    own would be named twice."""
     found = [bench["name"] for bench in project.get("bench", [])]
     missing = [bench for bench in benches if bench not in found]
     if missing:
         raise ConfigurationError(f"the configuration has no bench {', '.join(missing)}")
-    table = {key: value for key, value in project.items() if key not in ("include", "fault", "bench", "rebuilt")}
+    table = {key: value for key, value in project.items()
+             if key not in ("include", "fault", "bench", "rebuilt", "corner", "spec")}
     table = {"include": str(limits_path), "name": name, **table}
     table["bench"] = [bench for bench in project["bench"] if bench["name"] in benches]
     if cells is not None:

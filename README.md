@@ -30,6 +30,7 @@ Two commands are used. Both put the project's venv first on PATH.
 | `make stability` | runs the small-signal bench under changed bench assumptions, outside CI |
 | `make crossings` | runs the sign-off benches at tt and the four corner crossings, outside CI (doc/crossings.rst) |
 | `make iq-study` | runs the iq bench over 200 mismatch samples at tt, ss, ff and slow and cold, outside CI (doc/bias.rst, section 4) |
+| `make bias-terms` | splits the main-pair current error of the schematic into the bias loop's terms at tt, ss, ff and the crossings, outside CI (doc/bias.rst, section 4) |
 | `make efficiency` | prints the dual-mode efficiency study and redraws doc/efficiency.svg, outside CI |
 
 Both `make` and `make test` create the venv (.venv, Python 3.11) when it is
