@@ -9,7 +9,7 @@
 .include ../build/spice/mirror_w4u_l2u_ratio2x8x4x2_d1_rdeg4k.spice
 .include ../build/spice/rppd_array_w1u_l2600n_n40_parallel_d1.spice
 .include ../build/spice/rppd_array_w1u_l2600n_n5_parallel_d1.spice
-.include ../build/spice/rppd_array_w1u_l7u_n1_parallel_d1.spice
+.include ../build/spice/rppd_array_w1u_l14u_n1_parallel_d1.spice
 .include ../build/spice/cmim_array_w12250n_l12250n_nx6_ny1.spice
 
 .subckt pa_bias iref en_main en_aux rail_main rail_aux replica_drain vdd vss
@@ -52,7 +52,7 @@ XNsecond    rail_main  first      vss  vss sg13_lv_nmos w=35u  l=6u ng=2
 
 * Miller compensation with a zero-cancelling resistor
 Xcompensate compensate rail_main cmim_array_w12250n_l12250n_nx6_ny1
-Xzero       compensate first      vss rppd_array_w1u_l7u_n1_parallel_d1
+Xzero       compensate first      vss rppd_array_w1u_l14u_n1_parallel_d1
 
 * main rail pull-down
 XNmain_off  rail_main  en_main_b  vss  vss sg13_lv_nmos w=2u   l=0.13u ng=1

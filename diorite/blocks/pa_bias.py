@@ -33,7 +33,7 @@ PORTS = ["iref", "en_main", "en_aux", "rail_main", "rail_aux", "replica_drain", 
 MIRROR    = "mirror_w4u_l2u_ratio2x8x4x2_d1_rdeg4k"
 SENSE     = "rppd_array_w1u_l2600n_n40_parallel_d1"
 REFERENCE = "rppd_array_w1u_l2600n_n5_parallel_d1"
-ZERO      = "rppd_array_w1u_l7u_n1_parallel_d1"
+ZERO      = "rppd_array_w1u_l14u_n1_parallel_d1"
 COMPENSATE = "cmim_array_w12250n_l12250n_nx6_ny1"
 
 # Mirror ports and the nets they meet, in the schematic's order
