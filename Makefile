@@ -27,7 +27,7 @@ define timed
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all venv build layout-check test unit signoff datasheet sizing crossings iq-study characterise stability bias-terms efficiency size-draw clean $(CONFIGS)
+.PHONY: all venv build layout-check test unit signoff datasheet sizing crossings iq-study characterise stability bias-terms bias-loop efficiency size-draw clean $(CONFIGS)
 
 all: signoff
 
@@ -125,6 +125,11 @@ stability: build
 # the crossings. BIAS_SCHEMATICS may name a folder holding another pa_bias.
 bias-terms: build
 	$(PYTHON) -m diorite.study.bias_terms $(BIAS_SCHEMATICS)
+
+# Return ratio of the bias loop through a Tian probe at the replica drain, with
+# its margins, at the same corners. BIAS_SCHEMATICS as for bias-terms.
+bias-loop: build
+	$(PYTHON) -m diorite.study.bias_loop $(BIAS_SCHEMATICS)
 
 # The figure is committed with doc/efficiency.rst and remade only here.
 efficiency: venv
