@@ -24,27 +24,29 @@ each side through half its primary, whose loss resistance is pi f0 L1 / Q
 (4.07 ohm at L1 = 6.477 nH and Q = 12), and both sides through the centre
 tap's feed (1 nH at the same Q, 1.26 ohm). Each drain therefore sits
 9.042 mA x (4.07 + 2 x 1.26) ohm = 59.5 mV below vdd. The sense resistor is
-38 rppd units (1 um by 2.6 um) in parallel and carries the replica's 2.84 mA
-and one comparator branch, so the replica's drain sits at the pair's drain
-voltage when the replica carries its share (16/51 of the side current).
+40 rppd units (1 um by 2.6 um) in parallel and carries the replica's 2.84 mA,
+one comparator branch and the second stage's current, so the replica's drain
+sits at the pair's drain voltage when the replica carries its share (16/51
+of the side current).
 Channel-length modulation at L = 0.13 um is 21 %/V (gds/I from the device
 data at tt), so this match removes the 10 % error that a diode-connected
 replica would have.
 
 A reference resistor of 5 units of the same rppd unit carries the mirror's
-200 uA and two 100 uA comparator branches. A common-gate PMOS comparator
-compares the two resistor drops and drives the main rail, which is the
-replica's gate and feeds the main gates through the feed resistors. At
-balance the replica current is
+200 uA and two 100 uA comparator branches. A two-stage comparator compares
+the two resistor drops and drives the main rail, which is the replica's gate
+and feeds the main gates through the feed resistors. At balance the replica
+current is
 
-    I_replica = (I_reference + 2 I_branch) n_sense / n_reference - I_branch
+    I_replica = (I_reference + 2 I_branch) n_sense / n_reference - I_branch - I_second
 
-which is set by one current ratio of the mirror and one resistor ratio. The
-absolute sheet resistance enters only through the drop itself. The unit
-counts were trimmed on the schematic at the three corners (37 units gave a
-main-pair current 2.1 % low at tt and 38 units 0.6 % high), because the
-mirror's 200 uA output and the comparator each leave about 1 % of
-systematic error.
+which is set by the mirror's current ratios, the width ratio of two PMOS
+devices and one resistor ratio. The absolute sheet resistance enters only
+through the drop itself. With 40 and 5 units, 200 uA, 100 uA and 233 uA the
+replica current is 2.867 mA, 1.06 % above its 2.837 mA target, because the
+mirror's 200 uA output runs 0.8 to 1.5 % low (section 4). The second stage's
+current is the fine trim, and its PMOS width (280 um) was chosen on the
+schematic to centre tt, ss and ff.
 
 The 200 uA branch is cascoded by an NMOS (160 um / 0.5 um) whose gate is the
 main rail. Without it the mirror output's drain sat at the reference node,
@@ -54,32 +56,66 @@ still in saturation, and its output resistance keeps the branch at 193.9 to
 197.8 uA over the corners and crossings. Because its gate is the rail, the
 cascode also opens the branch whenever the rail is pulled down.
 
-The comparator's two PMOS devices (120 um / 1 um, 100 uA each) take their
-gate from a third, diode-connected one at the reference node, and its NMOS
-load (15 um / 6 um, one diode and one output) is sized so that the load diode
-sits below the main rail by only 0.12 V at tt. The two PMOS devices, and the
-two NMOS devices, then see similar drain voltages, and the comparator's
-systematic offset is 1.2 to 1.7 mV at tt, ss and ff (2 to 3 % of the
-current), most of which the resistor trim takes out. At the crossing of ss
-with -40 C the load diode sits 0.21 V below the rail and the offset grows to
-2.7 mV, which leaves the main-pair current 3.7 % low there (section 4). The comparator
-drives the rail from a high impedance, which is the loop's one dominant
-pole. The rail's load is the replica's gate and the two main gates behind
-their feed resistors (about 2 pF in all), so the loop needs no further
-compensation. The loop's unity-gain frequency is set by the right-hand
-PMOS's gm against that load, scaled by the replica's gm times the sense
-resistance (0.34, fixed by the 59.5 mV drop), which is why the comparator
-runs at 100 uA a branch. The small NMOS load also recharges quickly after
-off mode, which keeps the rail from overshooting on power-up. The PMOS
-devices were first 240 um / 2 um. Their gate node, which the mirror holds
-at vss in off mode, then took long enough to recover on power-up that the
-rail overshot by 3 % and came back with a time constant near 20 ns. At
-120 um / 1 um the schematic settled at ss in 36.6 ns instead of 45.6 ns.
+The first stage is a common-gate PMOS pair (120 um / 1 um, 100 uA each),
+whose sources sit at the reference node and at the replica's drain, and
+whose gate comes from a third, diode-connected device at the reference node.
+The replica side drives an NMOS load diode (15 um / 6 um), and the reference
+side drives the first stage's output node against a mirror device of the
+same size. The second stage is a common-source NMOS (35 um / 6 um) from that
+node to the main rail, loaded by a common-gate PMOS (280 um / 1 um) whose
+source draws its 233 uA from the replica's drain through its own switch.
+The NMOS has 2.33 times the load diode's width at the same length and
+carries 2.33 times a branch current, so at balance the first stage's output
+sits at the load diode's voltage. Both PMOS devices of the first stage and
+both NMOS devices then see the same drain voltage at every corner and
+temperature, and the systematic offset is 0.2 to 0.4 mV where the one-stage
+comparator had 0.5 to 3.6 mV (section 4).
+
+The first stage's output is the loop's dominant node. A 1.35 pF MIM
+capacitor (six units of 12.25 um square) from the main rail, in series with
+a 3.7 kohm rppd resistor (1 um by 14 um), splits the poles and places a zero
+near the rail's pole. The rail's load is the replica's gate and the two main
+gates behind their feed resistors, about 2 pF in all. The resistor was
+doubled from the reviewed 1.9 kohm after the extracted driver rang just
+outside its settling band at ff, 1.14 V and 85 C (design review, finding 34).
+The second stage adds 0.47 to 0.52 mA of supply current.
+
+``make bias-loop`` (``python3 -m diorite.study.bias_loop``) breaks the loop at
+the replica's drain, between pa_core and pa_bias in a copy of the driver's
+schematic, with a Tian probe, and runs an .ac of each mode at tt, ss, ff and
+the four crossings. The return ratio at DC is negative, -74.5 to -84.4
+(37.4 to 38.5 dB), because the reference branch's cascode, whose gate is the
+rail, closes a second, positive loop that the probe leaves in place. With the
+main loop broken, the comparator's gain lifts that loop above one (design
+review, finding 35). Closed, the main loop's feedback is about 80 times the
+cascode's, and the return ratio encircles -1 once anticlockwise, which the
+pole of the broken loop in the right half-plane asks for. The margins are
+given in the table below, at commit f2759de, for the present resistor and for
+the reviewed one (the same study on a copy of pa_bias with the 1 um by 7 um
+resistor). The low-power and high-power figures are the same within 0.1 MHz
+and 0.1 degree, and the gain margin, at a phase crossing of 2.6 to 3.9 GHz,
+is 16.8 to 20.5 dB at every corner.
+
+===========  =====================  =====================
+Corner       3.7 kohm               1.9 kohm
+             UGF (MHz) / PM (deg)   UGF (MHz) / PM (deg)
+===========  =====================  =====================
+tt           33.1 / 77.5            27.2 / 75.2
+ss           25.0 / 81.4            20.6 / 78.1
+ff           43.3 / 73.9            35.6 / 72.4
+slow_cold    41.1 / 74.1            32.2 / 76.8
+fast_hot     26.2 / 78.9            22.9 / 74.4
+slow_bcs     22.4 / 78.8            19.9 / 73.7
+fast_wcs     47.6 / 71.4            37.9 / 76.8
+===========  =====================  =====================
+
 
 The loop cannot rest with the rail at vss. With the replica and the cascode
 off, the reference resistor still carries the two 100 uA comparator branches
-and the sense resistor only one, so the sense node sits about 27 mV above
-the reference node and the right-hand PMOS pulls the rail up.
+(29.7 mV), and the sense resistor one branch and the second stage's 233 uA
+(6.2 mV), so the sense node sits about 24 mV above the reference node. The
+replica side of the first stage then lifts the load diode, the first stage's
+output falls, and the second stage's PMOS pulls the rail up.
 
 The auxiliary rail is the gate-drain voltage of a diode of four RF unit
 fingers (2 um / 0.13 um) fed with 25 uA from a PMOS mirror (32 um and
@@ -99,8 +135,10 @@ recharge. The switches are listed in the table below.
 ================  ======================  =====================================
 Switch            Gate                    Action when the enable is low
 ================  ======================  =====================================
-XSgate, XSleft,   en_main inverted        open the three comparator sources
-XSright
+XSgate, XSleft,   en_main inverted        open the four comparator sources
+XSright,
+XSsecond
+XNfirst_off       en_main inverted        pulls the first stage's output to vss
 XNmain_off        en_main inverted        pulls the main rail to vss
 XNcascode         main rail               opens the 200 uA reference branch
 XSaux             en_aux inverted         opens the auxiliary mirror's supply
@@ -113,7 +151,9 @@ sense resistor carries no current either.
 
 The comparator's source switches are 80 um wide, so their drop at 100 uA is a
 few mV and their mismatch adds under 0.1 mV at the comparator's input. The
-three switches are equal, so their drops cancel.
+three switches of the first stage are equal, so their drops cancel. XSsecond,
+of the same size, carries the second stage's 233 uA, and its drop shifts only
+the source of the second stage's PMOS.
 
 -------------------
 3 Mismatch budget
@@ -144,9 +184,16 @@ Comparator PMOS pair (120 um2 each)    0.28 mV at the input              0.47 %
 Comparator NMOS load (90 um2 each)     0.15 mV at the input              0.25 %
 Comparator source switches             2 nm of length on a 3.5 mV drop   0.13 %
 Reference mirror, 200 uA output        1.09 mV, halved by degeneration   0.37 %
-Resistor ratio, 38 and 5 units         1.4 % per unit                    0.68 %
+Resistor ratio, 40 and 5 units         1.4 % per unit                    0.68 %
 **Whole chain, root sum of squares**                                     **2.0 %**
 =====================================  ================================  ========
+
+The second stage adds little. Its PMOS sets 233 uA of the 2.87 mA that the
+sense array carries, and its threshold mismatch against the gate diode
+(280 um2 against 120 um2) is 0.24 mV, which moves that current by under
+0.7 % even at the weak-inversion bound of gm/I, so by under 0.06 % of the
+replica current. The NMOS of the second stage is referred to the input
+through the first stage's gain and is left out.
 
 The replica's own mismatch takes most of the budget. On the schematic its
 length term does not shrink with the replica's size, because each device is
@@ -172,63 +219,142 @@ larger of the two sides' distances from the target of 9.042 mA.
 
 The figures without mismatch are given in the table below, from ``signoff sim
 signoff/pa_driver.toml iq --schematic --samples 0 --at probe_devices=1`` at
-commit 97b1059.
+commit 5f629fd, whose configuration holds the slow and cold crossing as a
+fourth corner.
 
-=============================  ========  ========  ========
-Figure                         tt        ss        ff
-=============================  ========  ========  ========
-main pair, low power (mA)      9.033     8.913     9.104
-replica drain offset (mV)      +2.43     -2.91     +7.62
-auxiliary pair (mA)            0.197     0.181     0.206
-=============================  ========  ========  ========
+=============================  ========  ========  ========  ==========
+Figure                         tt        ss        ff        slow_cold
+=============================  ========  ========  ========  ==========
+main pair, low power (mA)      9.064     8.919     9.220     8.906
+main pair, high power (mA)     9.055     8.910     9.211     8.899
+replica drain offset (mV)      +1.24     -4.10     +6.54     -3.45
+auxiliary pair (mA)            0.197     0.181     0.206     0.161
+=============================  ========  ========  ========  ==========
 
 The replica drain offset is the replica's drain voltage less the pair's, in
 low-power mode. With probe_devices=1 the same run also prints the main
 device's own current, which the schematic allows. The net reading matched it
-within 0.0003 % in low-power mode and within 0.072 % in high-power mode at
+within 0.0004 % in low-power mode and within 0.073 % in high-power mode at
 every corner. In the third .op the main pair is off, so the drains sit one
 tank drop higher and the auxiliary pair draws a little more than its share
 in high-power mode, which makes the net reading low.
 
+``make bias-terms`` (``python3 -m diorite.study.bias_terms``) runs an .op of
+the whole driver's schematic without mismatch at tt, ss, ff and the four
+crossings of the corner crossings datasheet, and splits the main-pair error
+into the terms of the loop. Each term is a change of the replica current in
+percent of its target. counts is the design point of the unit counts and
+ratios at the nominal 50 uA, input the bench's reference current against
+50 uA, mirror the 200 uA branch against its ratio, branch the comparator's
+branch currents against their shares, offset the comparator's offset over
+the sense resistance, and main the pair against the replica scaled by the
+finger ratio. The terms add up to the total within 0.005 points at every
+corner. The low-power figures are given in the table below, for the
+one-stage comparator (schematic of commit 022d467) and for the two-stage
+comparator (commit 994390a). The high-power figures differ by 0.03 points
+at most.
+
+===========  ===============  ===============  ===============  ===============  ===============
+Corner       Total (%)        Offset (%)       Mirror (%)       Branch (%)       Offset (mV)
+             one / two        one / two        one / two        one / two        one / two
+===========  ===============  ===============  ===============  ===============  ===============
+tt           -0.10 / +0.24    -2.99 / -0.54    -1.09 / -1.14    +0.19 / +0.71    1.65 / 0.28
+ss           -1.43 / -1.36    -2.66 / -0.74    -1.19 / -1.25    -0.99 / -0.23    1.61 / 0.42
+ff           +0.69 / +1.97    -4.08 / -0.48    -0.98 / -1.01    +1.52 / +1.81    2.04 / 0.23
+slow_cold    -5.23 / -1.50    -5.97 / -0.67    -1.46 / -1.49    -1.10 / -0.09    3.58 / 0.38
+fast_hot     +2.74 / +0.81    -0.92 / -0.52    -0.77 / -0.84    +0.60 / +0.91    0.46 / 0.25
+slow_bcs     -1.64 / -1.38    -3.00 / -0.85    -1.11 / -1.16    -0.80 / -0.08    1.51 / 0.41
+fast_wcs     +1.06 / +1.85    -3.48 / -0.40    -1.05 / -1.10    +1.21 / +1.54    2.09 / 0.23
+===========  ===============  ===============  ===============  ===============  ===============
+
+The counts term is +3.64 % for the one-stage comparator and +1.06 % for the
+two-stage one, the input term runs from -0.39 % (slow_cold) to +0.75 % (ff),
+the same for both, and the ratio term is zero. The main term stays within
+0.2 points. From tt to the slow and cold crossing the one-stage comparator's
+total moved by -5.13 points, of which the offset gave -2.98, the branch
+currents -1.29, the reference input -0.58 and the mirror -0.37. The offset
+grew because the load diode sat 0.21 V below the rail there and the
+replica-side PMOS lost its headroom, and the 100 uA branches ran low because
+their mirror outputs' drains sat below the diode's voltage. The two-stage
+comparator holds both of its sides at the same drain voltage, so its offset
+is 0.23 to 0.42 mV at every corner. Its total moves by -1.74 points from tt
+to slow_cold, of which the branch currents give -0.80 (the second stage's
+233 uA among them), the reference input -0.57, the mirror -0.35 and the
+offset -0.13. Those terms come from currents that the loop copies, not from
+its error, and the spread between the corners (-1.50 to +1.97 %) is what the
+trim of the second stage's width centres.
+
 The spread over 40 mismatch samples at each corner is given in the table
-below. The extracted figures come from ``signoff run signoff/pa_driver.toml``
-on the extracted pa_driver, the schematic ones from ``signoff sim
-signoff/pa_driver.toml iq --schematic``, both at commit 97b1059. Both hold
-MOS and resistor mismatch.
+below, for the extracted pa_driver with MOS and resistor mismatch. Each
+figure is the signed error of the main-pair current from its 9.042 mA target,
+pooled over both sides. The run is the iq-study of this section at commit
+5f629fd, whose first 40 samples are the same draws as the sign-off's 40
+(``signoff run signoff/pa_driver.toml`` gives the same worst samples). The
+zero resistor, which was doubled after that commit, carries no DC current
+and leaves these figures unchanged.
 
-===========================================  ===========  ===========  ===========
-Figure                                       tt           ss           ff
-===========================================  ===========  ===========  ===========
-mean main current, extracted (mA)            8.971        8.837        9.040
-sigma of the main current, extracted         1.68 %       1.46 %       1.87 %
-worst iq error, low / high power, extracted  4.04/4.50 %  5.12/5.51 %  5.24/4.70 %
-replica drain offset, extracted (mV)         -3.0..+0.4   -8.2..-5.1   +2.2..+5.8
-mean main current, schematic (mA)            9.027        8.904        9.101
-sigma of the main current, schematic         1.80 %       1.37 %       2.34 %
-worst iq error, low / high power, schematic  4.36/4.46 %  4.95/5.05 %  5.95/5.85 %
-===========================================  ===========  ===========  ===========
+===========================================  =============  =============  =============  =============
+Figure                                       tt             ss             ff             slow_cold
+===========================================  =============  =============  =============  =============
+mean error, low / high power                 +0.27/-0.21 %  -1.52/-1.95 %  +2.15/+1.63 %  -1.32/-1.76 %
+sigma of the error                           1.48 %         1.31 %         1.66 %         1.51 %
+worst sample, low / high power               +4.16/+3.68 %  -3.83/-4.25 %  +6.44/+5.93 %  -4.00/-4.42 %
+replica drain offset, low power (mV)         -4.0..-1.4     -9.2..-6.8     +1.2..+4.0     -8.6..-5.9
+===========================================  =============  =============  =============  =============
 
-Forty samples give sigma to about 11 % of its value (one standard error), and
-the extracted and schematic spreads differ by less than twice that. The
-schematic's sigma at ff lies above the 2.0 % budget of section 3. The
-earlier bench, which held pa_bias and pa_core extracted apart with the gate
-network stand-in, gave 1.30, 1.14 and 1.46 % at commit 790814b. The two
-netlists list their devices in a different order, so the same seed gives
-them different draws. The layout's sense wiring lowers the replica's drain
-by about 4 mV against the schematic, and the extracted mean sits 0.6 to
-0.8 % below the schematic's.
+With the one-stage comparator (``signoff run signoff/pa_driver.toml`` at
+commit 97b1059) the mean main current was 8.971, 8.837 and 9.040 mA at tt,
+ss and ff, its sigma 1.68, 1.46 and 1.87 %, and the worst samples
+4.04/4.50, 5.12/5.51 and 5.24/4.70 %. At the slow and cold crossing its mean
+was -5.91/-6.32 % and its worst sample -9.29/-9.69 % (corner crossings
+datasheet).
 
-The faults halved_sense (the sense array halved to 19 units) and
+Forty samples give sigma to about 11 % of its value (one standard error).
+The two-stage comparator's means are centred within 2.2 % at every corner,
+because its offset no longer moves with the corner. The layout's sense
+wiring lowers the replica's drain by about 4 mV against the schematic, which
+is the difference between the replica drain offsets above and the nominal
+table.
+
+``make iq-study`` runs the iq bench alone on the extracted pa_driver with
+200 fixed-seed samples at tt, ss, ff and the slow and cold crossing, and
+``python3 -m diorite.study.iq_mismatch`` prints the mean, the standard
+deviation and the worst sample of each corner and mode, against the 3 %
+budget of section 3 for the mean and the standard deviation and 8 % for the
+worst sample. The limit of the rows is 10 %. The figures are given in the
+table below, at commit 5f629fd, beside those of the one-stage comparator
+from the same command at commit d27fd32.
+
+===========  =====  ===========================  ===========================
+Corner       Mode   Two-stage comparator         One-stage comparator
+                    mean / sigma / worst (%)     mean / sigma / worst (%)
+===========  =====  ===========================  ===========================
+tt           lp     +0.44 / 1.58 / +4.90         -0.58 / 1.57 / -4.55
+tt           hp     -0.04 / 1.58 / +4.40         -1.05 / 1.57 / -4.99
+ss           lp     -1.37 / 1.41 / -4.51         -2.05 / 1.36 / -5.47
+ss           hp     -1.80 / 1.41 / -4.92         -2.48 / 1.36 / -5.88
+ff           lp     +2.32 / 1.75 / +7.26         +0.16 / 1.75 / +5.24
+ff           hp     +1.81 / 1.75 / +6.72         -0.34 / 1.74 / -4.76
+slow_cold    lp     -1.17 / 1.62 / -4.77         -5.84 / 1.55 / -9.81
+slow_cold    hp     -1.59 / 1.61 / -5.12         -6.25 / 1.54 / -10.20
+===========  =====  ===========================  ===========================
+
+Every mean and standard deviation of the two-stage comparator lies within
+3 %, and every worst sample within 8 %. The least margin is at ff, where the
+mean is +2.32 % and sample 184 gives +7.26 %. The one-stage comparator missed
+the 10 % limit at the slow and cold crossing (sample 41, -10.20 %), and its
+mean there was twice the budget.
+
+The faults halved_sense (the sense array halved to 20 units) and
 mirror_two_to_one (the mirror's reference output halved) are planted by
 signoff in a copy. Each rebuilds pa_driver, which draws pa_bias inside it.
-At commit 97b1059 they gave iq errors of 49.1 to 53.7 % and 22.4 to 28.3 %
-over all 120 samples, under the names halved_main_iq and mirror_two_to_one.
-The entry halved_main_iq now plants the halved main pair of doc/driver.rst,
-section 7, against iq_hp, as the plan's fault table asks. The replica loop
-keeps the current density, so the halved pair draws about half the target
-current. In the fresh-clone CI run of commit 315a41e it gave iq_hp errors of
-49.3 to 53.5 % over all 120 samples, and the other two gave the figures
-above again.
+The entry halved_main_iq plants the halved main pair of the driver
+datasheet, section 7, against iq_hp. The replica loop keeps the current
+density, so the halved pair draws about half the target current. With the
+two-stage comparator (``make pa_driver`` at commits f96b49f and 3516009,
+with the same figures) the three gave iq errors of 53.1 to 59.4 %, 22.6 to
+31.5 % and 47.9 to 54.0 % over all 120 samples at tt, ss and ff. With the one-stage comparator they gave 49.1 to
+53.7 %, 22.4 to 28.3 % and 49.3 to 53.5 % (commits 97b1059 and 315a41e).
 
 ---------------------------------
 5 Settling, off current and kick
@@ -246,24 +372,32 @@ auxiliary rails and one main and one auxiliary gate (the probes gate_main_p
 and gate_aux_p of the top cell, behind the series resistors) from the clock
 edge that samples each request, with a band of 1 % of the node's on-value.
 A node must stay in its band for 20 ns before the window ends. The figures
-are given in the table below, from ``signoff run signoff/pa_driver.toml``
-(extracted pa_driver) and ``signoff sim signoff/pa_driver.toml settle
---schematic``, both at commit 790814b.
+are given in the table below, from ``make pa_driver`` at commit 3516009 on
+the extracted pa_driver, and from the one-stage comparator's run at commit
+790814b. The schematic figures of the same commit are in the datasheet
+generator's table (driver datasheet, section 8).
 
-=================================  ========  ========  ========  ============
-Figure                             tt        ss        ff        Limit
-=================================  ========  ========  ========  ============
-settle_worst_ns, extracted         35.1      33.7      32.5      at most 50
-settle_worst_ns, schematic         34.0      36.6      29.7      at most 50
-off_current_ua, extracted          0.123     0.315     0.019     at most 5
-kick_decay_ns, extracted           5.4       4.3       5.0
-=================================  ========  ========  ========  ============
+=======================================  ========  ========  ========  ==========  ============
+Figure                                   tt        ss        ff        slow_cold   Limit
+=======================================  ========  ========  ========  ==========  ============
+settle_worst_ns                          31.6      46.6      26.5      35.4        at most 50
+settle_worst_ns, one-stage               35.1      33.7      32.5
+off_current_ua                           0.125     0.321     0.020     0.0003      at most 5
+off_current_ua, one-stage                0.123     0.315     0.019
+enable_overshoot_pct                     71.7      48.5      92.5      57.0
+kick_decay_ns                            4.99      4.17      5.39      4.70
+kick_decay_ns, one-stage                 5.4       4.3       5.0
+=======================================  ========  ========  ========  ==========  ============
 
 The slowest node is the main gate after the sixth request, off to
-high-power, at tt and ff, and the auxiliary gate after low-power to
-high-power at ss. Before the comparator's PMOS devices were shrunk and the
-auxiliary rail decoupled, the bench on pa_bias and pa_core alone gave 40.8,
-47.1 and 36.6 ns (commit f6a616c).
+high-power, at tt and ss, and the auxiliary gate after low-power to
+high-power at ff and slow_cold. After an enable the second stage's PMOS
+starts fully on while the first stage's output rises from vss, so the rail
+overshoots and the main-pair current peaks at 1.5 to 1.9 times its operating
+point before the loop pulls it back (design review, finding 32). The ring
+that follows sets the settling time at ss, 3.4 ns inside the limit, and the
+3.7 kohm zero resistor damps it (finding 34). With the one-stage comparator
+the peak was 1.03 to 1.09 times the operating point.
 
 The off current is the current from vdd, which feeds pa_bias and both drains
 through the balun's primary, in an .op of off mode. The reference source has

@@ -461,8 +461,10 @@ device-level copies without extraction.
      - medium
      - The faster comparator. The second review measured -3.7 % at that
        crossing and, over 200 samples, a worst of -9.11 %.
-     - Finding 26. The crossings study is not built yet
-       (unbuilt:study:crossings).
+     - Finding 26 and the crossings study (corner crossings datasheet,
+       section 3), which gave the one-stage comparator a mean of -6.32 % and
+       a worst sample of -9.69 % there in high-power mode. The two-stage
+       comparator of section 7 replaced it.
    * - 22
      - The sense resistor left out the centre-tap feed's loss
      - The bench's tap feed (1.257 ohm, both sides' current) put the pair's
@@ -483,9 +485,9 @@ device-level copies without extraction.
      - A 16-finger replica and a budget with those terms (doc/bias.rst,
        section 3). The second review measured 1.68, 1.44 and 1.98 %, and
        2.28 % over 200 samples at ff.
-     - Rows iq_lp and iq_hp at 40 samples for each corner after extraction.
-       The 200-sample run outside CI is not built yet
-       (unbuilt:study:iq_mismatch).
+     - Rows iq_lp and iq_hp at 40 samples for each corner after extraction,
+       and the 200-sample study outside CI (bias network datasheet,
+       section 4).
    * - 24
      - The auxiliary PMOS mirror's output was in triode at ss
      - Its output had 0.173 V across it against 0.312 V needed, and the
@@ -515,8 +517,10 @@ device-level copies without extraction.
        saturation voltage at ss. The resistor trim centres tt, ss and ff
        (+0.55, -0.62 and +1.30 %), and the worst crossing keeps 0.9 % of
        margin over 200 samples.
-     - Rows iq_lp and iq_hp at tt, ss and ff, and the crossings study
-       (unbuilt:study:crossings).
+     - Rows iq_lp and iq_hp at tt, ss and ff, and the crossings study. The
+       two-stage comparator of section 7 replaced the one-stage one, and the
+       bias loop's term study puts its offset at 0.23 to 0.42 mV at every
+       corner and crossing (bias network datasheet, section 4).
    * - 27
      - The datasheet's claims did not match the runs
      - It said the offset was under 1 mV, that the cascode held the mirror
@@ -563,19 +567,155 @@ stretch row), RF ripple on the rails under 4.5 mV peak to peak, and a 20 mV
 supply step that settled in 5.1 ns at most.
 
 -------------------------
-7 Cover in this landing
+7 Two-stage comparator
+-------------------------
+
+At ss, 1.14 V and -40 C the one-stage comparator left the main-pair current
+about 6 % low (doc/crossings.rst). The change makes the comparator two
+stages. The first stage keeps its devices and switches, but the replica side
+now drives the NMOS load diode and the reference side drives the first
+stage's output node. A common-source NMOS (35 um by 6 um) drives the main
+rail, against a common-gate PMOS source (280 um by 1 um) that draws its
+233 uA from the replica's drain through the sense array. A 1.35 pF MIM
+capacitor with a 1.9 kohm rppd resistor compensates the loop between the
+first stage's output and the rail, and the sense array grows from 38 to 40
+units. The change was given to a reviewer with no part in it, together with
+the requirements, the plan and device-level copies of the old and the new
+bias network on the whole driver's schematic, with the kit's models. The
+reviewer worked headroom at 1.14 V, the loop's phase margin, start-up from
+off, settling, off-mode current and mismatch at tt, ss, ff and at the four
+crossings. Its findings are listed in the table below. The runs were
+device-level copies without extraction, and are not kept in the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 32 7 24 19
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - The mean error at ff is over the 3 % budget
+     - With the first proposal (second-stage PMOS 240 um, sense array 40
+       units) the low-power current at ff was +3.16 % from target without
+       mismatch, and the mean of 200 samples +3.39 %.
+     - high
+     - The second-stage PMOS was widened to 280 um, which moves the rail
+       current that the sense array carries and centres ff. The reviewer's
+       own fix, a sense and reference ratio of 79 to 10, was not taken,
+       because it halves the sense drop and raised the standard deviation to
+       2.4 to 2.6 %.
+     - Rows iq_lp and iq_hp at ff after extraction in CI, and the 200-sample
+       study (doc/bias.rst, section 4).
+   * - 31
+     - The worst of 200 samples at ff is over 10 %
+     - Sample 122 of 200 at ff gave +10.19 % with the first proposal.
+     - high
+     - The same trim as finding 30. Whether it holds is judged on the
+       extracted driver by the 200-sample study.
+     - The 200-sample study (doc/bias.rst, section 4).
+   * - 32
+     - The main-pair current overshoots more on enable
+     - The drain current peaked at 12.9 to 17.0 mA after an enable, against
+       8.9 to 10.6 mA with the one-stage comparator.
+     - medium
+     - None. A 3.5 pF capacitor brought the peaks to 9.8 to 14.1 mA but took
+       48 ns to settle at ss. Precharging the first stage's output to vdd
+       less a threshold gave 10 to 12 mA but 50 to 71 ns, and precharging the
+       gate line 12.3 to 13.9 mA and 51 to 55 ns. A smaller second-stage
+       switch, a soft-start inverter, a clamp and a tracked second stage were
+       each worse. No row bounds the peak, and the settle row's 50 ns does.
+     - The settle bench's figure enable_overshoot_pct at every corner and
+       crossing.
+   * - 33
+     - Off-mode current near its stretch row at ff, 85 C and 1.14 V
+     - A second-stage switch of 160 um leaked 5.01 uA in off mode, against
+       the 5 uA stretch row.
+     - low
+     - The switch is 80 um, as those of the first stage, and the run gave
+       4.82 uA.
+     - The off_current row at the fast and hot crossing of the crossings
+       study (doc/crossings.rst).
+
+Findings 34 and 35 came later, from the crossings study on the extracted
+driver and from the loop study on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 32 7 24 19
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - The main rail rings below its band after an enable
+     - With the 1.9 kohm zero resistor the extracted driver settled in
+       48.55 ns at ff, 1.14 V and 85 C (``make crossings`` at commit
+       5f629fd) and in 47.86 ns at ss (``make pa_driver`` at commit
+       f96b49f), against 50 ns. After an off to high-power request the rail
+       overshot by 19.8 % and then dipped 1.13 % below its final value, just
+       outside the 1 % band. The schematic gave 30.4 and 41.9 ns there.
+     - medium
+     - The zero resistor was doubled to 3.7 kohm (1 um by 14 um). In
+       ngspice runs of the settle deck on the extracted netlist with the
+       resistor's length edited, the dip at ff, 1.14 V and 85 C fell to
+       0.39 % and the rail settled 32.5 ns after that request, against
+       47.1 ns, and at ss 45.6 ns against 46.9 ns. A capacitor of 7 units
+       gave 35.1 ns at the crossing but 48.9 ns at ss, and one of 5 units
+       49.6 ns at the crossing. On the schematic the change moved the
+       crossings by -1.6 to +8.2 ns and left ss at 41.9 ns, the slowest.
+     - The settle row at tt, ss, ff and slow_cold in CI, and the crossings
+       study (corner crossings datasheet, section 4).
+   * - 35
+     - The reference cascode's loop has a gain above one when the main loop
+       is broken
+     - The Tian probe at the replica's drain gives a return ratio of -74.5 to
+       -84.4 at DC at every corner and crossing (``make bias-loop`` at commit
+       f2759de). With the cascode's gate held at its operating point instead
+       of the rail, it gives +2756 at tt, so the loop through the cascode has
+       a gain of about 35 with the two-stage comparator, against the 0.037
+       of section 6 with the one-stage one.
+     - low
+     - None. The cascode loop's feedback is about 80 times weaker than the
+       main loop's, and of the same sign as the start-up push, since it
+       draws the reference branch's current as the rail rises from vss. The
+       closed loop keeps 71.4 to 81.4 degrees of phase margin and at least
+       16.8 dB of gain margin, and the reviewer's start-up runs from off
+       came up at every corner.
+     - The loop study (bias network datasheet, section 1), and the settle
+       row, which starts the loop from off twice.
+
+The reviewer also ran cases that showed no fault. The least headroom of any
+device above its saturation voltage at 1.14 V was 75 to 94 mV. The loop,
+broken at the sense node with the gate load in place, had 66.8 to 72.2
+degrees of phase margin and about 25 dB of gain margin at every corner and
+crossing. Supply ramps of 1 ns to 20 us started the loop from off, and states
+forced stuck at either rail were released. The rail settled within 41.9 ns
+of the enable edge, the common-mode mu stayed at least 1.115, the rail's
+output impedance was 199 to 211 ohm, and every kick decayed in 6.4 to
+10.6 ns. The second stage costs 0.47 to 0.52 mA of supply current and 0.16
+to 0.22 points of PAE.
+
+-------------------------
+8 Cover in this landing
 -------------------------
 
 The sizing code, the bench-side models, the small-signal and large-signal
 benches with their post scripts, and the faults halved_main_fingers and
-halved_main_gain were added first. The bias network
-(pa_bias with its mirror and resistor arrays), the iq bench, the mode
-controller and the settle bench followed, and CI runs their rows after
-extraction at tt, ss and ff. The top cell with its coupling and feed
-devices, the datasheet generator and the hand-over views are not built
-yet. Each stands in
-signoff/pending under its unbuilt row, and the cover of its findings lands
-with it.
+halved_main_gain were added first. The bias network (pa_bias with its mirror
+and resistor arrays), the iq bench, the mode controller and the settle bench
+followed, then the top cell with its coupling and feed devices and the
+datasheet generator, and CI runs every row after extraction at tt, ss and ff.
+The two-stage comparator of section 7 came with the crossings study and the
+200-sample study, which run outside CI. The hand-over views are not built
+yet. Each stands in signoff/pending under its unbuilt row, and the cover of
+its findings lands with it.
 
 Later work that changes the architecture is examined in the same way, and its
 findings are added to these tables.

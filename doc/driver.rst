@@ -126,16 +126,16 @@ inductance, which is largest there. Each centre tap is fed through 1 nH at
 the same Q, which stands for the supply or ground connection of the tap and
 also carries the common mode of both drains.
 
-===============  ============================================================
-Model            Contents
-===============  ============================================================
-balun            coupled windings with a centre tap, whole-winding values
-output_network   balun primary fed from vdd through 1 nH, tuning, 1.649 pF load
-input_network    the same balun from the 50 ohm source, tap grounded by 1 nH
-reference_source PMOS mirror from vdd that feeds iref
-gate_network     coupling, feed, series and neutralising elements (ideal)
-bias_standin     replica loop for the main rail, auxiliary rail offset
-===============  ============================================================
+================  ============================================================
+Model             Contents
+================  ============================================================
+balun             coupled windings with a centre tap, whole-winding values
+output_network    balun primary fed from vdd through 1 nH, tuning, 1.649 pF load
+input_network     the same balun from the 50 ohm source, tap grounded by 1 nH
+reference_source  PMOS mirror from vdd that feeds iref
+gate_network      coupling, feed, series and neutralising elements (ideal)
+bias_standin      replica loop for the main rail, auxiliary rail offset
+================  ============================================================
 
 The benches sparam, large, iq and settle drive pa_driver and nothing of the
 block outside it. gate_network and bias_standin serve only the stability
@@ -243,49 +243,54 @@ period, and the bench gave no figure.
 6 Measured figures
 ------------------
 
-The figures were measured at tt, ss and ff after RC extraction of the whole
-driver, pa_driver, by ``signoff run signoff/pa_driver.toml`` at commit
-97b1059, on 2 cores (``taskset -c 2,3``). The pre-layout figures come from
-``python3 -m diorite.datasheet signoff/pa_driver.toml`` at the same commit,
-which runs ``signoff sim signoff/pa_driver.toml BENCH --schematic``, and
-section 8 gives them for every row. Both include the 16-finger replica's
+The figures were measured at tt, ss, ff and the slow and cold crossing
+after RC extraction of the whole driver, pa_driver, by ``make pa_driver`` at
+commit 3516009. The pre-layout figures come from ``python3 -m
+diorite.datasheet signoff/pa_driver.toml`` at commit f2759de, which runs
+``signoff sim signoff/pa_driver.toml BENCH --schematic`` on the same design,
+and section 8 gives them for every row. Both include the 16-finger replica's
 2.84 mA and the bias network's own current in the supply current. The worst
-corner of every row was ss, but for the FFT comparisons and the stretch rows,
-whose worst corner was ff. The figures at the worst corner are listed in the
-table below.
+corner of every row was ss, but for the FFT comparisons and the stretch rows.
+The figures at the worst corner are listed in the table below.
 
-==============  ==============  ============  ===========  =============
-Row             Limit           Pre-layout    Extracted    Margin
-==============  ==============  ============  ===========  =============
-gain_lp         >= 10 dB        13.37 (ss)    11.39 (ss)   1.39 dB
-gain_hp         >= 10 dB        13.80 (ss)    11.66 (ss)   1.66 dB
-mu_lp           > 1.001         1.0446 (ss)   1.0377 (ss)  0.037
-mu_hp           > 1.001         1.0449 (ss)   1.0379 (ss)  0.037
-op1db_hp        >= 5 dBm        6.99 (ss)     7.11 (ss)    2.11 dB
-pae_hp          >= 15 %         26.4 (ss)     26.6 (ss)    11.6 points
-four_fft_pout   <= 0.05 dB      0.0012 (ff)   0.0012 (ff)  0.049 dB
-four_fft_pae    <= 0.25 points  0.012 (ff)    0.013 (ff)   0.24 points
-bw_3db          >= 400 MHz      1170 (ff)     1016 (ff)    stretch, met
-vstress         <= 2.0 V        2.39 (ff)     2.33 (ff)    stretch, missed
-==============  ==============  ============  ===========  =============
+==============  ==============  =============  ================  =============
+Row             Limit           Pre-layout     Extracted         Margin
+==============  ==============  =============  ================  =============
+gain_lp         >= 10 dB        13.37 (ss)     11.41 (ss)        1.41 dB
+gain_hp         >= 10 dB        13.80 (ss)     11.67 (ss)        1.67 dB
+mu_lp           > 1.001         1.0446 (ss)    1.0378 (ss)       0.037
+mu_hp           > 1.001         1.0449 (ss)    1.0379 (ss)       0.037
+op1db_hp        >= 5 dBm        7.02 (ss)      7.13 (ss)         2.13 dB
+pae_hp          >= 15 %         26.2 (ss)      26.3 (ss)         11.3 points
+four_fft_pout   <= 0.05 dB      0.0012 (ff)    0.0012 (ff)       0.049 dB
+four_fft_pae    <= 0.25 points  0.013 (sc)     0.013 (sc)        0.24 points
+bw_3db          >= 400 MHz      1171 (ff)      1016 (ff)         stretch, met
+vstress         <= 2.0 V        2.40 (ff)      2.34 (ff)         stretch, missed
+==============  ==============  =============  ================  =============
 
 The extracted figures at every corner are listed in the table below.
 
-==========================  =========  =========  =========
-Figure                      tt         ss         ff
-==========================  =========  =========  =========
-gain_lp_db                  12.09      11.39      12.49
-gain_hp_db                  12.33      11.66      12.71
-mu_min_lp                   1.0388     1.0378     1.0395
-mu_min_hp                   1.0389     1.0379     1.0396
-op1db_hp_dbm                7.68       7.11       8.31
-pae_peak_hp_pct             27.9       26.6       29.5
-psat_hp_dbm                 9.41       8.85       9.99
-pout_four_fft_delta_db      0.00124    0.00124    0.00124
-pae_four_fft_delta_pct      0.0125     0.0123     0.0127
-bw_3db_hp_mhz               1050       1068       1016
-vstress_lv_v                2.20       2.07       2.33
-==========================  =========  =========  =========
+==========================  =========  =========  =========  ==========
+Figure                      tt         ss         ff         slow_cold
+==========================  =========  =========  =========  ==========
+gain_lp_db                  12.11      11.41      12.55      12.56
+gain_hp_db                  12.35      11.67      12.75      12.76
+mu_min_lp                   1.0388     1.0378     1.0395     1.0381
+mu_min_hp                   1.0389     1.0379     1.0397     1.0382
+op1db_hp_dbm                7.71       7.13       8.36       7.60
+pae_peak_hp_pct             27.6       26.3       29.2       28.9
+psat_hp_dbm                 9.43       8.87       10.02      9.22
+pout_four_fft_delta_db      0.00124    0.00124    0.00124    0.00124
+pae_four_fft_delta_pct      0.0124     0.0122     0.0125     0.0128
+bw_3db_hp_mhz               1050       1069       1016       1056
+vstress_lv_v                2.20       2.08       2.34       2.12
+==========================  =========  =========  =========  ==========
+
+With the one-stage comparator (commit 97b1059) the same run gave gain_lp of
+12.09, 11.39 and 12.49 dB, OP1dB of 7.68, 7.11 and 8.31 dBm and peak PAE of
+27.9, 26.6 and 29.5 % at tt, ss and ff. The two-stage comparator's own
+current costs 0.3 points of PAE, and the main-pair current sits a little
+higher at ff, which adds 0.06 dB of gain there.
 
 The whole driver has 0.7 to 1.0 dB less gain than the earlier benches, which
 drove the extracted pa_core through the ideal gate network and bias
@@ -295,8 +300,8 @@ input, and the drawn gate wiring loads the gates. The mu rows are set by the
 output balun at 10 GHz. The common-mode mu at the pins was at least 1.294 at
 every corner, least at 0.1 GHz, and the kick on the large bench died away
 from 106 to 447 uV a period to under 0.4 uV. The small-signal gain of the
-large bench's lowest point agrees with the sparam gain at f0 within 0.005 dB
-at every corner (12.323, 11.658 and 12.701 dB against 12.328, 11.662 and
+large bench's lowest point agreed with the sparam gain at f0 within 0.005 dB
+at every corner at commit 97b1059 (12.323, 11.658 and 12.701 dB against 12.328, 11.662 and
 12.706 dB), which checks the transducer gain by a second simulation.
 
 The peak drain voltage exceeds the 2.0 V stretch limit, the lv NMOS's least
@@ -388,37 +393,50 @@ configuration yet is skipped when signoff/pending lists it under its own row
 no pre-layout figure and is held by signoff after layout.
 
 The run of ``python3 -m diorite.datasheet signoff/pa_driver.toml`` at commit
-97b1059, with only documents changed in the working tree, gave the figures
-listed in the table below. The extracted figures come from ``signoff run
-signoff/pa_driver.toml`` at the same commit, on the extracted pa_driver.
+f2759de, with only documents changed in the working tree, gave the figures
+listed in the table below as After, the extracted ones from ``make
+pa_driver`` at commit 3516009, which differs from f2759de only in studies
+outside the driver. That configuration holds the slow and cold crossing as a
+fourth corner (corner crossings datasheet, section 6). The Before figures are
+those of the one-stage comparator in the bias network, from the same two
+commands at commit 97b1059, at tt, ss and ff only.
 
-=================  ==============  ==================  ==================  ================
-Row                Limit           Pre-layout          Extracted           Status
-=================  ==============  ==================  ==================  ================
-gain_lp            >= 10 dB        13.368 (ss)         11.393 (ss)         met
-gain_hp            >= 10 dB        13.8 (ss)           11.662 (ss)         met
-mu_lp              >= 1.001        1.0446 (ss)         1.0377 (ss)         met
-mu_hp              >= 1.001        1.0449 (ss)         1.0379 (ss)         met
-op1db_hp           >= 5 dBm        6.9935 (ss)         7.1078 (ss)         met
-pae_hp             >= 15 %         26.429 (ss)         26.552 (ss)         met
-iq_lp              <= 10 %         5.947 (ff, 9)       5.2357 (ff, 34)     met
-iq_hp              <= 10 %         5.8479 (ff, 9)      5.513 (ss, 40)      met
-settle             <= 50 ns        36.558 (ss)         35.058 (tt)         met
-four_fft_pout      <= 0.05 dB      0.0012415 (ff)      0.0012437 (ff)      met
-four_fft_pae       <= 0.25 points  0.012485 (ff)       0.012658 (ff)       met
-model_gain         <= 1 dB         no bench            no bench            skipped, pending
-model_compression  <= 1 dB         no bench            no bench            skipped, pending
-bw_3db             >= 400 MHz      1170.2 (ff)         1015.6 (ff)         stretch, met
-core_area          <= 20000 um2    layout only         17177               stretch, met
-vstress            <= 2.0 V        2.3864 (ff)         2.3345 (ff)         stretch, missed
-off_current        <= 5 uA         0.31616 (ss)        0.31477 (ss)        stretch, met
-=================  ==============  ==================  ==================  ================
+=================  ==============  ===============  ===============  ===============  ===============  ==============
+Row                Limit           Before,          Before,          After,           After,           Status
+                                   pre-layout       extracted        pre-layout       extracted        after
+=================  ==============  ===============  ===============  ===============  ===============  ==============
+gain_lp            >= 10 dB        13.368 (ss)      11.393 (ss)      13.370 (ss)      11.405 (ss)      met
+gain_hp            >= 10 dB        13.8 (ss)        11.662 (ss)      13.802 (ss)      11.673 (ss)      met
+mu_lp              >= 1.001        1.0446 (ss)      1.0377 (ss)      1.0446 (ss)      1.0378 (ss)      met
+mu_hp              >= 1.001        1.0449 (ss)      1.0379 (ss)      1.0449 (ss)      1.0379 (ss)      met
+op1db_hp           >= 5 dBm        6.9935 (ss)      7.1078 (ss)      7.0174 (ss)      7.1256 (ss)      met
+pae_hp             >= 15 %         26.429 (ss)      26.552 (ss)      26.245 (ss)      26.294 (ss)      met
+iq_lp              <= 10 %         5.947 (ff, 9)    5.2357 (ff, 34)  7.8629 (ff, 9)   6.4439 (ff, 25)  met
+iq_hp              <= 10 %         5.8479 (ff, 9)   5.513 (ss, 40)   7.7649 (ff, 9)   5.9316 (ff, 25)  met
+iq_lp_slow_cold    <= 10 %         no row           no row           5.9558 (sc, 1)   4.0043 (sc, 4)   met
+iq_hp_slow_cold    <= 10 %         no row           no row           6.0307 (sc, 1)   4.4219 (sc, 4)   met
+settle             <= 50 ns        36.558 (ss)      35.058 (tt)      41.903 (ss)      46.558 (ss)      met
+four_fft_pout      <= 0.05 dB      0.0012415 (ff)   0.0012437 (ff)   0.0012415 (ff)   0.0012438 (ff)   met
+four_fft_pae       <= 0.25 points  0.012485 (ff)    0.012658 (ff)    0.012609 (sc)    0.012759 (sc)    met
+model_gain         <= 1 dB         no bench         no bench         no bench         no bench         skipped
+model_compression  <= 1 dB         no bench         no bench         no bench         no bench         skipped
+bw_3db             >= 400 MHz      1170.2 (ff)      1015.6 (ff)      1170.6 (ff)      1015.8 (ff)      stretch, met
+core_area          <= 20000 um2    layout only      17177            layout only      19114            stretch, met
+vstress            <= 2.0 V        2.3864 (ff)      2.3345 (ff)      2.403 (ff)       2.3417 (ff)      stretch, missed
+off_current        <= 5 uA         0.31616 (ss)     0.31477 (ss)     0.32266 (ss)     0.3211 (ss)      stretch, met
+=================  ==============  ===============  ===============  ===============  ===============  ==============
 
 The quiescent-current rows are the worst of 40 mismatch samples at each
-corner, and the sample number is given after the corner. No binding row is
-missed before layout, so signoff/pending holds no prelayout row. The stretch
-row vstress is missed at ff before and after layout, and needs no row because
-a stretch row gates nothing.
+corner, and the sample number is given after the corner (sc is slow_cold).
+The model rows are skipped because signoff/pending lists them. No binding row
+is missed before layout, so signoff/pending holds no prelayout row. The
+stretch row vstress is missed at ff before and after layout, and needs no row
+because a stretch row gates nothing. The two-stage comparator moved the
+worst quiescent-current sample at ff from about 5.2 % to 6.4 %, because its
+mean there is +2.2 % where the one-stage comparator's was near zero, and it
+took the settling at ss from 33.7 ns (commit 790814b) to 46.6 ns (bias
+network datasheet, sections 4 and 5). It adds 1937 um2 to the driver, whose
+core area is now 19114 um2 against the 20000 um2 stretch row.
 
 The benches took the times listed in the table below, on 2 cores of the same
 machine (``taskset -c 2,3``) in the same run.

@@ -457,19 +457,27 @@ table in diorite/blocks/pa_bias.py and checked against
 schematics/pa_bias.spice. Two rows lie inside one ptap ring, with a routing
 channel between them.
 
-    PMOS row, ntap ring   XMgate  XMleft  XSgate XSleft | XSright  XMright  aux
+    upper row             Miller cap   PMOS row in an ntap ring:
+                                       XSsecond XMsecond XMgate XMleft XSgate XSleft | XSright XMright  aux
     channel               one Metal3 track per net
-    lower row             XNdecouple  mirror  XNload XNoutput XNcascode  reference | sense  pull-downs
+    lower row             zero XNdecouple mirror loads XNfirst_off XNsecond XNcascode  reference | sense  pull-downs
 
 Every transistor is one kit PCell with the schematic's w, l and ng. Its gate
 fingers are strapped in poly on the channel side, and each source and drain
 strip is stacked on Metal1 and Metal2. XNaux is drawn from the same nmos
 PCell that rf_nmos places, four fingers of 2 um on one Activ, so its fingers
 match the auxiliary pair's units. The PMOS devices lie in one NWell inside an
-ntap ring that is tied to vdd. The mirror and the two arrays are the library
-cells mirror_w4u_l2u_ratio2x8x4x2_d1_rdeg4k,
-rppd_array_w1u_l2600n_n38_parallel_d1 (sense) and
-rppd_array_w1u_l2600n_n5_parallel_d1 (reference), each in its own ptap ring.
+ntap ring that is tied to vdd. The mirror and the three arrays are the
+library cells mirror_w4u_l2u_ratio2x8x4x2_d1_rdeg4k,
+rppd_array_w1u_l2600n_n40_parallel_d1 (sense),
+rppd_array_w1u_l2600n_n5_parallel_d1 (reference) and
+rppd_array_w1u_l14u_n1_parallel_d1 (the compensation's zero), each in its
+own ptap ring. The Miller capacitor, cmim_array_w12250n_l12250n_nx6_ny1,
+lies left of the ntap ring, above the channel and clear of every device of
+the first stage. Its lower plate drops to the rail_main track on Metal5, and
+its upper plate leaves on a TopMetal1 leg to a Metal5 pad left of the plate,
+from which a second Metal5 drop reaches the compensate track. Each drop lands
+through a Metal4 patch, at a place where no Metal4 rises through the channel.
 
 PMOS terminals drop to the channel on Metal2. Everything in the lower row
 rises to it on Metal4, the NMOS gates and every NMOS strip off vss through a
@@ -486,25 +494,31 @@ array's buses are strapped on Metal3 and Metal4 over half the array. At the
 centre of each upper strap a Kelvin wire leaves for the array's switch, on a
 track of its own, and the array's current leaves on a second wire: the
 reference current to XSgate and XNcascode, and the replica's current to the
-replica_drain port on an 8 um Metal5 line. vdd enters at the bottom edge on
+replica_drain port on an 8 um Metal5 line. A third wire from the sense
+array's upper strap, replica_feed, takes the second stage's current to
+XSsecond. vdd enters at the bottom edge on
 the axis and splits there into one feed for each array, which ends at the
 centre of the array's lower strap. The two feeds are equally long, and their
-widths are in the ratio of the arrays' unit counts (38 to 5), so each feed adds
+widths are in the ratio of the arrays' unit counts (40 to 5), so each feed adds
 the same fraction to its array's drop. The rated currents of the wiring are
 listed in the table below, with the kit's line limits from diorite/pdk.py.
 
 =====================  ==============  =========  ============
 Wire                   Layer           Width      Current
 =====================  ==============  =========  ============
-vdd entry              Metal4          4 um       3.5 mA
-sense feed             Metal3, 4       7.6 um     3.0 mA
+vdd entry              Metal4          4 um       3.7 mA
+sense feed             Metal3, 4       8 um       3.2 mA
 reference feed         Metal3, 4       1 um       0.4 mA
-replica_drain line     Metal5          8 um       3.0 mA
+replica_drain line     Metal5          8 um       3.2 mA
 reference outlet       Metal4          0.8 um     0.4 mA
 reference track        Metal3          0.4 um     0.4 mA
-vss bus                Metal2, 3       1.8 um     0.7 mA
+second stage outlet    Metal4          0.8 um     0.25 mA
+second stage tracks    Metal3          0.4 um     0.25 mA
+vss bus                Metal2, 3       1.8 um     0.95 mA
 other tracks           Metal3          0.4 um     0.1 mA
 =====================  ==============  =========  ============
+
+The second stage tracks are rail_main, source_second and replica_feed.
 
 The vss port is labelled where XNaux's sources meet the bus, because rail_aux
 is referred to that point. The level above must join vss there.
@@ -525,10 +539,12 @@ vdd            Metal4   bottom  supply, on the axis
 vss            Metal2   bottom  ground, rings and substrate
 =============  =======  ======  =============================================
 
-The block is 233.21 um by 46.23 um. signoff gives it an area of 10780.1 um2
-and a total wiring capacitance of 1176.1 fF (``rc`` extraction by Magic), from
-``signoff run signoff/pa_driver.toml`` at commit 144c3e4, where pa_bias passed
-DRC, LVS with device sizes and extraction. No bench measures it there yet.
+The block is 264.20 um by 47.60 um. signoff gives it an area of 12575.9 um2
+and a total wiring capacitance of 1332.0 fF (``rc`` extraction by Magic), from
+``make pa_driver`` at commit 3516009, where pa_bias passed DRC, LVS with
+device sizes and extraction inside the whole driver. With the one-stage
+comparator it was 233.21 um by 46.23 um, 10780.1 um2 and 1176.1 fF (commit
+144c3e4).
 
 --------------------
 9 Layout rule check

@@ -31,6 +31,7 @@ Two commands are used. Both put the project's venv first on PATH.
 | `make crossings` | runs the sign-off benches at tt and the four corner crossings, outside CI (doc/crossings.rst) |
 | `make iq-study` | runs the iq bench over 200 mismatch samples at tt, ss, ff and slow and cold, outside CI (doc/bias.rst, section 4) |
 | `make bias-terms` | splits the main-pair current error of the schematic into the bias loop's terms at tt, ss, ff and the crossings, outside CI (doc/bias.rst, section 4) |
+| `make bias-loop` | measures the bias loop's return ratio and margins through a Tian probe at the replica drain, on the schematic at tt, ss, ff and the crossings, outside CI (doc/bias.rst, section 1) |
 | `make efficiency` | prints the dual-mode efficiency study and redraws doc/efficiency.svg, outside CI |
 
 Both `make` and `make test` create the venv (.venv, Python 3.11) when it is
