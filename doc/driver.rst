@@ -438,18 +438,25 @@ took the settling at ss from 33.7 ns (commit 790814b) to 46.6 ns (bias
 network datasheet, sections 4 and 5). It adds 1937 um2 to the driver, whose
 core area is now 19114 um2 against the 20000 um2 stretch row.
 
-The benches took the times listed in the table below, on 2 cores of the same
-machine (``taskset -c 2,3``) in the same run.
+The benches took the times listed in the table below, at four corners, in
+the fresh-clone CI run of commit e9fa1ef on 2 cores (``taskset -c 0,1``).
+At commit 97b1059, with three corners and 2 cores, they took 6, 41, 18 and
+44 s.
 
 =========  ===========
 Bench      Time (s)
 =========  ===========
-sparam     6
-iq         41
-settle     18
-large      44
-total      110
+sparam     13
+iq         86
+settle     33
+large      95
+total      227
 =========  ===========
+
+In the same CI run the driver's sign-off took 2562 s (spec 1121 s, faults
+1439 s) and the whole run 3050 s, against 1739 s at commit 315a41e with
+three corners. The slow and cold corner and its 40 iq samples take most of
+the difference.
 
 The large bench runs its short form here, as in CI. The hand-over datasheet
 (doc/datasheet.rst) is not generated from this table yet, and stays open in
