@@ -22,6 +22,7 @@ KIT_MODELS = Path("ihp-sg13g2") / "libs.tech" / "ngspice"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 _VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
@@ -79,6 +80,24 @@ def after_title(deck, inserted):
     """Deck text with inserted lines placed right after its title line."""
     title, _, rest = deck.partition("\n")
     return title + "\n" + inserted + rest
+
+
+def bench_deck(root, bench, extra, inserted):
+    """Text of the bench at root / bench with its includes made absolute, the
+    extra lines placed before .control and inserted right after the title."""
+    root = Path(root).resolve()
+    try:
+        lines = (root / bench).read_text().splitlines()
+    except FileNotFoundError:
+        raise SimulationError(f"{root / bench} is missing") from None
+    body = []
+    for line in lines[1:]:
+        match = INCLUDE.match(line)
+        body.append(f".include {root / match[1]}" if match else line)
+    control = next((index for index, line in enumerate(body) if line.strip().lower() == ".control"), None)
+    if control is None:
+        raise SimulationError(f"{bench} has no .control block")
+    return after_title("\n".join([lines[0]] + body[:control] + list(extra) + body[control:]) + "\n", inserted)
 
 
 def spiceinit():

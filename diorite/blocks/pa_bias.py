@@ -576,10 +576,8 @@ class PaBias:
             x = item["x"] + (box.left + box.right) // 2 + side * ZERO_SPLIT
             if not item["x"] + box.left <= x - half and x + half <= item["x"] + box.right:
                 raise DrawingError(f"{self.name}: the {port} bus of {child.name} is too narrow for two drops")
-            y1, y2 = y + box.bottom, y + box.top
-            canvas.box("Metal3", x - half, y1, x + half, y2)
-            canvas.vias("Via2", x - half, y1, x + half, y2)
-            canvas.vias("Via3", x - half, y1, x + half, y2)
+            y1 = y + box.bottom
+            self._lift(x, y1, box.height())
             self._drop(net, Drop(x, STRIP, "below", y1))
         return y + child.bbox().top
 
@@ -598,12 +596,12 @@ class PaBias:
         canvas.box("Metal2", min(sources) - STRIP // 2, LOAD_RAIL[0], max(sources) + STRIP // 2, LOAD_RAIL[1])
         canvas.box("Metal2", tab - LOAD_TAB // 2, 0, tab + LOAD_TAB // 2, LOAD_RAIL[0])
 
-    def _lift(self, x, y):
+    def _lift(self, x, y, height=LIFT):
         """Metal2 to Metal4 at a drop's foot."""
         half = STRIP // 2
-        self.canvas.box("Metal3", x - half, y, x + half, y + LIFT)
-        self.canvas.vias("Via2", x - half, y, x + half, y + LIFT)
-        self.canvas.vias("Via3", x - half, y, x + half, y + LIFT)
+        self.canvas.box("Metal3", x - half, y, x + half, y + height)
+        self.canvas.vias("Via2", x - half, y, x + half, y + height)
+        self.canvas.vias("Via3", x - half, y, x + half, y + height)
 
     def _gate_strap(self, core, x0, strap_low, bar_low):
         canvas = self.canvas

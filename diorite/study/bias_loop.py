@@ -268,21 +268,7 @@ def probed_driver(files):
 
 def deck(root, corner, driver):
     """The bench with its includes absolute and the probed driver added."""
-    root = Path(root).resolve()
-    try:
-        lines = (root / BENCH).read_text().splitlines()
-    except FileNotFoundError:
-        raise BiasLoopError(f"{root / BENCH} is missing") from None
-    body = []
-    for line in lines[1:]:
-        match = bias_terms._INCLUDE.match(line)
-        body.append(f".include {root / match[1]}" if match else line)
-    control = next((index for index, line in enumerate(body) if line.strip().lower() == ".control"), None)
-    if control is None:
-        raise BiasLoopError(f"{BENCH} has no .control block")
-    extra = [f".include {Path(driver).resolve()}"]
-    return ngspice.after_title("\n".join([lines[0]] + body[:control] + extra + body[control:]) + "\n",
-                               corner.header())
+    return ngspice.bench_deck(root, BENCH, [f".include {Path(driver).resolve()}"], corner.header())
 
 
 def run(root, corner, files, folder):

@@ -74,7 +74,6 @@ UNIT_DROP_TOLERANCE = 1e-3
 # percentage points past which the first-order sum is marked
 RESIDUAL_MOST = 0.1
 
-_INCLUDE   = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 _REFERENCE = re.compile(r"^Ireference\s+\S+\s+\S+\s+(\S+)\s*$", re.IGNORECASE)
 
 
@@ -423,7 +422,7 @@ def driver_lines(files):
     driver = files["pa_driver"]
     lines = []
     for line in driver.read_text().splitlines():
-        match = _INCLUDE.match(line)
+        match = ngspice.INCLUDE.match(line)
         if match:
             given = Path(match[1])
             if given.parent == Path(".") and given.stem in files:
@@ -435,21 +434,8 @@ def driver_lines(files):
 
 
 def deck(root, corner, files, stage):
-    root = Path(root).resolve()
-    try:
-        lines = (root / BENCH).read_text().splitlines()
-    except FileNotFoundError:
-        raise BiasTermsError(f"{root / BENCH} is missing") from None
-    body = []
-    for line in lines[1:]:
-        match = _INCLUDE.match(line)
-        body.append(f".include {root / match[1]}" if match else line)
-    control = next((index for index, line in enumerate(body) if line.strip().lower() == ".control"), None)
-    if control is None:
-        raise BiasTermsError(f"{BENCH} has no .control block")
     extra = driver_lines(files) + [f".param second_stage={stage}"]
-    return ngspice.after_title("\n".join([lines[0]] + body[:control] + extra + body[control:]) + "\n",
-                               corner.header())
+    return ngspice.bench_deck(root, BENCH, extra, corner.header())
 
 
 def run(root, corner, files, loop, folder):

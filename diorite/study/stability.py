@@ -40,7 +40,6 @@ def variants(values):
                                                   "output_halves_coupling": "0.5", "input_halves_coupling": "0.5"}),
     ]
 
-_INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 _NOTE = re.compile(r"^note: (hp|lp) (two-port|common-mode) mu is least at ([0-9.]+) GHz, ([0-9.]+)$")
 
 
@@ -48,17 +47,11 @@ def deck(root, corner, overrides):
     """The bench with its includes made absolute, the schematic added and the
     overrides put after the design's parameters."""
     root = Path(root).resolve()
-    lines = (root / BENCH).read_text().splitlines()
-    body = []
-    for line in lines[1:]:
-        match = _INCLUDE.match(line)
-        body.append(f".include {root / match[1]}" if match else line)
-    control = next((index for index, line in enumerate(body) if line.strip().lower() == ".control"), None)
-    if control is None:
-        raise MeasureError(f"{BENCH} has no .control block")
     extra = [f".include {root / SCHEMATIC}"] + [f".param {name}={value}" for name, value in overrides.items()]
-    return ngspice.after_title("\n".join([lines[0]] + body[:control] + extra + body[control:]) + "\n",
-                               corner.header())
+    try:
+        return ngspice.bench_deck(root, BENCH, extra, corner.header())
+    except ngspice.SimulationError as error:
+        raise MeasureError(str(error)) from None
 
 
 def notes(lines):
