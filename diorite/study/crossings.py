@@ -10,9 +10,9 @@ specification's ranges, for runs outside CI.
 Each configuration is the project's own with its faults, corners and rows
 left out, and includes a copy of the locked limits in which only the corners
 differ. A row that names its corners is held at every corner of the copy,
-and stretch rows record the signed main-pair current of every sample. The iq study keeps the
-iq bench alone, with the locked corners and the slow and cold crossing, and
-asks the iq rows for more samples.
+and stretch rows record the signed main-pair current of every sample. The iq
+study keeps the iq bench alone, with the locked corners and the slow and
+cold crossing, and asks the iq rows for more samples.
 """
 
 import dataclasses
