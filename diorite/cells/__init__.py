@@ -6,11 +6,14 @@ from ..params import ParameterError
 from .cmim_array import CmimArray
 from .guard_ring import GuardRing
 from .mirror import Mirror
+from .pair_common_centroid import PairCommonCentroid
+from .pair_interdigitated import PairInterdigitated
 from .rf_nmos import RfNmos
 from .rppd_array import RppdArray
 
 GENERATORS = {"rf_nmos": RfNmos, "guard_ring": GuardRing, "rppd_array": RppdArray, "mirror": Mirror,
-              "cmim_array": CmimArray}
+              "cmim_array": CmimArray,
+              "pair_common_centroid": PairCommonCentroid, "pair_interdigitated": PairInterdigitated}
 
 
 def from_name(name):
