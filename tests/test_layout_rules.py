@@ -203,6 +203,12 @@ def unit(drawing, kind, x, length):
         drawing.box("GatPoly", x + 400, -200, x + 400 + length, 1600)
         drawing.box("GatPoly", x + 400 + length // 2 - 150, 1300, x + 400 + length // 2 + 150, 1600)
         spots = [(x + 200, 500), (x + 600 + length, 500), (x + 400 + length // 2, 1450)]
+    elif kind == "group":
+        drawing.box("Activ", x, 0, x + 3 * 400 + 2 * length, 1000)
+        for left in (x + 400, x + 800 + length):
+            drawing.box("GatPoly", left, -200, left + length, 1600)
+        drawing.box("GatPoly", x + 400, 1300, x + 800 + 2 * length, 1600)
+        spots = [(x + 200, 500), (x + 600 + length, 500), (x + 1000 + 2 * length, 500), (x + 600 + length, 1450)]
     else:
         drawing.box("PolyRes", x, 0, x + length, 2000)
         drawing.box("GatPoly", x, -400, x + length, 0)
@@ -213,16 +219,18 @@ def unit(drawing, kind, x, length):
     return spots
 
 
-def row(name, kind, pattern, length=500, narrow=None):
-    """Units in the order of pattern in one ptap ring: d a dummy, a an active
-    unit, p a dummy whose first terminal is left off the ring."""
+def row(name, kind, pattern, length=500, narrow=None, ring="ptap"):
+    """Units in the order of pattern in one ring: d a dummy, a an active unit,
+    g an active two-finger group of gates, p a dummy whose first terminal is
+    left off the ring."""
     drawing = Drawing(name)
     count = len(pattern)
-    drawing.ring("ptap", -1000, -1200, count * PITCH + 1000, 3000)
+    drawing.ring(ring, -1000, -1200, count * PITCH + 1000, 3000)
     for index, role in enumerate(pattern):
         x = index * PITCH
-        spots = unit(drawing, kind, x, narrow if role == "d" and narrow else length)
-        if role == "a":
+        shape = "group" if role == "g" else kind
+        spots = unit(drawing, shape, x, narrow if role == "d" and narrow else length)
+        if role in "ag":
             x_spot, y_spot = spots[-1]
             drawing.box("Metal1", x_spot - 100, y_spot - 100, x_spot + 100, 2800)
             continue
@@ -236,7 +244,7 @@ def row(name, kind, pattern, length=500, narrow=None):
         drawing.box("Metal1", min(ring_edge, x), 2600, max(ring_edge, right), 2800)
 
     # active units joined on their own line
-    actives = [index * PITCH for index, role in enumerate(pattern) if role == "a"]
+    actives = [index * PITCH for index, role in enumerate(pattern) if role in "ag"]
     if actives:
         drawing.box("Metal1", actives[0], 2600, actives[-1] + 1200, 2800)
     return drawing
@@ -292,6 +300,102 @@ def test_garbled_array_name_fails(tmp_path):
     drawing = row("rppd_array_w1u_l2u_n2_sideways_d1", "body", "daad")
     found = problems(drawing, tmp_path)
     assert len(found) == 1 and "can't read its dummies from the name" in found[0]
+
+
+# ------------------------------------------------------------------------------
+# Matched pairs
+# ------------------------------------------------------------------------------
+# A common-centroid row is a mirror row under a pair's name. An interdigitated
+# row holds two-finger groups on one shared Activ between one-finger dummies.
+
+NMOS_PAIR      = "pair_common_centroid_nmos_w1u_l500n_units2_ABBA_d1_joined"
+PMOS_PAIR      = "pair_common_centroid_pmos_w1u_l500n_units2_ABBA_d1_separate"
+INTERDIGITATED = "pair_interdigitated_nmos_w1u_l300n_nf4_AB_d1_joined"
+
+
+def pmos_pair(ring, well):
+    """A PMOS pair row with its NWell over the whole ring or inside the opening only."""
+    drawing = row(PMOS_PAIR, "gate", "daaaad", ring=ring)
+    right = 6 * PITCH + 1000
+    if well == "ring":
+        drawing.box("NWell", -2000, -2200, right + 1000, 4000)
+    else:
+        drawing.box("NWell", -700, -900, right - 300, 2700)
+    drawing.box("pSD", -400, -600, right - 600, 2400)
+    return drawing
+
+
+def interdigitated(pattern):
+    drawing = row(INTERDIGITATED, "gate", pattern, length=300)
+    groups = [index * PITCH for index, role in enumerate(pattern) if role == "g"]
+    drawing.box("Activ", groups[0], 0, groups[-1] + 1800, 1000)
+    return drawing
+
+
+def test_nmos_pair_in_its_ptap_ring_passes(tmp_path):
+    assert problems(row(NMOS_PAIR, "gate", "daaaad"), tmp_path) == []
+
+
+def test_pmos_pair_in_its_ntap_ring_passes(tmp_path):
+    assert problems(pmos_pair("ntap", "ring"), tmp_path) == []
+
+
+def test_pmos_pair_in_a_ptap_ring_fails(tmp_path):
+    assert problems(pmos_pair("ptap", "opening"), tmp_path) == [
+        f"{PMOS_PAIR}: 6 of 6 PMOS gates lie in no closed ntap ring, the first at (0.4, 0; 0.9, 1) um"]
+
+
+def test_pmos_pair_in_a_ptap_ring_under_its_well_fails(tmp_path):
+    found = problems(pmos_pair("ptap", "ring"), tmp_path)
+    assert any("is neither a ptap ring" in line for line in found), found
+    assert f"{PMOS_PAIR}: 6 of 6 PMOS gates lie in no closed ntap ring, the first at (0.4, 0; 0.9, 1) um" in found
+    assert f"{PMOS_PAIR}: holds no closed ring, so its dummies can't be found" in found
+
+
+def test_pair_dummies_at_both_ends_pass(tmp_path):
+    result = check_file(row(NMOS_PAIR, "gate", "daaaad").write(tmp_path))
+    assert result.problems == [] and result.rows == 1
+
+
+@pytest.mark.parametrize("pattern, side", [("aaaad", "left"), ("daaaa", "right")])
+def test_pair_missing_dummy_at_one_end_fails(tmp_path, pattern, side):
+    assert problems(row(NMOS_PAIR, "gate", pattern), tmp_path) == [
+        f"{NMOS_PAIR}: the row of 5 gates at y 0 to 1 um has 0 of 1 dummies at its {side} end"]
+
+
+@pytest.mark.parametrize("pattern, side", [("ddaaaad", "right"), ("daaaadd", "left")])
+def test_pair_with_one_of_two_dummies_fails(tmp_path, pattern, side):
+    name = NMOS_PAIR.replace("_d1_", "_d2_")
+    assert problems(row(name, "gate", pattern), tmp_path) == [
+        f"{name}: the row of 7 gates at y 0 to 1 um has 1 of 2 dummies at its {side} end"]
+
+
+def test_pair_without_dummies_asked_passes(tmp_path):
+    assert problems(row(NMOS_PAIR.replace("_d1_", "_d0_"), "gate", "aaaa"), tmp_path) == []
+
+
+@pytest.mark.parametrize("name", [
+    "pair_common_centroid_nmos_w1u_l500n_units2_ABBA_dx_joined",
+    "pair_common_centroid_nmos_w1u_l500n_units2_ABBA_d3_joined",
+    "pair_common_centroid_nmos_w1u_l500n_units2_AABB_d1_joined",
+    "pair_common_centroid_nmos_w1u_l500n_units2_ABBA_d1_shorted",
+    "pair_interdigitated_nmos_w1u_l300n_nf5_AB_d1_joined",
+    "pair_interdigitated_nmos_w1u_l300n_nf4_AB_AB_d1_joined",
+])
+def test_garbled_pair_name_fails(tmp_path, name):
+    found = problems(row(name, "gate", "daaaad"), tmp_path)
+    assert len(found) == 1 and found[0].startswith(f"{name}: can't read its dummies from the name"), found
+
+
+def test_two_finger_groups_are_units_of_the_row(tmp_path):
+    result = check_file(interdigitated("dggd").write(tmp_path))
+    assert result.problems == [] and result.gates == 6 and result.rows == 1
+
+
+@pytest.mark.parametrize("pattern, side", [("ggd", "left"), ("dgg", "right")])
+def test_two_finger_group_at_the_end_is_no_dummy(tmp_path, pattern, side):
+    assert problems(interdigitated(pattern), tmp_path) == [
+        f"{INTERDIGITATED}: the row of 5 gates at y 0 to 1 um has 0 of 1 dummies at its {side} end"]
 
 
 # ------------------------------------------------------------------------------

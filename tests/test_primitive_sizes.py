@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from diorite import cells
-from diorite.cells import cmim_array, guard_ring, mirror, rf_nmos, rppd_array
+from diorite.cells import cmim_array, guard_ring, mirror, pair, pair_common_centroid, pair_interdigitated, rf_nmos, rppd_array
 from diorite.params import ParameterError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -31,8 +31,10 @@ def test_signed_sizes_are_the_sign_off_list():
     assert SIGNED == LISTED
 
 
+# About six sizes a generator keep the primitives stage inside its share of
+# the CI time.
 def test_sign_off_list_stays_in_budget():
-    assert len(LISTED) <= 21
+    assert len(LISTED) <= 33
 
 
 @pytest.mark.parametrize("name", SIGNED)
@@ -99,6 +101,17 @@ def test_mirror_extremes_are_signed(parameter, extremes):
 def test_cmim_array_extremes_are_signed(parameter, extremes):
     values = {getattr(device, parameter) for device in signed_of("cmim_array")}
     assert set(extremes) <= values
+
+
+@pytest.mark.parametrize("kind, counts", [
+    ("pair_common_centroid", ("units", pair_common_centroid.UNIT_RANGE)),
+    ("pair_interdigitated", ("nf", pair_interdigitated.FINGER_RANGE)),
+])
+def test_pair_extremes_are_signed(kind, counts):
+    signed = signed_of(kind)
+    for parameter, extremes in (("w", pair.WIDTH_RANGE), ("l", pair.LENGTH_RANGE), ("dummies", pair.DUMMY_RANGE),
+                                ("kind", tuple(pair.KINDS)), ("sources", pair.SOURCES), counts):
+        assert set(extremes) <= {getattr(device, parameter) for device in signed}, parameter
 
 
 def test_mirror_ratio_extremes_are_signed():

@@ -11,12 +11,16 @@ in pSD, out of NWell), a PMOS gate (inside NWell) an ntap ring (Activ in
 NWell, without pSD). Any enclosing ring counts, so a block's outer ring holds
 for every device inside it. MIM capacitors need no ring.
 
-Dummy rule. Every mirror and rppd_array cell in the file, by name, has the
-named count of dummies at each end of every row of units. The units of a
-mirror are its gates, those of an rppd_array its bodies, and a row is the
-units that share one vertical span. A dummy is a unit of the row's size
-whose every terminal (gate and diffusion, or both heads) is connected to the
-cell's ring through contacts, metals and vias.
+Dummy rule. Every mirror, rppd_array, pair_common_centroid and
+pair_interdigitated cell in the file, by name, has the named count of dummies
+at each end of every row of units. The count is the dummies parameter that
+the cell's generator reads from the name, and a name it refuses fails. The
+units of a mirror or a pair are its gates, those of an rppd_array its
+bodies, and a row is the units that share one vertical span. Each finger of
+an interdigitated pair's two-finger groups is a unit of its own, as is each
+one-finger dummy island at the row's ends. A dummy is a unit of the row's
+size whose every terminal (gate and diffusion, or both heads) is connected
+to the cell's ring through contacts, metals and vias.
 """
 
 import re
@@ -67,7 +71,14 @@ LINKS = [("diffusion", "Cont"), ("poly", "Cont"), ("Cont", "Metal1")]
 LINKS += [(lower, via) for via, (lower, _) in pdk.VIAS.items()]
 LINKS += [(via, upper) for via, (_, upper) in pdk.VIAS.items()]
 
-DUMMY_CELL = re.compile(r"^(mirror|rppd_array)_")
+# Cells under the dummy rule, by generator, and the units of their rows
+DUMMY_UNITS = {
+    "mirror":               "gate",
+    "rppd_array":           "body",
+    "pair_common_centroid": "gate",
+    "pair_interdigitated":  "gate",
+}
+DUMMY_CELL = re.compile(rf"^({'|'.join(DUMMY_UNITS)})_")
 
 
 def microns(value):
@@ -264,8 +275,7 @@ def named_dummies(name):
     """(dummies at each end, unit kind) that a cell's name asks for."""
     from ..cells import from_name
 
-    generator = from_name(name)
-    return generator.dummies, "gate" if generator.KIND == "mirror" else "body"
+    return from_name(name).dummies, DUMMY_UNITS[DUMMY_CELL.match(name).group(1)]
 
 
 class Result:
@@ -324,7 +334,7 @@ def check_file(path, name=None):
         except ParameterError as error:
             result.problems.append(f"{name}: {error}")
 
-    # dummy rule on every mirror and array in the file
+    # dummy rule on every mirror, array and pair in the file
     for member in [cell] + [layout.cell(index) for index in cell.called_cells()]:
         if not DUMMY_CELL.match(member.name):
             continue

@@ -93,6 +93,56 @@ why  = "least w, l, nx and ny; the least square unit over MIM.f"
 name = "cmim_array_w25u_l25u_nx8_ny8"
 why  = "greatest w, l, nx and ny, 40000 um2 of MIM"
 
+# pair_common_centroid
+[[signed]]
+name = "pair_common_centroid_pmos_w10u_l1u_units12_ABBA_d1_separate"
+why  = "input pair of the bias network's comparator"
+
+[[signed]]
+name = "pair_common_centroid_nmos_w7500n_l6u_units2_ABBA_d1_joined"
+why  = "load pair of the bias network's comparator"
+
+[[signed]]
+name = "pair_common_centroid_nmos_w500n_l130n_units2_AB_BA_d0_joined"
+why  = "least w, l, units and dummies, in two rows"
+
+[[signed]]
+name = "pair_common_centroid_nmos_w20u_l10u_units16_ABBA_d2_separate"
+why  = "greatest w, l, units and dummies, the widest row"
+
+[[signed]]
+name = "pair_common_centroid_pmos_w2u_l500n_units6_ABBAAB_BAABBA_d1_joined"
+why  = "odd count of each device in a row, pmos with joined sources"
+
+[[signed]]
+name = "pair_common_centroid_nmos_w3u_l250n_units8_ABBA_BAAB_d1_separate"
+why  = "two rows repeated twice, with separate sources"
+
+# pair_interdigitated
+[[signed]]
+name = "pair_interdigitated_nmos_w2u_l130n_nf8_ABAB_d1_joined"
+why  = "differential pair of RF fingers with joined sources"
+
+[[signed]]
+name = "pair_interdigitated_pmos_w2u_l130n_nf8_ABAB_d1_separate"
+why  = "pmos with separate sources"
+
+[[signed]]
+name = "pair_interdigitated_nmos_w500n_l130n_nf2_AB_d0_joined"
+why  = "least w, l, nf and dummies"
+
+[[signed]]
+name = "pair_interdigitated_nmos_w20u_l10u_nf20_AB_d2_separate"
+why  = "greatest w, l, nf and dummies, the widest row"
+
+[[signed]]
+name = "pair_interdigitated_nmos_w2u_l130n_nf6_AB_d1_separate"
+why  = "odd count of groups a device"
+
+[[signed]]
+name = "pair_interdigitated_nmos_w3u_l1u_nf8_ABBA_d2_joined"
+why  = "ABBA, neighbouring groups of one device sharing a source strip"
+
 # refused
 [[refused]]
 name      = "guard_ring_ntap_w1u_h1u_width300n"
@@ -243,3 +293,83 @@ why       = "below the least degeneration"
 name      = "mirror_w4u_l2u_ratio1x4_d1_rdeg10001"
 parameter = "rdeg"
 why       = "above the greatest degeneration"
+
+[[refused]]
+name      = "pair_common_centroid_nmos_w490n_l1u_units2_ABBA_d1_joined"
+parameter = "w"
+why       = "below the least width"
+
+[[refused]]
+name      = "pair_common_centroid_nmos_w20010n_l1u_units2_ABBA_d1_joined"
+parameter = "w"
+why       = "above the greatest width"
+
+[[refused]]
+name      = "pair_common_centroid_nmos_w2u_l125n_units2_ABBA_d1_joined"
+parameter = "l"
+why       = "below the kit's least length"
+
+[[refused]]
+name      = "pair_common_centroid_nmos_w2u_l10005n_units2_ABBA_d1_joined"
+parameter = "l"
+why       = "above the greatest length"
+
+[[refused]]
+name      = "pair_common_centroid_nmos_w2u_l1u_units3_AB_BA_d1_joined"
+parameter = "units"
+why       = "an odd count has no common centroid"
+
+[[refused]]
+name      = "pair_common_centroid_nmos_w2u_l1u_units18_ABBA_d1_joined"
+parameter = "units"
+why       = "above the greatest count"
+
+[[refused]]
+name      = "pair_common_centroid_nmos_w2u_l1u_units2_AABB_d1_joined"
+parameter = "pattern"
+why       = "centroids of A and B 2 unit pitches apart"
+
+[[refused]]
+name      = "pair_common_centroid_nmos_w2u_l1u_units2_ABBA_d3_joined"
+parameter = "dummies"
+why       = "more than two dummies at each end"
+
+[[refused]]
+name      = "pair_interdigitated_nmos_w2u_l130n_nf7_AB_d1_joined"
+parameter = "nf"
+why       = "odd, and each device is built of two-finger groups"
+
+[[refused]]
+name      = "pair_interdigitated_nmos_w2u_l130n_nf22_AB_d1_joined"
+parameter = "nf"
+why       = "above the greatest count, whose widest row needs over 500 um"
+
+[[refused]]
+name      = "pair_interdigitated_nmos_w2u_l130n_nf6_ABBA_d1_joined"
+parameter = "nf"
+why       = "three groups a device, not a multiple of the pattern's two"
+
+[[refused]]
+name      = "pair_interdigitated_nmos_w2u_l130n_nf8_AAB_d1_joined"
+parameter = "pattern"
+why       = "two A and one B"
+
+[[refused]]
+name      = "pair_interdigitated_nmos_w2u_l130n_nf8_ABBA_d1_separate"
+parameter = "pattern"
+why       = "A three and B two runs of groups, so unequal source wiring"
+
+[[refused]]
+name      = "pair_interdigitated_nmos_w20010n_l130n_nf8_ABAB_d1_joined"
+parameter = "w"
+why       = "above the greatest width"
+
+[[refused]]
+name      = "pair_interdigitated_pmos_w2u_l10005n_nf8_ABAB_d1_separate"
+parameter = "l"
+why       = "above the greatest length"
+
+[[refused]]
+name      = "pair_interdigitated_nmos_w2u_l130n_nf8_ABAB_d3_joined"
+parameter = "dummies"
+why       = "more than two dummies at each end"
