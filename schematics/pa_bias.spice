@@ -11,6 +11,8 @@
 .include ../build/spice/rppd_array_w1u_l2600n_n5_parallel_d1.spice
 .include ../build/spice/rppd_array_w1u_l14u_n1_parallel_d1.spice
 .include ../build/spice/cmim_array_w12250n_l12250n_nx6_ny1.spice
+.include ../build/spice/pair_common_centroid_pmos_w10u_l1u_units12_ABBA_d1_separate.spice
+.include ../build/spice/pair_common_centroid_nmos_w7500n_l6u_units2_ABBA_d1_joined.spice
 
 .subckt pa_bias iref en_main en_aux rail_main rail_aux replica_drain vdd vss
 
@@ -38,17 +40,20 @@ XSgate      reference     en_main_b  source_gate    vdd sg13_lv_pmos w=80u l=0.1
 XSleft      reference     en_main_b  source_left    vdd sg13_lv_pmos w=80u l=0.13u ng=8
 XSright     replica_drain en_main_b  source_right   vdd sg13_lv_pmos w=80u l=0.13u ng=8
 XMgate      sink_gate  sink_gate  source_gate  vdd sg13_lv_pmos w=120u l=1u ng=12
-XMleft      first      sink_gate  source_left  vdd sg13_lv_pmos w=120u l=1u ng=12
-XMright     load       sink_gate  source_right vdd sg13_lv_pmos w=120u l=1u ng=12
-XNload      load       load       vss  vss sg13_lv_nmos w=15u  l=6u ng=1
-XNoutput    first      load       vss  vss sg13_lv_nmos w=15u  l=6u ng=1
+
+* input pair (A to first, B to load) and load pair (A the diode, B to first),
+* common-centroid cells of 12 and 2 units a device
+XMinput     first load sink_gate sink_gate source_left source_right vdd
++           pair_common_centroid_pmos_w10u_l1u_units12_ABBA_d1_separate
+XNload      load first load load vss vss pair_common_centroid_nmos_w7500n_l6u_units2_ABBA_d1_joined
+
 XNfirst_off first      en_main_b  vss  vss sg13_lv_nmos w=2u   l=0.13u ng=1
 
 * common-source second stage; its common-gate source on replica_drain draws
 * through the sense array too, so the sense array's current sets the rail
 XSsecond    replica_drain en_main_b  source_second  vdd sg13_lv_pmos w=80u l=0.13u ng=8
 XMsecond    rail_main  sink_gate  source_second vdd sg13_lv_pmos w=280u l=1u ng=28
-XNsecond    rail_main  first      vss  vss sg13_lv_nmos w=35u  l=6u ng=2
+XNsecond    rail_main  first      vss  vss sg13_lv_nmos w=35u  l=6u ng=4
 
 * Miller compensation with a zero-cancelling resistor
 Xcompensate compensate rail_main cmim_array_w12250n_l12250n_nx6_ny1

@@ -131,6 +131,34 @@ def test_loop_of_the_case(case):
     assert bias_terms.second_stage(loop) == 1
 
 
+PAIRED = ("XMinput     first load sink_gate sink_gate source_left source_right vdd\n"
+          "+           pair_common_centroid_pmos_w10u_l1u_units12_ABBA_d1_separate\n")
+FLAT_PAIR = ("XMleft      first      sink_gate  source_left  vdd sg13_lv_pmos w=120u l=1u ng=12\n"
+             "XMright     load       sink_gate  source_right vdd sg13_lv_pmos w=120u l=1u ng=12\n")
+
+
+def test_pair_cell_reads_as_its_two_devices(case):
+    text = case("bias_terms_loop.spice")
+    assert FLAT_PAIR in text
+    assert bias_terms.read_loop(text.replace(FLAT_PAIR, PAIRED)) == bias_terms.read_loop(text)
+
+
+def test_pair_devices_take_the_cell_ports():
+    parts = bias_terms.pair_devices({"xminput": bias_terms.Instance(
+        ("d1", "d2", "g1", "g2", "s1", "s2", "vdd"), "pair_common_centroid_pmos_w10u_l1u_units12_ABBA_d1_separate", {})})
+    assert parts["xminput_a"] == bias_terms.Instance(("d1", "g1", "s1", "vdd"), "sg13_lv_pmos", {"w": "120u", "l": "1u"})
+    assert parts["xminput_b"].nets == ("d2", "g2", "s2", "vdd")
+
+
+@pytest.mark.parametrize("nets, cell, message", [
+    (("d1", "d2", "g1", "g2", "s1", "vdd"), "pair_common_centroid_pmos_w10u_l1u_units12_ABBA_d1_separate", "6 nets"),
+    (("d1", "d2", "g1", "g2", "s", "vss"), "pair_common_centroid_nmos_w2u_l1u_units3_AB_BA_d1_joined", "odd"),
+])
+def test_wrong_pair_instance_fails(nets, cell, message):
+    with pytest.raises(BiasTermsError, match=message):
+        bias_terms.pair_devices({"xpair": bias_terms.Instance(nets, cell, {})})
+
+
 def without(text, *starts):
     kept = [line for line in text.splitlines() if not line.startswith(starts)]
     assert len(kept) < len(text.splitlines())

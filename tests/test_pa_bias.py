@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from diorite import params, pdk
+from diorite import cells, params, pdk
 from diorite.blocks import pa_bias
 from diorite.canvas import DrawingError
 from diorite.cells.guard_ring import GuardRing, ring_problems
@@ -156,7 +156,9 @@ def test_ptap_ring_surrounds_every_device():
 def test_pmos_devices_lie_in_the_nwell():
     layout, cell = block()
     p_gates = gates(layout, cell) & region(layout, cell, "pSD")
-    assert p_gates.count() == sum(device.ng for device in pa_bias.TRANSISTORS if device.kind == "pmos")
+    inputs = cells.from_name(pa_bias.INPUT_PAIR)
+    pair_gates = 2 * inputs.units + 2 * inputs.dummies * len(inputs.rows)
+    assert p_gates.count() == pair_gates + sum(device.ng for device in pa_bias.TRANSISTORS if device.kind == "pmos")
     assert (p_gates - region(layout, cell, "NWell")).is_empty()
     found = rings(cell, "ntap")
     assert len(found) == 1
@@ -173,8 +175,8 @@ def test_nmos_devices_lie_outside_the_nwell():
 # ------------------------------------------------------------------------------
 # Sense paths
 # ------------------------------------------------------------------------------
-# The switch pair, the comparator pair and the two arrays lie mirror-wise
-# about x = 0, so the two sense wires are alike.
+# The switch pair and the two arrays lie mirror-wise about x = 0, and the
+# comparator's input pair is centred on it, so the two sense wires are alike.
 
 def pcell_centres(layout, cell, size):
     centres = []
@@ -189,12 +191,25 @@ def drawn_devices_of(layout, core):
     return (sum(box.height() for box in boxes), boxes[0].width(), len(boxes))
 
 
-@pytest.mark.parametrize("left, right", [("XSleft", "XSright"), ("XMleft", "XMright")])
-def test_pairs_are_mirror_images_about_the_axis(left, right):
+def test_switches_are_mirror_images_about_the_axis():
     layout, cell = block()
-    device = {device.name: device for device in pa_bias.TRANSISTORS}[left]
+    device = {device.name: device for device in pa_bias.TRANSISTORS}["XSleft"]
     centres = pcell_centres(layout, cell, (device.w, device.l, device.ng))
     assert any(-centre in centres for centre in centres if centre < 0), centres
+
+
+def test_input_pair_is_centred_on_the_axis():
+    layout, cell = block()
+    box = placed_box(cell, pa_bias.INPUT_PAIR)
+    assert box.left + box.right == 0
+
+
+def test_input_pair_lies_between_the_switches():
+    layout, cell = block()
+    device = {device.name: device for device in pa_bias.TRANSISTORS}["XSleft"]
+    centres = pcell_centres(layout, cell, (device.w, device.l, device.ng))
+    box = placed_box(cell, pa_bias.INPUT_PAIR)
+    assert min(centres) < box.left and box.right < max(centres)
 
 
 def test_arrays_lie_mirror_wise_about_the_axis():
@@ -292,6 +307,8 @@ def test_capacitor_lies_clear_of_the_comparator():
         if PCELL.match(instance.cell.name) and drawn_devices_of(layout, instance.cell) in {
                 (device.w, device.l, device.ng) for device in pa_bias.COMPARATOR + pa_bias.SWITCHES}:
             first_stage.insert(instance.bbox())
+    for name in (pa_bias.INPUT_PAIR, pa_bias.LOAD_PAIR):
+        first_stage.insert(placed_box(cell, name))
     assert not first_stage.is_empty()
     assert (mim & first_stage).is_empty()
 

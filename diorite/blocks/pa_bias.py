@@ -4,16 +4,18 @@
 """Two rows in one ptap ring, with a routing channel between them:
 
     upper row             Miller cap      PMOS row in an ntap ring:
-                                          XSsecond XMsecond XMgate XMleft XSgate XSleft | XSright XMright  aux
+                                          XSsecond XMsecond XMgate XSgate XSleft input pair | XSright  aux
     channel               one Metal3 track per net
-    lower row             zero XNdecouple mirror loads XNfirst_off XNsecond XNcascode  reference | sense  pull-downs
+    lower row             zero XNdecouple mirror load pair XNfirst_off XNsecond XNcascode  reference | sense  pull-downs
 
-The switch pair XSleft and XSright is centred on x = 0, and the comparator
-pair and the two resistor arrays lie mirror-wise about that axis, so the sense
-wire from each array to its switch has the same length, width and vias. PMOS
-terminals drop to the channel on Metal2, everything in the lower row rises on
-Metal4, and a via is placed only where a drop meets its own track. vdd enters
-at the bottom edge on the axis and splits there into one feed per array.
+The comparator's input and load pairs are common-centroid library cells. The
+input pair is centred on x = 0, and the switch pair XSleft and XSright and
+the two resistor arrays lie mirror-wise about that axis, so the sense wire
+from each array to its switch has the same length, width and vias. PMOS
+terminals drop to the channel on Metal2 and the input pair's ports on Metal4,
+everything in the lower row rises on Metal4, and a via is placed only where a
+drop meets its own track. vdd enters at the bottom edge on the axis and
+splits there into one feed per array.
 
 The Miller capacitor lies on Metal5 and TopMetal1 left of the PMOS row, away
 from the comparator pair, and both its plates come down to the channel on
@@ -35,12 +37,19 @@ SENSE     = "rppd_array_w1u_l2600n_n40_parallel_d1"
 REFERENCE = "rppd_array_w1u_l2600n_n5_parallel_d1"
 ZERO      = "rppd_array_w1u_l14u_n1_parallel_d1"
 COMPENSATE = "cmim_array_w12250n_l12250n_nx6_ny1"
+INPUT_PAIR = "pair_common_centroid_pmos_w10u_l1u_units12_ABBA_d1_separate"
+LOAD_PAIR  = "pair_common_centroid_nmos_w7500n_l6u_units2_ABBA_d1_joined"
 
 # Mirror ports and the nets they meet, in the schematic's order
 MIRROR_NETS = {"in": "iref", "out1": "sink_reference", "out2": "sink_gate", "out3": "sink_aux"}
 ARRAY_PORTS = ["a", "b", "vss"]
 ZERO_NETS = {"a": "compensate", "b": "first"}
 CAP_NETS = {"top": "compensate", "bottom": "rail_main"}
+
+# Pair ports and their nets, A's and B's counterparts side by side
+INPUT_NETS = {"s_a": "source_left", "s_b": "source_right", "d_a": "first", "d_b": "load",
+              "g_a": "sink_gate", "g_b": "sink_gate"}
+LOAD_NETS = {"g_a": "load", "g_b": "load", "d_a": "load", "d_b": "first"}
 
 # Edge where each port's track ends
 PORT_EDGES = {"iref": "left", "en_main": "right", "en_aux": "right", "rail_main": "right", "rail_aux": "right"}
@@ -77,8 +86,6 @@ def _nmos(name, w, l, ng, drain, gate, source):
 #                     name           w       l      ng  drain            gate          source
 COMPARATOR = [
     _pmos("XMgate",       120000, 1000,  12, "sink_gate",      "sink_gate",  "source_gate"),
-    _pmos("XMleft",       120000, 1000,  12, "first",          "sink_gate",  "source_left"),
-    _pmos("XMright",      120000, 1000,  12, "load",           "sink_gate",  "source_right"),
 ]
 SWITCHES = [
     _pmos("XSgate",       80000,  130,   8,  "reference",      "en_main_b",  "source_gate"),
@@ -100,15 +107,11 @@ DECOUPLING = [
     _nmos("XNdecouple",   20000,  10000, 2,  "vss",            "iref",       "vss"),
     _nmos("XNdecouple_aux", 10000, 5000, 2,  "vss",            "rail_aux",   "vss"),
 ]
-LOADS = [
-    _nmos("XNload",       15000,  6000,  1,  "load",           "load",       "vss"),
-    _nmos("XNoutput",     15000,  6000,  1,  "first",          "load",       "vss"),
-]
 FIRST_OFF = [
     _nmos("XNfirst_off",  2000,   130,   1,  "first",          "en_main_b",  "vss"),
 ]
 SECOND_SINK = [
-    _nmos("XNsecond",     35000,  6000,  2,  "rail_main",      "first",      "vss"),
+    _nmos("XNsecond",     35000,  6000,  4,  "rail_main",      "first",      "vss"),
 ]
 CASCODE = [
     _nmos("XNcascode",    160000, 500,   16, "reference",      "rail_main",  "sink_reference"),
@@ -120,7 +123,7 @@ PULL_DOWNS = [
     _nmos("XNinv_main",   1000,   130,   1,  "en_main_b",     "en_main",    "vss"),
     _nmos("XNinv_aux",    1000,   130,   1,  "en_aux_b",      "en_aux",     "vss"),
 ]
-TRANSISTORS = (COMPARATOR + SWITCHES + SECOND_STAGE + AUXILIARY + DECOUPLING + LOADS + FIRST_OFF
+TRANSISTORS = (COMPARATOR + SWITCHES + SECOND_STAGE + AUXILIARY + DECOUPLING + FIRST_OFF
                + SECOND_SINK + CASCODE + PULL_DOWNS)
 
 # ------------------------------------------------------------------------------
@@ -167,8 +170,9 @@ RING_GAP         = 600
 WELL_GAP         = 1000
 
 GROUND_TOP       = 1200                   # vss bus over the ring's lower edge
-LOAD_RAIL        = (1500, 2300)
 LOAD_TAB         = 2000
+SOURCE_DROP      = 2000                   # input pair's source drops, wide against their drop
+PAIR_DROP_START  = 1000                   # least distance of a pair's drop from the axis
 NMOS_BASE        = 2800
 CELL_BASE        = 1500
 
@@ -289,19 +293,23 @@ class PaBias:
         reference = cells.get(layout, library.from_name(REFERENCE))
         zero = cells.get(layout, library.from_name(ZERO))
         cap = cells.get(layout, library.from_name(COMPENSATE))
+        inputs = cells.get(layout, library.from_name(INPUT_PAIR))
+        loads = cells.get(layout, library.from_name(LOAD_PAIR))
         for child, ports in ((mirror, list(MIRROR_NETS) + ["vss"]), (sense, ARRAY_PORTS),
-                             (reference, ARRAY_PORTS), (zero, ARRAY_PORTS), (cap, list(CAP_NETS))):
+                             (reference, ARRAY_PORTS), (zero, ARRAY_PORTS), (cap, list(CAP_NETS)),
+                             (inputs, list(INPUT_NETS) + ["vdd"]), (loads, list(LOAD_NETS) + ["s", "vss"])):
             found = {text.string for text, _ in _labels(layout, child)}
             missing = [port for port in ports if port not in found]
             if missing:
                 raise DrawingError(f"{self.name}: {child.name} has no label {', '.join(missing)}")
 
         # x of both rows about the switch axis
-        upper = self._place_upper(cores)
+        upper = self._place_upper(cores, inputs)
         for item in upper:
-            self._upper_drops(item, cores)
+            if "device" in item:
+                self._upper_drops(item, cores)
         arrays = self._place_arrays(sense, reference)
-        left_group = self._place_lower(cores, [zero] + DECOUPLING + [mirror] + LOADS + FIRST_OFF + SECOND_SINK
+        left_group = self._place_lower(cores, [zero] + DECOUPLING + [mirror, loads] + FIRST_OFF + SECOND_SINK
                                        + CASCODE, arrays["reference"]["left"] - CELL_GAP, -1)
         right_group = self._place_lower(cores, PULL_DOWNS, arrays["sense"]["right"] + CELL_GAP, 1)
 
@@ -316,7 +324,6 @@ class PaBias:
 
         # lower row
         tops = [self._draw_lower(item, cores) for item in left_group + right_group]
-        self._load_rail(left_group, cores)
         _check_current("vss bus", ("Metal2", "Metal3"), GROUND_TOP + RING_WIDTH, GROUND_MA)
         canvas.stack(("Metal2", "Metal3"), edge_left, -RING_WIDTH, edge_right, GROUND_TOP)
         canvas.vias("Via1", edge_left, -RING_WIDTH, edge_right, 0)
@@ -339,6 +346,8 @@ class PaBias:
         self._drop("vdd", tie)
         channel_bottom = max(tops) + CHANNEL_GAP
         self._supply_branch()
+        pair = [item for item in upper if "cell" in item][0]
+        self._pair_drops(pair)
         compensation = self._place_cap(cap, left)
         for name in ("rail_main", "source_second", "replica_feed"):
             self.tracks[name].current_ma = SECOND_MA
@@ -359,8 +368,11 @@ class PaBias:
         ntap_bottom = ntap_outer + RING_WIDTH
         pmos_base = ntap_bottom + RING_GAP + PAD_OFFSET + STRIP
         for item in upper:
-            self._draw_upper(item, cores, pmos_base)
-        ntap_top = pmos_base + max(item["device"].finger for item in upper) + RING_GAP
+            if "device" in item:
+                self._draw_upper(item, cores, pmos_base)
+        pair_top = self._draw_pair(pair, ntap_bottom)
+        ntap_top = max(pmos_base + max(item["device"].finger for item in upper if "device" in item),
+                       pair_top) + RING_GAP
         ntap = GuardRing.parse({
             "w": params.name_length(ntap_right - ntap_left), "h": params.name_length(ntap_top - ntap_bottom),
             "kind": "ntap", "width": params.name_length(RING_WIDTH)})
@@ -430,8 +442,8 @@ class PaBias:
     # Placement
     # --------------------------------------------------------------------------
 
-    def _place_upper(self, cores):
-        """PMOS row items, each with its Activ origin x and footprint."""
+    def _place_upper(self, cores, inputs):
+        """PMOS row items, each with its Activ origin x and footprint, the input pair centred on the axis."""
         def item(device, x):
             return {"device": device, "x": x, "left": x, "right": x + cores[device.name]["gate"] + STRIP // 2}
 
@@ -443,21 +455,21 @@ class PaBias:
 
         by_name = {device.name: device for device in COMPARATOR + SWITCHES}
 
-        # switch pair about the axis
-        reach = item(by_name["XSleft"], 0)["right"]
-        spacing = pdk.snap_up((reach + SWITCH_GAP) / 2)
-        placed = [centred(by_name["XSleft"], -spacing), centred(by_name["XSright"], spacing)]
-        outer = item(by_name["XSgate"], 0)["right"]
-        placed.insert(0, item(by_name["XSgate"], placed[0]["left"] - DEVICE_GAP - outer))
+        # input pair on the axis
+        box = inputs.bbox()
+        if (box.left + box.right) % (2 * pdk.GRID):
+            raise DrawingError(f"{self.name}: {inputs.name} is {box.width()} nm wide, so its centre is off the grid")
+        x = -(box.left + box.right) // 2
+        placed = [{"cell": inputs, "x": x, "left": x + box.left, "right": x + box.right}]
 
-        # comparator pair, mirror-wise about the axis
-        pair = centred(by_name["XMleft"], 0)
-        distance = max(pair["right"] - placed[0]["left"] + DEVICE_GAP,
-                       placed[-1]["right"] + DEVICE_GAP - pair["left"])
-        placed.insert(0, centred(by_name["XMleft"], -distance))
-        placed.append(centred(by_name["XMright"], distance))
-        outer = item(by_name["XMgate"], 0)["right"]
-        placed.insert(0, item(by_name["XMgate"], placed[0]["left"] - DEVICE_GAP - outer))
+        # switch pair, mirror-wise about the axis
+        switch = centred(by_name["XSleft"], 0)
+        distance = placed[0]["right"] + DEVICE_GAP - switch["left"]
+        placed.insert(0, centred(by_name["XSleft"], -distance))
+        placed.append(centred(by_name["XSright"], distance))
+        for name in ("XSgate", "XMgate"):
+            outer = item(by_name[name], 0)["right"]
+            placed.insert(0, item(by_name[name], placed[0]["left"] - DEVICE_GAP - outer))
 
         # second stage to the left
         for device in reversed(SECOND_STAGE):
@@ -509,7 +521,8 @@ class PaBias:
     def _draw_lower(self, item, cores):
         """Draws one lower item and returns its top edge."""
         if "cell" in item:
-            return self._draw_zero(item) if item["cell"].name == ZERO else self._draw_mirror(item)
+            draw = {ZERO: self._draw_zero, MIRROR: self._draw_mirror, LOAD_PAIR: self._draw_load_pair}
+            return draw[item["cell"].name](item)
 
         canvas = self.canvas
         device, core = item["device"], cores[item["device"].name]
@@ -517,7 +530,6 @@ class PaBias:
         half = STRIP // 2
         canvas.place(core["cell"], x0, y0)
         lift = y0 + finger + PAD_OFFSET + STRIP + LIFT_GAP
-        ground_low = LOAD_RAIL[0] if device in LOADS else 0
 
         # strips on vss down, the others up
         for index, centre in enumerate(core["strips"]):
@@ -525,7 +537,7 @@ class PaBias:
             net = device.drain if index % 2 else device.source
             canvas.stack(("Metal1", "Metal2"), x - half, y0, x + half, y0 + finger)
             if net == "vss":
-                canvas.box("Metal2", x - half, ground_low, x + half, y0)
+                canvas.box("Metal2", x - half, 0, x + half, y0)
             else:
                 canvas.box("Metal2", x - half, y0, x + half, lift + LIFT)
                 self._lift(x, lift)
@@ -581,20 +593,41 @@ class PaBias:
             self._drop(net, Drop(x, STRIP, "below", y1))
         return y + child.bbox().top
 
-    def _load_rail(self, items, cores):
-        """The load pair's sources on one rail, tied to the bus midway between their strips.
+    def _draw_load_pair(self, item):
+        """The load pair: a drop from each gate and drain track, its sources tied to the bus at the centre.
 
-        The rail keeps bus current out of the pair's sources, so both see the
-        same vss and the comparator's offset is not moved.
+        A's sources meet the lower s track and B's the upper one. A Metal4
+        strap at the centre ties both tracks to the bus, so each device's
+        current reaches vss by its own short way and the comparator's offset
+        is not moved by the ring of links at the cell's ends.
         """
-        canvas = self.canvas
-        loads = [item for item in items if item.get("device") in LOADS]
-        if len(loads) != 2:
-            raise DrawingError(f"{self.name}: the load pair is not in the lower row")
-        sources = [item["x"] + centre for item in loads for centre in cores[item["device"].name]["strips"][::2]]
-        tab = pdk.snap_down(sum(sources) / len(sources))
-        canvas.box("Metal2", min(sources) - STRIP // 2, LOAD_RAIL[0], max(sources) + STRIP // 2, LOAD_RAIL[1])
-        canvas.box("Metal2", tab - LOAD_TAB // 2, 0, tab + LOAD_TAB // 2, LOAD_RAIL[0])
+        canvas, child, half = self.canvas, item["cell"], LOAD_TAB // 2
+        item["y"] = y = CELL_BASE - child.bbox().bottom
+        canvas.place(child, item["x"], y)
+        self._tie_ring(item)
+        middle = item["x"] + pdk.snap_down((child.bbox().left + child.bbox().right) // 2)
+
+        # drops beside the strap, A's left and B's right
+        for index, (port, net) in enumerate(LOAD_NETS.items()):
+            box = _port_box(self.layout, child, port)
+            if _port_metal(self.layout, child, port) != "Metal3":
+                raise DrawingError(f"{self.name}: {child.name} labels {port} off Metal3")
+            side = -1 if port.endswith("_a") else 1
+            x = middle + side * (half + TRACK_GAP + STRIP // 2 + (index // 2) * GATE_STEP)
+            foot = ("Via3", y + box.bottom, y + box.top)
+            self._drop(net, Drop(x, STRIP, "below", y + box.bottom, foot=foot))
+
+        # source strap
+        tracks = sorted((y1, y2) for net, _, _, y1, y2 in library.from_name(LOAD_PAIR).outline().tracks()
+                        if net == "s")
+        if len(tracks) != 2:
+            raise DrawingError(f"{self.name}: {child.name} has {len(tracks)} s tracks, not two")
+        canvas.box("Metal3", middle - half, 0, middle + half, y + tracks[0][1])
+        canvas.box("Metal4", middle - half, 0, middle + half, y + tracks[1][1])
+        canvas.vias("Via3", middle - half, 0, middle + half, GROUND_TOP)
+        for low, high in tracks:
+            canvas.vias("Via3", middle - half, y + low, middle + half, y + high)
+        return y + child.bbox().top
 
     def _lift(self, x, y, height=LIFT):
         """Metal2 to Metal4 at a drop's foot."""
@@ -695,6 +728,55 @@ class PaBias:
         self._drop("vdd", Drop(0, BRANCH_WIDTH, "below", -RING_WIDTH, metal="Metal5"))
 
     # --------------------------------------------------------------------------
+    # Input pair
+    # --------------------------------------------------------------------------
+    # Every port leaves on a Metal4 drop through the pair's ring to the
+    # channel. A's drops lie left of the axis and B's mirror-wise right of it,
+    # where no Metal4 rises from the lower row.
+
+    def _pair_drops(self, item):
+        item["drops"] = {}
+        low = PAIR_DROP_START
+        for port, net in INPUT_NETS.items():
+            width = SOURCE_DROP if port.startswith("s_") else STRIP
+            x = self._clear_pair(low, width)
+            side = -1 if port.endswith("_a") else 1
+            drop = Drop(side * x, width, "above", metal="Metal4")
+            self._drop(net, drop)
+            item["drops"][port] = drop
+            if side > 0:
+                low = x + width // 2 + pdk.rule("Mn.e")
+
+    def _clear_pair(self, low, width):
+        """The least x from low where drops at x and -x both meet no rising Metal4 or Metal5."""
+        x = pdk.snap_up(low + width // 2)
+        while True:
+            found = self._clear_x(x, width)
+            mirrored = -self._clear_x_left(-found, width)
+            if mirrored == found:
+                return found
+            x = max(found, mirrored)
+
+    def _draw_pair(self, item, ntap_bottom):
+        """Places the input pair above the ntap ring's lower edge, ties its ring and returns its ring's top."""
+        canvas, child = self.canvas, item["cell"]
+        ring, width = _ring_outline(self.layout, child, "ntap")
+        y = ntap_bottom + RING_GAP - ring.bottom
+        canvas.place(child, item["x"], y)
+        for x1 in (ring.left, ring.right - width):
+            canvas.box("Metal1", item["x"] + x1, ntap_bottom - RING_WIDTH // 2, item["x"] + x1 + width,
+                       y + ring.bottom + width)
+        for port, drop in item["drops"].items():
+            box = _port_box(self.layout, child, port)
+            if _port_metal(self.layout, child, port) != "Metal3":
+                raise DrawingError(f"{self.name}: {child.name} labels {port} off Metal3")
+            if not item["x"] + box.left <= drop.x - drop.width // 2 < drop.x + drop.width // 2 <= item["x"] + box.right:
+                raise DrawingError(f"{self.name}: the {port} track of {child.name} is too short for its drop")
+            drop.start = y + box.top
+            drop.foot = ("Via3", y + box.bottom, y + box.top)
+        return y + ring.top
+
+    # --------------------------------------------------------------------------
     # Compensation capacitor
     # --------------------------------------------------------------------------
     # The upper plate leaves on a TopMetal1 leg to a Metal5 pad left of the
@@ -748,14 +830,25 @@ class PaBias:
     def _clear_x(self, low, width):
         """The least x from low where a drop of this width meets no rising Metal4 or Metal5."""
         gap = pdk.rule("Mn.e")
-        blocked = sorted((drop.x - drop.width // 2 - gap, drop.x + drop.width // 2 + gap)
-                         for track in self.tracks.values() for drop in track.drops
-                         if drop.side == "below" or drop.metal == "Metal5")
         x = pdk.snap_up(low)
-        for x1, x2 in blocked:
+        for x1, x2 in self._blocked():
             if x - width // 2 < x2 and x1 < x + width // 2:
                 x = pdk.snap_up(x2 + width // 2)
         return x
+
+    def _clear_x_left(self, high, width):
+        """The greatest x up to high where a drop of this width meets no rising Metal4 or Metal5."""
+        x = pdk.snap_down(high)
+        for x1, x2 in sorted(self._blocked(), reverse=True):
+            if x - width // 2 < x2 and x1 < x + width // 2:
+                x = pdk.snap_down(x1 - width // 2)
+        return x
+
+    def _blocked(self):
+        gap = pdk.rule("Mn.e")
+        return sorted((drop.x - drop.width // 2 - gap, drop.x + drop.width // 2 + gap)
+                      for track in self.tracks.values() for drop in track.drops
+                      if drop.side == "below" or drop.metal in ("Metal4", "Metal5"))
 
     # --------------------------------------------------------------------------
     # PMOS row
@@ -809,7 +902,12 @@ class PaBias:
                     if drop.start <= track.high:
                         raise DrawingError(f"{self.name}: a drop of {name} starts below its track")
                     canvas.box(drop.metal, d1, track.low, d2, drop.start)
-                    if drop.metal == "Metal5":
+                    if drop.foot:
+                        via, y1, y2 = drop.foot
+                        canvas.vias(via, d1, y1, d2, y2)
+                    if drop.metal == "Metal4":
+                        canvas.vias("Via3", d1, track.low, d2, track.high)
+                    elif drop.metal == "Metal5":
                         canvas.box("Metal4", d1, track.low, d2, track.high)
                         canvas.vias("Via4", d1, track.low, d2, track.high)
                         canvas.vias("Via3", d1, track.low, d2, track.high)
@@ -876,13 +974,13 @@ def _port_box(layout, cell, port):
     return pieces.bbox()
 
 
-def _ring_outline(layout, cell):
-    """Outer box and width of the one ptap ring placed in a library cell."""
+def _ring_outline(layout, cell, kind="ptap"):
+    """Outer box and width of the one ring of a kind placed in a library cell."""
     import klayout.db as db
 
-    rings = [instance for instance in cell.each_inst() if instance.cell.name.startswith("guard_ring_ptap_")]
+    rings = [instance for instance in cell.each_inst() if instance.cell.name.startswith(f"guard_ring_{kind}_")]
     if len(rings) != 1:
-        raise DrawingError(f"pa_bias: {cell.name} holds {len(rings)} ptap rings, not one")
+        raise DrawingError(f"pa_bias: {cell.name} holds {len(rings)} {kind} rings, not one")
     ring = GuardRing.from_name(rings[0].cell.name)
     outer = db.Box(-ring.width, -ring.width, ring.w + ring.width, ring.h + ring.width).transformed(rings[0].trans)
     return outer, ring.width

@@ -48,6 +48,7 @@ import sys
 from pathlib import Path
 
 from .. import cells, design, ngspice, params
+from ..cells import pair
 from ..cells.mirror import Mirror
 from ..cells.rppd_array import RppdArray
 from . import crossings
@@ -154,6 +155,29 @@ def instances(text, subcircuit="pa_bias"):
     return found
 
 
+def pair_devices(parts):
+    """The instances with every matched pair split into its two devices, named NAME_a and NAME_b."""
+    found = {}
+    for name, instance in parts.items():
+        if not instance.cell.startswith("pair_"):
+            found[name] = instance
+            continue
+        try:
+            cell = cells.from_name(instance.cell)
+        except params.ParameterError as error:
+            raise BiasTermsError(str(error)) from None
+        if len(instance.nets) != len(cell.ports):
+            raise BiasTermsError(f"{name} has {len(instance.nets)} nets for the {len(cell.ports)} ports of {cell.name}")
+        nets = dict(zip(cell.ports, instance.nets))
+        body = nets[cell.ports[-1]]
+        for letter in "ab":
+            source = nets["s"] if "s" in nets else nets[f"s_{letter}"]
+            size = {"w": params.spice_length(cell.fingers * cell.w), "l": params.spice_length(cell.l)}
+            found[f"{name}_{letter}"] = Instance((nets[f"d_{letter}"], nets[f"g_{letter}"], source, body),
+                                                 pair.KINDS[cell.kind][0], size)
+    return found
+
+
 def placed(parts, name):
     if name not in parts:
         raise BiasTermsError(f"pa_bias has no instance {name}")
@@ -187,7 +211,7 @@ def aspect(instance, name):
 
 def read_loop(text):
     """Unit counts, mirror ratios and comparator branches of pa_bias."""
-    parts = instances(text)
+    parts = pair_devices(instances(text))
     sense, sense_cell = array(parts, "xsense")
     reference, reference_cell = array(parts, "xreference")
     if (sense_cell.w, sense_cell.l) != (reference_cell.w, reference_cell.l):
