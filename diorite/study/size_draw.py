@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 from .. import cells, params
-from ..cells import cmim_array, guard_ring, mirror, rf_nmos, rppd_array
+from ..cells import cmim_array, guard_ring, mirror, pair, pair_common_centroid, pair_interdigitated, rf_nmos, rppd_array
 
 
 def draw_length(generator, low, high, step):
@@ -70,7 +70,51 @@ def cmim_array_name(generator):
                                        "nx": str(nx), "ny": str(ny)}).name
 
 
-DRAWS = (rf_nmos_name, guard_ring_name, rppd_array_name, mirror_name, cmim_array_name)
+def pair_common(generator):
+    """w, l, dummies, kind and sources of either pair."""
+    w = draw_length(generator, pair.WIDTH_RANGE[0], generator.choice((5000, pair.WIDTH_RANGE[1])), 10)
+    l = draw_length(generator, pair.LENGTH_RANGE[0], generator.choice((1000, pair.LENGTH_RANGE[1])), 5)
+    return {"w": params.name_length(w), "l": params.name_length(l),
+            "dummies": str(generator.randint(*pair.DUMMY_RANGE)), "kind": generator.choice(tuple(pair.KINDS)),
+            "sources": generator.choice(pair.SOURCES)}
+
+
+def letters(generator, count):
+    """A shuffled row of count A and count B."""
+    row = list("A" * count + "B" * count)
+    generator.shuffle(row)
+    return "".join(row)
+
+
+def pair_common_centroid_name(generator):
+    # A drawn pattern whose centroids differ is refused, and another is drawn.
+    while True:
+        rows = generator.choice((1, 2))
+        length = generator.choice((2, 4)) if rows == 1 else generator.choice((1, 2, 3))
+        text = letters(generator, rows * length // 2)
+        pattern = "/".join(text[start:start + length] for start in range(0, len(text), length))
+        per_pattern = pattern.count("A")
+        units = per_pattern * generator.randint(1, pair_common_centroid.UNIT_RANGE[1] // per_pattern)
+        try:
+            return pair_common_centroid.PairCommonCentroid.parse(
+                {**pair_common(generator), "units": str(units), "pattern": pattern}).name
+        except params.ParameterError:
+            continue
+
+
+def pair_interdigitated_name(generator):
+    while True:
+        pattern = letters(generator, generator.choice((1, 2)))
+        groups = pattern.count("A") * generator.randint(1, pair_interdigitated.FINGER_RANGE[1] // 2 // pattern.count("A"))
+        try:
+            return pair_interdigitated.PairInterdigitated.parse(
+                {**pair_common(generator), "nf": str(2 * groups), "pattern": pattern}).name
+        except params.ParameterError:
+            continue
+
+
+DRAWS = (rf_nmos_name, guard_ring_name, rppd_array_name, mirror_name, cmim_array_name,
+         pair_common_centroid_name, pair_interdigitated_name)
 
 
 def draw(count, seed):
