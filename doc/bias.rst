@@ -356,6 +356,82 @@ with the same figures) the three gave iq errors of 53.1 to 59.4 %, 22.6 to
 31.5 % and 47.9 to 54.0 % over all 120 samples at tt, ss and ff. With the one-stage comparator they gave 49.1 to
 53.7 %, 22.4 to 28.3 % and 49.3 to 53.5 % (commits 97b1059 and 315a41e).
 
+4.1 Common-centroid comparator
+------------------------------
+
+The comparator's input pair and its NMOS load are drawn as common-centroid
+library cells (primitives datasheet, section 8), each with a dummy unit at
+both ends of its row. The input pair holds 12 units of 10 um by 1 um for each
+device in one row (ABBA repeated), and the load 2 units of 7.5 um by 6 um for
+each device, so each load device is two fingers of 7.5 um where it was one of
+15 um. The second stage's NMOS keeps 35 um by 6 um and is split into 4
+fingers of 8.75 um in place of 2 of 17.5 um, because its gate is driven from
+the load's node and its finger width sets how closely its current density
+follows the load's. With 2 fingers the schematic's offset was 0.46 to
+0.77 mV and the main-pair current 0.5 points lower at every corner (``make
+bias-terms`` on a copy of the schematic), with 4 fingers the offset is that
+of the hand-placed comparator. The offset and the total error of the terms
+study (low power, no mismatch) are given in the table below, before the
+change (commit 994390a) and after it (commit 62e8bd0).
+
+===========  ==============  ==============  ==============  ==============
+Corner       Offset (mV)     Offset (mV)     Total (%)       Total (%)
+             before          after           before          after
+===========  ==============  ==============  ==============  ==============
+tt           0.28            0.27            +0.24           +0.22
+ss           0.42            0.42            -1.36           -1.41
+ff           0.23            0.21            +1.97           +1.95
+slow_cold    0.38            0.37            -1.50           -1.55
+fast_hot     0.25            0.23            +0.81           +0.80
+slow_bcs     0.41            0.40            -1.38           -1.43
+fast_wcs     0.23            0.22            +1.85           +1.84
+===========  ==============  ==============  ==============  ==============
+
+The spread over 40 mismatch samples of the extracted driver is given in the
+table below, as the signed error of the main-pair current from 9.042 mA,
+pooled over both sides. The figures before the change are those of the
+iq-study at commit 5f629fd, whose first 40 samples are the sign-off's, and
+the figures after it from the same study with 40 samples (``make iq-study
+STUDY_SAMPLES=40``) at commit 62e8bd0, whose samples are again the
+sign-off's. The kit's mismatch model draws each device's parameters
+independently of its place, so a common centroid cannot show in these runs
+against a gradient. What they measure is the systematic error that the
+layout adds and the spread of the same draws.
+
+=============================  ==============  ==============  ==============  ==============
+Figure                         tt              ss              ff              slow_cold
+=============================  ==============  ==============  ==============  ==============
+mean, low / high, before       +0.27/-0.21 %   -1.52/-1.95 %   +2.15/+1.63 %   -1.32/-1.76 %
+mean, low / high, after        +0.34/-0.15 %   -1.54/-1.97 %   +2.21/+1.69 %   -1.30/-1.74 %
+sigma, before / after          1.48/1.57 %     1.31/1.41 %     1.66/1.73 %     1.51/1.60 %
+worst, low / high, before      +4.16/+3.68 %   -3.83/-4.25 %   +6.44/+5.93 %   -4.00/-4.42 %
+worst, low / high, after       +3.94/-3.86 %   -4.81/-5.22 %   +6.38/+5.85 %   -5.22/-5.63 %
+=============================  ==============  ==============  ==============  ==============
+
+The 40-sample means moved by under 0.1 point, but they do not show the
+layout's own shift. Each of the pairs' 28 units now takes its own draw where
+the hand-placed devices took one each, and these draws move every corner's
+mean by about +0.4 points together. The sign-off's iq deck with nominal
+models on the extracted netlists before and after the change shows the
+layout lowering the current by 0.43 to 0.53 points at every corner and
+crossing (design review, finding 36). The standard deviation rose by 0.07
+to 0.10 points, within the standard error of 40 samples. The worst sample of
+all is still at ff in low-power mode, +6.38 % (sample 12) against +6.44 %
+(sample 25) before, and every mean, standard deviation and worst sample is
+within the bounds of section 3. The 200-sample study was not run again on
+this layout.
+
+Two earlier draws of the change were run through ``signoff run
+signoff/pa_driver.toml`` on the way (working copies, not committed), and
+their worst samples are those of the sign-off's rows. The first kept the
+second stage at 2 fingers and tied the load pair's sources to the bus at the
+lower source track only, so B's current reached vss round the Metal2 links
+at the cell's ends. Its worst samples were 6.96 and 7.39 % at ss and 7.43 and
+7.86 % at the slow and cold crossing (low and high power, all sample 13), all
+of them below target. The second added the Metal4 strap that ties both
+source tracks at the pair's centre, which brought those to 6.00, 6.43, 6.25
+and 6.69 %. The finger change of the second stage gave the figures above.
+
 ---------------------------------
 5 Settling, off current and kick
 ---------------------------------
@@ -382,9 +458,11 @@ Figure                                   tt        ss        ff        slow_cold
 =======================================  ========  ========  ========  ==========  ============
 settle_worst_ns                          31.6      46.6      26.5      35.4        at most 50
 settle_worst_ns, one-stage               35.1      33.7      32.5
+settle_worst_ns, pairs                   33.1      48.1      26.6      35.9
 off_current_ua                           0.125     0.321     0.020     0.0003      at most 5
 off_current_ua, one-stage                0.123     0.315     0.019
 enable_overshoot_pct                     71.7      48.5      92.5      57.0
+enable_overshoot_pct, pairs              78.6      52.3      101.6     60.9
 kick_decay_ns                            4.99      4.17      5.39      4.70
 kick_decay_ns, one-stage                 5.4       4.3       5.0
 =======================================  ========  ========  ========  ==========  ============
@@ -396,7 +474,10 @@ starts fully on while the first stage's output rises from vss, so the rail
 overshoots and the main-pair current peaks at 1.5 to 1.9 times its operating
 point before the loop pulls it back (design review, finding 32). The ring
 that follows sets the settling time at ss, 3.4 ns inside the limit, and the
-3.7 kohm zero resistor damps it (finding 34). With the one-stage comparator
+3.7 kohm zero resistor damps it (finding 34). With the comparator's
+common-centroid pairs (section 4.1, rows marked pairs, from ``signoff run
+signoff/pa_driver.toml`` at commit 62e8bd0) the margin at ss is 1.9 ns
+(finding 37). With the one-stage comparator
 the peak was 1.03 to 1.09 times the operating point.
 
 The off current is the current from vdd, which feeds pa_bias and both drains

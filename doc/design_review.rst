@@ -702,8 +702,87 @@ output impedance was 199 to 211 ohm, and every kick decayed in 6.4 to
 10.6 ns. The second stage costs 0.47 to 0.52 mA of supply current and 0.16
 to 0.22 points of PAE.
 
+-------------------------------
+8 Common-centroid comparator
+-------------------------------
+
+The comparator's input pair and its NMOS load were redrawn as
+common-centroid library cells with a dummy unit at each end, in place of
+hand-placed devices (bias network datasheet, section 4.1). Each load device
+became two fingers of 7.5 um where it was one of 15 um, and the second
+stage's NMOS four fingers of 8.75 um where it was two of 17.5 um, so that its
+finger width stays near the load's. The change was given to a reviewer with
+no part in it, with the requirements, the plan, the bias network's datasheet
+and earlier findings, and the diff. The reviewer ran the terms study and the
+loop study on the schematic, the sign-off's iq and settle decks on the
+extracted netlists before the change (commit 0bf4c90) and after it (commit
+62e8bd0) with nominal models, and an .op for the headroom of every device.
+Its findings are listed in the table below. The reviewer's decks and
+netlist copies are not kept in the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 32 7 24 19
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - The layout lowers the main-pair current by about half a point
+     - The sign-off's iq deck with nominal models gave -0.43 to -0.53
+       points against the extraction before the change, at every corner and
+       crossing and in both modes. The least figure is -2.49 % at slow_bcs
+       in high-power mode, inside the 3 % budget for the mean. The input
+       pair's source paths from each switch are 14.9 and 15.1 ohm against
+       6.7 ohm for XMgate's, where they were 8.4 and 10.4 ohm, so A's branch
+       carries 0.93 uA less and the 8 to 1 resistor ratio multiplies it.
+     - low
+     - None in this change. Wider source tracks in the channel and in the
+       pair would recover 0.16 to 0.31 points, by the reviewer's runs with
+       those resistors scaled to 6.7 ohm in the extracted netlist.
+     - Rows iq_lp, iq_hp and their slow and cold rows in CI (40 samples).
+   * - 37
+     - The settling margin at ss shrinks
+     - settle at ss went from 46.56 ns to 48.06 ns against 50 ns
+       (``signoff run signoff/pa_driver.toml`` at commits 3516009 and
+       62e8bd0). The wiring on first grew from 121.8 to 223.5 fF and on load
+       from 76.4 to 186.3 fF, which gives about 0.5 ns. The second stage's
+       four fingers give about 1.1 ns on the schematic (41.40 ns with two,
+       42.53 ns with four). The enable overshoot rose to 78.5, 52.2 and
+       101.6 % at tt, ss and ff.
+     - medium
+     - None. Two fingers would keep 1 ns of it but move the main-pair
+       current 0.5 points lower at every corner through the load's
+       mismatched finger width. Routing first away from the input pair's
+       source drops is left for a later change.
+     - The settle row at tt, ss, ff and slow_cold in CI.
+   * - 38
+     - The driver's core area misses its stretch row
+     - 23922 um2 against 20000 um2, where it was 19114 um2. The input pair's
+       own ring makes the block 6.39 um taller, the load pair is 44.65 um
+       long against two devices of 6.68 um, and the second stage's fingers
+       add 12.76 um of width.
+     - low
+     - None. The stretch row gates nothing, and the pairs' rings and dummies
+       are what the change is for.
+     - The core_area row, printed by every sign-off.
+
+The reviewer also ran cases that showed no fault. With two fingers in the
+second stage the offset was 0.46 to 0.77 mV, and a copy with the old 15 um
+load fingers gave back 0.284 mV at tt, so the offset follows the finger width
+alone. With four fingers it is 0.21 to 0.42 mV. The loop keeps 71.7 to 81.6
+degrees of phase margin and at least 16.8 dB of gain margin, and adding the
+extracted wiring of first and load to the schematic raised the least margins
+to 73.9 degrees and 18.4 dB. Every device keeps its saturation margin, the
+least being XMsecond's 55 mV at ss after extraction (54 mV before). The
+pairs' dummies hold all four terminals on vdd or vss, and the extraction
+holds four dummy units, none on a signal net.
+
 -------------------------
-8 Cover in this landing
+9 Cover in this landing
 -------------------------
 
 The sizing code, the bench-side models, the small-signal and large-signal
@@ -713,9 +792,10 @@ and resistor arrays), the iq bench, the mode controller and the settle bench
 followed, then the top cell with its coupling and feed devices and the
 datasheet generator, and CI runs every row after extraction at tt, ss and ff.
 The two-stage comparator of section 7 came with the crossings study and the
-200-sample study, which run outside CI. The hand-over views are not built
-yet. Each stands in signoff/pending under its unbuilt row, and the cover of
-its findings lands with it.
+200-sample study, which run outside CI. The common-centroid pairs of section
+8 came with their generators and the library's own layout rule check for
+them. The hand-over views are not built yet. Each stands in signoff/pending
+under its unbuilt row, and the cover of its findings lands with it.
 
 Later work that changes the architecture is examined in the same way, and its
 findings are added to these tables.

@@ -32,7 +32,7 @@ the common mode, so the stage stays stable into any passive termination from
 The whole driver is drawn as one cell, pa_driver, which holds the core
 (pa_core: both pairs and the replica in one ring), the bias network
 (pa_bias, doc/bias.rst) and the coupling, feed, series and neutralising
-elements (doc/primitives.rst, section 10). Every bench drives pa_driver, and
+elements (doc/primitives.rst, section 12). Every bench drives pa_driver, and
 signoff measures every row on its extracted netlist.
 
 -----------
@@ -437,6 +437,40 @@ mean there is +2.2 % where the one-stage comparator's was near zero, and it
 took the settling at ss from 33.7 ns (commit 790814b) to 46.6 ns (bias
 network datasheet, sections 4 and 5). It adds 1937 um2 to the driver, whose
 core area is now 19114 um2 against the 20000 um2 stretch row.
+
+The comparator's input and load devices were then drawn as common-centroid
+pairs (bias network datasheet, section 4.1). The extracted figures of every
+row before that change (``make pa_driver`` at commit 3516009) and after it
+(``signoff run signoff/pa_driver.toml`` at commit 62e8bd0) are given in the
+table below, each with its worst corner.
+
+=================  ==============  ================  ================  ==============
+Row                Limit           Hand-placed       Pairs             Status
+=================  ==============  ================  ================  ==============
+gain_lp            >= 10 dB        11.405 (ss)       11.362 (ss)       met
+gain_hp            >= 10 dB        11.673 (ss)       11.630 (ss)       met
+mu_lp              >= 1.001        1.0378 (ss)       1.0378 (ss)       met
+mu_hp              >= 1.001        1.0379 (ss)       1.0379 (ss)       met
+op1db_hp           >= 5 dBm        7.1256 (ss)       7.1171 (ss)       met
+pae_hp             >= 15 %         26.294 (ss)       26.297 (ss)       met
+iq_lp              <= 10 %         6.4439 (ff, 25)   6.3762 (ff, 12)   met
+iq_hp              <= 10 %         5.9316 (ff, 25)   5.8501 (ff, 12)   met
+iq_lp_slow_cold    <= 10 %         4.0043 (sc, 4)    5.2234 (sc, 40)   met
+iq_hp_slow_cold    <= 10 %         4.4219 (sc, 4)    5.6297 (sc, 40)   met
+settle             <= 50 ns        46.558 (ss)       48.058 (ss)       met
+four_fft_pout      <= 0.05 dB      0.0012438 (ff)    0.0012438 (ff)    met
+four_fft_pae       <= 0.25 points  0.012759 (sc)     0.012755 (sc)     met
+bw_3db             >= 400 MHz      1015.8 (ff)       1016.9 (ff)       stretch, met
+core_area          <= 20000 um2    19114             23922             stretch, missed
+vstress            <= 2.0 V        2.3417 (ff)       2.3403 (ff)       stretch, missed
+off_current        <= 5 uA         0.3211 (ss)       0.3209 (ss)       stretch, met
+=================  ==============  ================  ================  ==============
+
+The pairs took the settling at ss 1.5 ns closer to its limit and put the
+core area over its stretch row (design review, findings 37 and 38). The
+quiescent-current rows moved with new mismatch draws of the pairs' units,
+and the layout lowers the nominal current by about half a point (finding
+36).
 
 The benches took the times listed in the table below, at four corners, in
 the fresh-clone CI run of commit e9fa1ef on 2 cores (``taskset -c 0,1``).

@@ -192,7 +192,7 @@ rppd_array_w1u_l2600n_n38_parallel_d1  19.42 ohm     19.53 ohm
 rppd_array_w1u_l2600n_n5_parallel_d1   147.60 ohm    148.39 ohm
 =====================================  ============  ============
 
-The area and wiring of the library's rppd_array sizes are given in section 11.
+The area and wiring of the library's rppd_array sizes are given in section 13.
 
 -------------
 5 cmim_array
@@ -271,7 +271,7 @@ smallest one. Of the main coupling size's 14.0 fF of wiring, 2.7 fF lies
 between the plates (TopMetal1 over the Metal5 gaps), 7.8 fF from the lower
 plate to the substrate and 3.5 fF from the upper plate, from the ``rc``
 extraction of ``signoff run signoff/primitives.toml`` at commit 3e71e90. The
-area and wiring of the library's cmim_array sizes are given in section 11.
+area and wiring of the library's cmim_array sizes are given in section 13.
 
 A draw of 16 random sizes (``python3 -m diorite.study.size_draw
 build/size_draw.toml 16 7``, then ``signoff run build/size_draw.toml`` at
@@ -400,8 +400,194 @@ testbench on the generator's netlist at tt and holds the input to 50 uA and
 out1 to 200 uA, out2 to 100 uA and out3 to 50 uA within 1 %, which a doubled ratio or
 an exchanged input and output can't meet.
 
+-------------------------
+7 pair_interdigitated
+-------------------------
+
+pair_interdigitated is two devices of one kind, A and B, whose fingers
+interleave in one row. Each letter of the pattern stands for a two-finger
+group of its device (source, gate, drain, gate, source), whose fingers share
+the drain strip between them. The pattern is repeated along the row until
+each device has nf / 2 groups. With joined sources every group lies on one
+Activ and neighbouring groups share the source strip between them. With
+separate sources the Activ is broken wherever the letter changes, so A and B
+share no diffusion.
+
+The routing of B is the mirror image of A's about the row's centre line. A's
+gates are strapped in poly above the row and B's below it, and a Metal1 line
+along the whole row on each side joins its device's straps. Each line rises
+through Via1 and Metal2 to its gate track in the drain columns of the other
+device, which are free on that side. The drains rise on Metal2 to d_a above
+the row and to d_b below it. Joined source strips go both ways to a source
+track on each side. Separate ones go down to s_a for A and up to s_b for B.
+Every net has its own Metal3 track across the whole cell, three above the row
+(g_a, d_a and the source that rises there) and three below it. The two source
+tracks of joined sources are tied by a Metal2 link at each end of the row.
+
+Each end of the row holds one-finger dummy islands of width w and length l,
+whose gates and strips are tied to the ring on Metal1 above and below the
+row. An nmos pair sits in a ptap ring and a pmos pair in an ntap ring whose
+NWell covers the whole opening. The ring is the body port.
+
+The parameters are listed in the table below.
+
+===========  ======================  ===========================================
+Parameter    Range                   Meaning
+===========  ======================  ===========================================
+w            0.5u to 20u, 10 nm      finger width
+l            0.13u to 10u, 5 nm      gate length
+nf           2 to 20, even           fingers of each device
+pattern      A and B, equal counts   order of the two-finger groups, repeated
+dummies      0 to 2                  dummy fingers at each end of the row
+kind         nmos or pmos            sg13_lv_nmos in ptap, sg13_lv_pmos in ntap
+sources      joined or separate      joined unless given
+===========  ======================  ===========================================
+
+An odd nf is refused, and so is an nf whose groups are not a whole number of
+patterns (nf = 6 with ``ABBA``). The greatest nf is set by the ring: the
+widest row (l = 10 um, pattern ``AB``, separate sources, two dummies at each
+end) needs an opening of 469.95 um with 20 fingers a device and 512.49 um
+with 22, above the 500 um that guard_ring accepts. With separate sources a
+row in which A and B have unequal numbers of runs (``ABBA`` repeated gives A
+three runs and B two) gives one device an extra source strip, and its source
+wiring came out 4 to 8 % above the other's in sizes signed off before this
+rule was added. Such a pattern is refused with an error that names pattern.
+The same pattern with joined sources is accepted.
+
+The cell is named
+``pair_interdigitated_{kind}_w{w}_l{l}_nf{nf}_{pattern}_d{dummies}_{sources}``
+(for example ``pair_interdigitated_nmos_w2u_l130n_nf8_ABAB_d1_joined``). Its
+ports are given in the table below.
+
+============  =========  ============================================================
+Port          Layer      Description
+============  =========  ============================================================
+d_a, d_b      Metal3     drains, above the row for A and below it for B
+g_a, g_b      Metal3     gates, above the row for A and below it for B
+s             Metal3     joined sources, a track on each side
+s_a, s_b      Metal3     separate sources, below the row for A and above it for B
+vss (nmos)    Metal1     ptap ring, body and dummies
+vdd (pmos)    Metal1     ntap ring, body and dummies
+============  =========  ============================================================
+
+Each port is labelled at the middle of its lowest track. The tracks are
+0.4 um wide and carry 0.8 mA, and each Metal2 riser 0.6 mA.
+
+The netlist holds one kit line for each device (``XA`` and ``XB``) with a
+width of nf times w and ng = nf, and one line for the dummies (``XD``) with
+every terminal on the body.
+
+-------------------------
+8 pair_common_centroid
+-------------------------
+
+pair_common_centroid is two devices of one kind built of equal one-finger
+units, each on its own Activ island, in one or two rows. The pattern gives the
+order of the units (``ABBA``, or ``ABBA/BAAB`` for two rows) and is repeated
+along each row until each device has its units. The units of the right half
+of a row are drawn with source and drain exchanged, so each device has as
+many units of each orientation. Each unit's gate has a poly head over its
+source strip, on A's side of the row for A and on B's side for B, and leaves
+on Metal2 from there. The tracks, links, dummies and ring are those of
+pair_interdigitated (section 7). In two rows the tracks of one net are joined
+by Metal2 links at the row ends, those of the tracks above the rows on the
+right and those of the tracks below them on the left.
+
+A pattern whose gate centroids of A and B lie more than 1 nm apart is refused
+with an error that names pattern (``AABB``, ``AB``, ``AB/AB``). The centroid
+is taken over the drawn unit places, in nm. An odd count of units can have no
+common centroid in one or two rows, and is refused with an error that names
+units. tests/test_pair_common_centroid.py finds the gates of A and B on every
+built size by the side of their poly heads and holds their centroids within
+1 nm of each other.
+
+The parameters are listed in the table below.
+
+===========  ======================  ===========================================
+Parameter    Range                   Meaning
+===========  ======================  ===========================================
+w            0.5u to 20u, 10 nm      unit finger width
+l            0.13u to 10u, 5 nm      unit gate length
+units        2 to 16, even           units of each device
+pattern      one or two rows         order of the units, rows joined by /
+dummies      0 to 2                  dummy units at each end of every row
+kind         nmos or pmos            sg13_lv_nmos in ptap, sg13_lv_pmos in ntap
+sources      joined or separate      joined unless given
+===========  ======================  ===========================================
+
+The widest accepted row, 16 units of each device at l = 10 um in one row with
+two dummies at each end and joined sources, needs an opening of 394.1 um. The
+cell is named
+``pair_common_centroid_{kind}_w{w}_l{l}_units{units}_{pattern}_d{dummies}_{sources}``,
+with the rows of the pattern joined by an underscore (for example
+``pair_common_centroid_pmos_w10u_l1u_units12_ABBA_d1_separate``). Its ports
+are those of pair_interdigitated, and its netlist holds one line for each
+device with a width of units times w and ng = units, and one line for all
+the dummies.
+
+8.1 Sizes and wiring
+--------------------
+
+The signed sizes of both pairs are given in the table below, with signoff's
+area and total wiring capacitance (``rc`` extraction by Magic) and the
+largest difference between the wiring capacitance of A's and B's nets. The
+last is the total of every capacitor on each of d, g and s, summed by
+``python3 -m diorite.wiring --pair`` from signoff's extracted netlist in
+build/signoff/primitives/netlists/. A joined source is one net and is left
+out. All figures come from ``signoff run signoff/primitives.toml`` at commit
+62e8bd0, where every size passed DRC, LVS and extraction.
+
+====================================================================  ==========  ===========  ===============
+Cell                                                                  Area (um2)  Wiring (fF)  A against B (%)
+====================================================================  ==========  ===========  ===============
+pair_interdigitated_nmos_w2u_l130n_nf8_ABAB_d1_joined                 126.5       42.8         0.00
+pair_interdigitated_pmos_w2u_l130n_nf8_ABAB_d1_separate               160.0       49.0         0.00
+pair_interdigitated_nmos_w500n_l130n_nf2_AB_d0_joined                 44.1        10.2         0.00
+pair_interdigitated_nmos_w20u_l10u_nf20_AB_d2_separate                12732.1     1582.4       0.00
+pair_interdigitated_nmos_w2u_l130n_nf6_AB_d1_separate                 121.5       36.2         0.00
+pair_interdigitated_nmos_w3u_l1u_nf8_ABBA_d2_joined                   335.3       58.3         0.26 (g)
+pair_common_centroid_pmos_w10u_l1u_units12_ABBA_d1_separate           903.6       222.3        10.43 (d)
+pair_common_centroid_nmos_w7500n_l6u_units2_ABBA_d1_joined            648.3       79.5         34.65 (d)
+pair_common_centroid_nmos_w500n_l130n_units2_AB_BA_d0_joined          95.8        24.0         4.48 (g)
+pair_common_centroid_nmos_w20u_l10u_units16_ABBA_d2_separate          10653.7     1361.3       5.32 (d)
+pair_common_centroid_pmos_w2u_l500n_units6_ABBAAB_BAABBA_d1_joined    275.6       63.9         0.18 (g)
+pair_common_centroid_nmos_w3u_l250n_units8_ABBA_BAAB_d1_separate      299.9       84.3         0.00
+====================================================================  ==========  ===========  ===============
+
+Every interdigitated size matches within 0.3 %, because the routing of B is
+A's mirror image and a pattern such as ``ABAB`` maps A onto B under a turn of
+180 degrees. A common-centroid pattern in two complementary rows (each row the
+other with A and B exchanged) matches within 4.5 %. In one row it does not,
+because A holds both ends of the row and its units have other neighbours than
+B's. In ``ABBA`` both of A's drains face a source strip, while B's two drains
+face each other, and the drain wiring of the two devices differs by 5 to
+35 %. Where the wiring capacitance of the two devices must match, two
+complementary rows should be drawn.
+
+A draw of 28 random sizes, four of each generator (``make size-draw
+DRAW_COUNT=28 DRAW_SEED=18`` at commit 1903e0c), held the pairs in the table
+below. The draw of a common-centroid size shuffles the letters of one or two
+rows and draws again when the generator refuses the pattern. All eight
+passed DRC, LVS and extraction, and the layout rule check passed on all 28
+cells. The draw's only other failures were the tie rings' LVS, which stands
+as a tool row in signoff/pending, and the mirror's testbench row, which the
+draw's configuration does not run.
+
+==================================================================  ==========
+Cell                                                                Area (um2)
+==================================================================  ==========
+pair_common_centroid_pmos_w4450n_l740n_units2_ABBA_d1_joined        160.6
+pair_common_centroid_nmos_w920n_l6900n_units8_AB_BA_d1_joined       1138.3
+pair_common_centroid_nmos_w7670n_l175n_units2_ABBA_d1_joined        142.5
+pair_common_centroid_pmos_w14490n_l990n_units2_BA_AB_d2_joined      706.1
+pair_interdigitated_pmos_w3430n_l3595n_nf16_BAAB_d2_joined          1623.8
+pair_interdigitated_nmos_w1160n_l700n_nf12_BBAA_d1_separate         281.5
+pair_interdigitated_pmos_w600n_l290n_nf12_BA_d2_joined              201.3
+pair_interdigitated_pmos_w15970n_l8640n_nf2_AB_d0_separate          931.0
+==================================================================  ==========
+
 -------------
-7 pa_core
+9 pa_core
 -------------
 
 pa_core holds the driver's differential main pair, the auxiliary pair and the
@@ -449,7 +635,7 @@ vss              Metal3     sources, ring and substrate
 ===============  =========  =================================
 
 -------------
-8 pa_bias
+10 pa_bias
 -------------
 
 pa_bias is the driver's bias network (doc/bias.rst), drawn from the device
@@ -458,11 +644,18 @@ schematics/pa_bias.spice. Two rows lie inside one ptap ring, with a routing
 channel between them.
 
     upper row             Miller cap   PMOS row in an ntap ring:
-                                       XSsecond XMsecond XMgate XMleft XSgate XSleft | XSright XMright  aux
+                                       XSsecond XMsecond XMgate XSgate XSleft input pair | XSright  aux
     channel               one Metal3 track per net
-    lower row             zero XNdecouple mirror loads XNfirst_off XNsecond XNcascode  reference | sense  pull-downs
+    lower row             zero XNdecouple mirror load pair XNfirst_off XNsecond XNcascode  reference | sense  pull-downs
 
-Every transistor is one kit PCell with the schematic's w, l and ng. Its gate
+The comparator's input and load devices are two common-centroid library
+cells (section 8). The input pair,
+pair_common_centroid_pmos_w10u_l1u_units12_ABBA_d1_separate (A on first and
+source_left, B on load and source_right), is centred on the block's axis
+inside the ntap ring, with its own ntap ring tied at both lower corners to the
+block's. The load pair, pair_common_centroid_nmos_w7500n_l6u_units2_ABBA_d1_joined
+(A the diode on load, B on first), lies in the lower row. Every other
+transistor is one kit PCell with the schematic's w, l and ng. Its gate
 fingers are strapped in poly on the channel side, and each source and drain
 strip is stacked on Metal1 and Metal2. XNaux is drawn from the same nmos
 PCell that rf_nmos places, four fingers of 2 um on one Activ, so its fingers
@@ -479,16 +672,25 @@ its upper plate leaves on a TopMetal1 leg to a Metal5 pad left of the plate,
 from which a second Metal5 drop reaches the compensate track. Each drop lands
 through a Metal4 patch, at a place where no Metal4 rises through the channel.
 
-PMOS terminals drop to the channel on Metal2. Everything in the lower row
+PMOS terminals drop to the channel on Metal2, and the input pair's ports on
+Metal4 from their tracks, through the pair's ring. Its A ports lie left of
+the axis and its B ports mirror-wise right of it, each at a place where no
+Metal4 rises from the lower row. The source drops are 2 um wide, because
+B's source track lies above the row and its drop is longer than A's by the
+height of the cell. Everything in the lower row
 rises to it on Metal4, the NMOS gates and every NMOS strip off vss through a
 Metal2 to Metal4 stack above each device. A via is placed only where a drop
 meets its own track. The NMOS strips on vss go down to a vss bus on Metal2 and
-Metal3 over the ring's lower edge, except those of the load pair, which share
-a Metal2 rail that meets the bus at one point midway between the two source
-strips. Both sources of the comparator's load therefore see the same vss.
+Metal3 over the ring's lower edge. The load pair's gate and drain tracks
+rise on Metal4 like the mirror's. A's sources meet the pair's lower s track
+and B's the upper one, and a 2 um Metal4 strap at the pair's centre ties both
+tracks to the bus, so each device's current reaches vss by its own short way.
+An earlier draw that tied only the lower track left B's current to go round
+the links at the cell's ends, which moved the worst main-pair current
+samples further below target (bias network datasheet, section 4.1).
 
-The switch pair XSleft and XSright is centred on the block's axis, and the
-comparator pair and the two arrays lie mirror-wise about it, so the sense
+The switch pair XSleft and XSright and the two arrays lie mirror-wise about
+the block's axis, and the input pair is centred on it, so the sense
 wire from each array to its switch has the same length, width and vias. Each
 array's buses are strapped on Metal3 and Metal4 over half the array. At the
 centre of each upper strap a Kelvin wire leaves for the array's switch, on a
@@ -539,15 +741,20 @@ vdd            Metal4   bottom  supply, on the axis
 vss            Metal2   bottom  ground, rings and substrate
 =============  =======  ======  =============================================
 
-The block is 264.20 um by 47.60 um. signoff gives it an area of 12575.9 um2
-and a total wiring capacitance of 1332.0 fF (``rc`` extraction by Magic), from
-``make pa_driver`` at commit 3516009, where pa_bias passed DRC, LVS with
-device sizes and extraction inside the whole driver. With the one-stage
-comparator it was 233.21 um by 46.23 um, 10780.1 um2 and 1176.1 fF (commit
-144c3e4).
+The block is 305.74 um by 53.99 um. signoff gives it an area of 16507 um2
+and a total wiring capacitance of 1539.6 fF (``rc`` extraction by Magic), from
+``signoff run signoff/pa_driver.toml`` at commit 62e8bd0, where pa_bias passed
+DRC, LVS with device sizes and extraction inside the whole driver. With the
+hand-placed comparator pairs it was 264.20 um by 47.60 um, 12575.9 um2 and
+1332.0 fF (commit 3516009), and with the one-stage comparator 233.21 um by
+46.23 um, 10780.1 um2 and 1176.1 fF (commit 144c3e4). The lower row sets the
+block's width. The pairs widened it by 28.78 um, because the load pair, with
+its ring and a dummy at each end, is 44.65 um long, and the second stage's 4
+fingers by another 12.76 um. The input pair's tracks and ring made the upper
+row 6.39 um taller.
 
 --------------------
-9 Layout rule check
+11 Layout rule check
 --------------------
 
 The library's own layout rule check (diorite/rules/) reads each built GDS
@@ -560,8 +767,8 @@ cell that a configuration in signoff/ lists, the blocks included, and ``make``
 and ``make test`` run that target before the sign-off, which does not start
 when it fails.
 
-9.1 Ring rule
--------------
+11.1 Ring rule
+--------------
 
 The top cell is read with its subcells flattened. A ring is a merged piece of
 Activ with an opening, tied by a contact under Metal1 on each of its four
@@ -587,14 +794,17 @@ by their ntap ring. A gate that crosses the NWell edge fails. For a
 guard_ring cell the check also runs the drawn ring check of
 diorite/cells/guard_ring.py.
 
-9.2 Dummy rule
---------------
+11.2 Dummy rule
+---------------
 
-The rule applies to every cell in the file named ``mirror_*`` or
-``rppd_array_*``, including the library cells placed in pa_bias, and reads
-the count of dummies at each end from the name. A cell drawn with
-``dummies="0"`` is asked for none. The units of a mirror are its gates and
-those of an rppd_array its rppd bodies. The rppd segments of a degenerated
+The rule applies to every cell in the file named ``mirror_*``,
+``rppd_array_*``, ``pair_common_centroid_*`` or ``pair_interdigitated_*``,
+including the library cells placed in pa_bias. The count of dummies at each
+end is the one that the cell's generator reads from the name, and a name that
+the generator refuses fails. A cell drawn with ``dummies="0"`` is asked for
+none. The units of a mirror or a pair are its gates and those of an
+rppd_array its rppd bodies. Each finger of an interdigitated pair's
+two-finger groups is a unit, and so is each one-finger dummy island. The rppd segments of a degenerated
 mirror have no dummies and are not checked. Units that share one vertical
 span form a row, taken in order of x.
 
@@ -607,8 +817,8 @@ is tied to vss is not a dummy. A dummy must also have the width of the row's
 active units. The first and the last d units of every row must be dummies,
 where d is the named count.
 
-9.3 Inputs
-----------
+11.3 Inputs
+-----------
 
 A missing GDS, a file that KLayout can't read, a file without a top cell of
 the file's name, a cell with no shapes and a shape on a layer that the check
@@ -617,15 +827,15 @@ diorite/pdk.py with their pin and text datatypes, and the layers drawn only by
 the kit's PCells (SalBlock, EXTBlock, HeatTrans, HeatRes, TEXT, MIM, Vmim,
 TopVia1 and TopMetal1). A folder with no GDS fails as well.
 
-9.4 Results and faults
-----------------------
+11.4 Results and faults
+-----------------------
 
-``make layout-check`` at commit 6e1d3c0 checked the 20 listed cells, with
-582 gates, 246 rppd bodies, 24 closed rings and 10 rows of units, and every
-cell passed. The two faults are listed in signoff/primitives.toml, each
-remaking one library cell and running the check on it. The messages in the
-table below are those that ``signoff run signoff/primitives.toml --only
-faults`` found at the same commit, where both faults were caught.
+``make layout-check`` at commit 62e8bd0 checked the 36 listed cells, with
+1138 gates, 343 rppd bodies, 56 closed rings and 35 rows of units, and
+every cell passed. The three faults are listed in signoff/primitives.toml,
+each remaking one library cell and running the check on it. The messages in
+the table below are those that ``signoff run signoff/primitives.toml`` found
+at the same commit, where all three faults were caught.
 
 ==================  ==================================  ==========================================================
 Fault               Patch                               Message
@@ -634,12 +844,17 @@ guard_ring_removed  rf_nmos places no ring              rf_nmos_w2u_l130n_nf16: 
                                                         closed ptap ring
 dummy_removed       mirror draws no dummy islands       mirror_w4u_l2u_ratio1x4_d1_rdeg0: the row of 5 gates at
                                                         y 0 to 4 um has 0 of 1 dummies at its left end
+pair_ring_kind      a pmos pair is drawn in a ptap      pair_common_centroid_pmos_w10u_l1u_units12_ABBA_d1_separate:
+                    ring                                26 of 26 PMOS gates lie in no closed ntap ring
 ==================  ==================================  ==========================================================
 
-The dummy fault prints the same line for the right end.
+The dummy fault prints the same line for the right end. The pair's fault
+draws a pSD ring under the pair's own NWell, which is a ring of neither kind,
+so the check also says that the ring is of no kind and that the pair has no
+closed ring to find its dummies from.
 
 -------------
-10 pa_driver
+12 pa_driver
 -------------
 
 pa_driver is the whole driver of schematics/pa_driver.spice. It places
@@ -754,7 +969,7 @@ gate_aux_p carries 1.2 fF more than gate_aux_n because its neutralising route
 runs at the level next to pa_core's vss bus.
 
 --------------------------
-11 Measured layout figures
+13 Measured layout figures
 --------------------------
 
 The figures below are signoff's area and total wiring capacitance (``rc``

@@ -11,7 +11,8 @@ written from the parameters alone. The library is proved on a 2.4 GHz
 dual-mode PA driver, whose core (the main pair, the auxiliary pair and the main
 replica in one guard ring) is drawn here from the sizes in
 design/pa_driver.toml, together with its bias network (a replica loop fed from
-a common-centroid mirror, with rail switches). The sizing code writes that
+a common-centroid mirror, with rail switches and a comparator drawn from the
+library's common-centroid pairs). The sizing code writes that
 file, and the small-signal, large-signal and quiescent-current benches measure
 the driver after extraction.
 
@@ -24,7 +25,7 @@ Two commands are used. Both put the project's venv first on PATH.
 | `make`      | builds every layout and netlist from source, runs the layout rule check, then `signoff run` on each configuration |
 | `make test` | builds, runs the unit tests, then runs the same sign-off and the datasheet |
 | `make datasheet` | holds the schematic figures of every bench to the specification and writes build/datasheet/pa_driver.md (doc/driver.rst, section 8) |
-| `make layout-check` | builds, then checks guard rings and end dummies of every listed cell (doc/primitives.rst, section 9) |
+| `make layout-check` | builds, then checks guard rings and end dummies of every listed cell (doc/primitives.rst, section 11) |
 | `make sizing` | measures the device data and writes the driver's sizes (committed files) |
 | `make characterise` | runs the long power sweep for the datasheet, outside CI         |
 | `make stability` | runs the small-signal bench under changed bench assumptions, outside CI |
