@@ -28,6 +28,7 @@ from pathlib import Path
 from .. import cells as library
 from .. import params, pdk
 from ..canvas import Canvas, DrawingError
+from ..cells import pair
 from ..cells.guard_ring import GuardRing
 
 PORTS = ["iref", "en_main", "en_aux", "rail_main", "rail_aux", "replica_drain", "vdd", "vss"]
@@ -412,31 +413,10 @@ class PaBias:
 
     def _core(self, device):
         """The kit's PCell, with its strip centres and finger edges."""
-        import klayout.db as db
-
-        layout = self.layout
-        core = layout.create_cell(device.kind, pdk.LIBRARY, {
-            "w": params.spice_length(device.w), "l": params.spice_length(device.l), "ng": str(device.ng)})
-        if core is None:
-            raise RuntimeError(f"{self.name}: the {pdk.LIBRARY} library is not loaded "
-                               f"(run under klayout -zz with KLAYOUT_PATH)")
-
-        def merged(name):
-            found = db.Region(core.begin_shapes_rec(layout.layer(*pdk.layer(name))))
-            found.merge()
-            return found
-
-        active = merged("Activ")
-        strips = sorted(box.bbox().center().x for box in merged("Metal1").each())
-        fingers = sorted((box.bbox().left, box.bbox().right) for box in (merged("GatPoly") & active).each())
-        outline = active.bbox()
-        if len(strips) != device.ng + 1 or len(fingers) != device.ng:
-            raise RuntimeError(f"{self.name}: the PCell of {device.name} drew {len(strips)} strips "
-                               f"and {len(fingers)} fingers")
-        if (outline.left, outline.bottom, outline.top) != (0, 0, device.finger) or active.count() != 1:
-            raise RuntimeError(f"{self.name}: the PCell of {device.name} has its Activ at {outline}")
-        return {"cell": core, "strips": strips, "fingers": fingers, "width": outline.right,
-                "gate": strips[-1] + GATE_STEP}
+        owner = f"{self.name}: {device.name}"
+        core = pair.pcell(self.layout, device.kind, device.w, device.l, device.ng, owner)
+        strips, fingers, width = pair.core_shapes(self.layout, core, device.finger, device.ng, owner)
+        return {"cell": core, "strips": strips, "fingers": fingers, "width": width, "gate": strips[-1] + GATE_STEP}
 
     # --------------------------------------------------------------------------
     # Placement
