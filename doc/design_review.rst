@@ -711,9 +711,10 @@ common-centroid library cells with a dummy unit at each end, in place of
 hand-placed devices (bias network datasheet, section 4.1). Each load device
 became two fingers of 7.5 um where it was one of 15 um, and the second
 stage's NMOS four fingers of 8.75 um where it was two of 17.5 um, so that its
-finger width stays near the load's. The change was given to a reviewer with
-no part in it, with the requirements, the plan, the bias network's datasheet
-and earlier findings, and the diff. The reviewer ran the terms study and the
+finger width stays near the load's. The change was drawn and signed off
+before it was reviewed, and the review ran on it as committed. It was given
+to a reviewer with no part in it, with the requirements, the plan, the bias
+network's datasheet and earlier findings, and the diff. The reviewer ran the terms study and the
 loop study on the schematic, the sign-off's iq and settle decks on the
 extracted netlists before the change (commit 0bf4c90) and after it (commit
 62e8bd0) with nominal models, and an .op for the headroom of every device.
