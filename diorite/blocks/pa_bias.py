@@ -28,7 +28,7 @@ from pathlib import Path
 from .. import cells as library
 from .. import params, pdk
 from ..canvas import Canvas, DrawingError
-from ..cells import pair
+from ..cells import kit
 from ..cells.guard_ring import GuardRing
 
 PORTS = ["iref", "en_main", "en_aux", "rail_main", "rail_aux", "replica_drain", "vdd", "vss"]
@@ -414,8 +414,8 @@ class PaBias:
     def _core(self, device):
         """The kit's PCell, with its strip centres and finger edges."""
         owner = f"{self.name}: {device.name}"
-        core = pair.pcell(self.layout, device.kind, device.w, device.l, device.ng, owner)
-        strips, fingers, width = pair.core_shapes(self.layout, core, device.finger, device.ng, owner)
+        core = kit.mos(self.layout, device.kind, device.w, device.l, device.ng, owner)
+        strips, fingers, width = kit.mos_shapes(self.layout, core, device.finger, device.ng, owner)
         return {"cell": core, "strips": strips, "fingers": fingers, "width": width, "gate": strips[-1] + GATE_STEP}
 
     # --------------------------------------------------------------------------
@@ -729,13 +729,7 @@ class PaBias:
 
     def _clear_pair(self, low, width):
         """The least x from low where drops at x and -x both meet no rising Metal4 or Metal5."""
-        x = pdk.snap_up(low + width // 2)
-        while True:
-            found = self._clear_x(x, width)
-            mirrored = -self._clear_x_left(-found, width)
-            if mirrored == found:
-                return found
-            x = max(found, mirrored)
+        return self._clear_x(low + width // 2, width, mirrored=True)
 
     def _draw_pair(self, item, ntap_bottom):
         """Places the input pair above the ntap ring's lower edge, ties its ring and returns its ring's top."""
@@ -807,28 +801,23 @@ class PaBias:
         item["drops"]["top"].start = pad_high
         return plate.top
 
-    def _clear_x(self, low, width):
-        """The least x from low where a drop of this width meets no rising Metal4 or Metal5."""
+    def _clear_x(self, low, width, mirrored=False):
+        """The least x from low where a drop of this width meets no rising Metal4 or Metal5.
+
+        With mirrored, a drop at -x must be clear too, so every blocked span
+        also blocks its mirror image.
+        """
         gap = pdk.rule("Mn.e")
+        blocked = [(drop.x - drop.width // 2 - gap, drop.x + drop.width // 2 + gap)
+                   for track in self.tracks.values() for drop in track.drops
+                   if drop.side == "below" or drop.metal in ("Metal4", "Metal5")]
+        if mirrored:
+            blocked += [(-x2, -x1) for x1, x2 in blocked]
         x = pdk.snap_up(low)
-        for x1, x2 in self._blocked():
+        for x1, x2 in sorted(blocked):
             if x - width // 2 < x2 and x1 < x + width // 2:
                 x = pdk.snap_up(x2 + width // 2)
         return x
-
-    def _clear_x_left(self, high, width):
-        """The greatest x up to high where a drop of this width meets no rising Metal4 or Metal5."""
-        x = pdk.snap_down(high)
-        for x1, x2 in sorted(self._blocked(), reverse=True):
-            if x - width // 2 < x2 and x1 < x + width // 2:
-                x = pdk.snap_down(x1 - width // 2)
-        return x
-
-    def _blocked(self):
-        gap = pdk.rule("Mn.e")
-        return sorted((drop.x - drop.width // 2 - gap, drop.x + drop.width // 2 + gap)
-                      for track in self.tracks.values() for drop in track.drops
-                      if drop.side == "below" or drop.metal in ("Metal4", "Metal5"))
 
     # --------------------------------------------------------------------------
     # PMOS row

@@ -19,6 +19,7 @@ from decimal import Decimal, InvalidOperation
 from fractions import Fraction
 
 from .. import params, pdk
+from . import kit
 
 WIDTH_RANGE   = (1000, 10000)
 LENGTH_RANGE  = (500, 5000)
@@ -198,8 +199,9 @@ class Mirror:
         cell = layout.create_cell(self.name)
         canvas = Canvas(layout, cell)
         w, l = self.w, self.l
-        core = _pcell(layout, "nmos", {"w": params.spice_length(w), "l": params.spice_length(l), "ng": "1"}, self.name)
-        strips, finger, island = self._core_shapes(layout, core)
+        core = kit.mos(layout, "nmos", w, l, 1, self.name)
+        strips, fingers, island = kit.mos_shapes(layout, core, w, 1, self.name)
+        finger = fingers[0]
         pitch = island + ISLAND_GAP
         half = STRIP_WIDTH // 2
         pattern = self.pattern
@@ -251,8 +253,9 @@ class Mirror:
             source_top = [-RING_CLEARANCE - index * (TRACK + TRACK_GAP) for index in range(tracks)]
             for top in source_top:
                 canvas.box("Metal3", track_left, top - TRACK, track_right, top)
-            resistor = _pcell(layout, "rppd", {"w": params.spice_length(RPPD_WIDTH),
-                                               "l": params.spice_length(self.resistor_length), "b": "0"}, self.name)
+            resistor = kit.kit_cell(layout, "rppd", {"w": params.spice_length(RPPD_WIDTH),
+                                                     "l": params.spice_length(self.resistor_length), "b": "0"},
+                                    self.name)
             body = self.resistor_length
             extent = resistor.bbox()
             resistor_low = source_top[-1] - TRACK - RESISTOR_CLEARANCE - extent.top
@@ -307,30 +310,6 @@ class Mirror:
             canvas.label("Metal3", drain, middle, low + TRACK // 2)
         canvas.label("Metal3", "vss", (ring_left + ring_right) // 2, bar_low + RING_WIDTH // 2)
         return cell
-
-    def _core_shapes(self, layout, core):
-        """Strip centres, finger edges and Activ width of the one-finger PCell."""
-        import klayout.db as db
-
-        def boxes(name):
-            region = db.Region(core.begin_shapes_rec(layout.layer(*pdk.layer(name))))
-            return sorted((shape.bbox() for shape in region.each()), key=lambda box: box.left)
-
-        metal = boxes("Metal1")
-        poly = boxes("GatPoly")
-        active = db.Region(core.begin_shapes_rec(layout.layer(*pdk.layer("Activ")))).bbox()
-        if len(metal) != 2 or len(poly) != 1:
-            raise RuntimeError(f"{self.name}: the PCell drew {len(metal)} strips and {len(poly)} fingers")
-        if active.left != 0 or active.bottom != 0 or active.top != self.w:
-            raise RuntimeError(f"{self.name}: the PCell's Activ is {active}")
-        return [box.center().x for box in metal], (poly[0].left, poly[0].right), active.right
-
-
-def _pcell(layout, name, given, owner):
-    made = layout.create_cell(name, pdk.LIBRARY, given)
-    if made is None:
-        raise RuntimeError(f"{owner}: the {pdk.LIBRARY} library is not loaded (run under klayout -zz with KLAYOUT_PATH)")
-    return made
 
 
 # ------------------------------------------------------------------------------

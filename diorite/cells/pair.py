@@ -106,34 +106,6 @@ def netlist(pair, header, fingers, dummies):
     return "\n".join(lines)
 
 
-def pcell(layout, kind, w, l, ng, owner):
-    made = layout.create_cell(kind, pdk.LIBRARY, {"w": params.spice_length(w), "l": params.spice_length(l),
-                                                 "ng": str(ng)})
-    if made is None:
-        raise RuntimeError(f"{owner}: the {pdk.LIBRARY} library is not loaded (run under klayout -zz with KLAYOUT_PATH)")
-    return made
-
-
-def core_shapes(layout, core, w, ng, owner):
-    """Strip centres, finger edges and Activ width of a PCell of ng fingers."""
-    import klayout.db as db
-
-    def merged(name):
-        found = db.Region(core.begin_shapes_rec(layout.layer(*pdk.layer(name))))
-        found.merge()
-        return found
-
-    active = merged("Activ")
-    strips = sorted(box.bbox().center().x for box in merged("Metal1").each())
-    fingers = sorted((box.bbox().left, box.bbox().right) for box in (merged("GatPoly") & active).each())
-    outline = active.bbox()
-    if len(strips) != ng + 1 or len(fingers) != ng:
-        raise RuntimeError(f"{owner}: the PCell drew {len(strips)} strips and {len(fingers)} fingers")
-    if (outline.left, outline.bottom, outline.top) != (0, 0, w) or active.count() != 1:
-        raise RuntimeError(f"{owner}: the PCell's Activ is {outline}")
-    return strips, fingers, outline.right
-
-
 # ------------------------------------------------------------------------------
 # Rows and tracks
 # ------------------------------------------------------------------------------

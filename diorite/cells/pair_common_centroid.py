@@ -16,7 +16,7 @@ import re
 from fractions import Fraction
 
 from .. import params, pdk
-from . import pair
+from . import kit, pair
 
 UNIT_RANGE = (2, 16)
 ROWS_MOST  = 2
@@ -137,8 +137,8 @@ class PairCommonCentroid:
         cell = layout.create_cell(self.name)
         canvas = Canvas(layout, cell)
         w, half = self.w, pair.STRIP // 2
-        core = pair.pcell(layout, self.kind, w, self.l, 1, self.name)
-        strips, fingers, island = pair.core_shapes(layout, core, w, 1, self.name)
+        core = kit.mos(layout, self.kind, w, self.l, 1, self.name)
+        strips, fingers, island = kit.mos_shapes(layout, core, w, 1, self.name)
         if island != self.island:
             raise RuntimeError(f"{self.name}: the PCell's Activ is {island} nm wide, not {self.island} nm")
         finger = fingers[0]

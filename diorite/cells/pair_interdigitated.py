@@ -19,7 +19,7 @@ import itertools
 import re
 
 from .. import params, pdk
-from . import pair
+from . import kit, pair
 
 # The widest row (the greatest l, pattern AB, separate sources, two dummies at
 # each end) needs a ring opening of 469.95 um with 20 fingers a device and of
@@ -142,8 +142,8 @@ class PairInterdigitated:
         base = outline.base(0)
 
         def core(ng):
-            made = pair.pcell(layout, self.kind, ng * w, self.l, ng, self.name)
-            strips, fingers, width = pair.core_shapes(layout, made, w, ng, self.name)
+            made = kit.mos(layout, self.kind, ng * w, self.l, ng, self.name)
+            strips, fingers, width = kit.mos_shapes(layout, made, w, ng, self.name)
             if width != self.active_width(ng):
                 raise RuntimeError(f"{self.name}: the PCell's Activ of {ng} fingers is {width} nm wide")
             return made, strips, fingers, width

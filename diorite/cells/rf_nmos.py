@@ -14,6 +14,7 @@ import dataclasses
 import re
 
 from .. import params, pdk
+from . import kit
 
 # Rated DC drain current per um of gate width. The driver's main pair is biased
 # at 0.11 mA/um, and the rating leaves room for its rise at full drive.
@@ -135,13 +136,10 @@ class RfNmos:
 
         cell = layout.create_cell(self.name)
         canvas = Canvas(layout, cell)
-        core = layout.create_cell("nmos", pdk.LIBRARY, {
-            "w": params.spice_length(self.total_width), "l": params.spice_length(self.l), "ng": str(self.nf)})
-        if core is None:
-            raise RuntimeError(f"{self.name}: the {pdk.LIBRARY} library is not loaded (run under klayout -zz with KLAYOUT_PATH)")
+        core = kit.mos(layout, "nmos", self.total_width, self.l, self.nf, self.name)
         canvas.place(core, 0, 0)
 
-        strips, fingers = self._core_shapes(layout, core)
+        strips, fingers, _ = kit.mos_shapes(layout, core, self.w, self.nf, self.name)
         w = self.w
         bus = self.bus_width
 
@@ -211,22 +209,3 @@ class RfNmos:
             canvas.cell.shapes(layout.layer(pdk.LAYERS["Substrate"][0], pdk.TEXT_DATATYPE)).insert(
                 canvas.db.Text("b", middle, w // 2))
         return cell
-
-    def _core_shapes(self, layout, core):
-        """Strip centres and finger edges of the PCell, whose Activ must span 0 to w."""
-        import klayout.db as db
-
-        def boxes(name):
-            region = db.Region(core.begin_shapes_rec(layout.layer(*pdk.layer(name))))
-            return sorted((shape.bbox() for shape in region.each()), key=lambda box: box.left)
-
-        metal = boxes("Metal1")
-        poly = boxes("GatPoly")
-        active = db.Region(core.begin_shapes_rec(layout.layer(*pdk.layer("Activ")))).bbox()
-        strips = [box.center().x for box in metal]
-        fingers = [(box.left, box.right) for box in poly]
-        if len(strips) != self.nf + 1 or len(fingers) != self.nf:
-            raise RuntimeError(f"{self.name}: the PCell drew {len(strips)} strips and {len(fingers)} fingers")
-        if active.bottom != 0 or active.top != self.w:
-            raise RuntimeError(f"{self.name}: the PCell's Activ spans {active.bottom} to {active.top} nm")
-        return strips, fingers
