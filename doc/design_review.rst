@@ -405,6 +405,27 @@ tap, the corner crossings, start-up with the quiescent current from 1 to
 let every kick decay. The reviewer's runs used ideal passives and no
 extraction.
 
+Finding 39 was filed later against the driver's datasheet, and is listed in
+the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 32 7 24 19
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - Datasheet overstates bare-pin stability and psat
+     - Bare-pin common-mode mu is below 1. Power and drain voltage keep
+       rising past the large sweep.
+     - medium
+     - Narrowed in the PA driver RF design datasheet, sections 1, 4 and 6.
+     - No bench.
+
 -------------------
 6 Bias network
 -------------------

@@ -26,8 +26,11 @@ of the specification's corners, so every power figure is taken at the 50 ohm
 load. Two cross-coupled capacitors per pair neutralise four fifths of the
 gate-drain capacitance. The gate feed resistors load the gates, which sets the
 gain, and series resistors between each gate node and its device gate damp
-the common mode, so the stage stays stable into any passive termination from
-0.1 to 10 GHz (section 5).
+the common mode, so the stage is stable from 0.1 to 10 GHz with the
+bench-side baluns of section 3, and with the tap feeds and halves' coupling
+varied in section 5. At its bare pins the common mode is only conditionally
+stable (its mu is below 1). An input or output network other than these must
+therefore be checked for common-mode stability.
 
 The whole driver is drawn as one cell, pa_driver, which holds the core
 (pa_core: both pairs and the replica in one ring), the bias network
@@ -178,6 +181,9 @@ reads the same period again with numpy's FFT. Output P1dB is taken where the
 gain falls 1 dB below that of the lowest point, after its peak. Peak PAE,
 saturated power and device stress are taken over the sweep from 20 dB below
 input compression to 3 dB past it, closed by a point interpolated at its end.
+The figure psat_hp_dbm is therefore the output power 3 dB past input
+compression, not at saturation. The output power and the drain voltage both
+keep rising with more drive.
 A sweep that does not span that range, a gain curve with no plateau or no
 compression, and a missing or garbled file give no figure.
 
@@ -306,10 +312,10 @@ at every corner at commit 97b1059 (12.323, 11.658 and 12.701 dB against 12.328, 
 
 The peak drain voltage exceeds the 2.0 V stretch limit, the lv NMOS's least
 drain breakdown in the SG13G2 Process Specification, section 2, at every
-corner, by up to 0.33 V at ff. With the taps tied straight to vdd and ground
-it was 2.36 V at ff before layout, against 2.40 V with the 1 nH feeds. The
-rating is stated here, and the choice of a cascode is left open, as the plan
-says.
+corner over the sweep of section 4, by up to 0.34 V at ff, and by more at
+stronger drive. With the taps tied straight to vdd and ground it was 2.36 V at
+ff before layout, against 2.40 V with the 1 nH feeds. The rating is stated
+here, and the choice of a cascode is left open, as the plan says.
 
 -----------------
 7 Halved fingers
