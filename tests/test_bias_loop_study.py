@@ -143,7 +143,7 @@ def test_phase_just_short_of_minus_180_has_no_crossover():
 
 
 # Listed miss in signoff/pending. The data's second phase crossover lies at
-# exactly 0 dB, so its margin is rounding noise and its sign varies by host.
+# exactly 0 dB, so the sign of its margin there is set by rounding alone.
 @pytest.mark.xfail(reason="miss:test_phase_crossover_above_0_db_is_not_a_gain_margin", strict=False)
 def test_phase_crossover_above_0_db_is_not_a_gain_margin():
     frequency = numpy.array([1e3, 1e4, 1e5, 1e6])
